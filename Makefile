@@ -1,0 +1,44 @@
+# chopfront: build from source, run the main simulation, run the tests.
+#   make        build the calibration logic for d_cosim (Icarus)
+#   make sim    the whole chain at tt from power-up: gain, calibration time,
+#               lock error, code (transistors, logic in d_cosim)
+#   make blocks the design-review block benches at tt
+#   make test   build, block benches, `signoff run` on each configuration in
+#               signoff/, then print signoff/pending
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim
+
+.PHONY: all rtl sim blocks test signoff pending clean
+
+all: rtl
+
+include rtl/Makefile.inc
+
+rtl: $(COSIM_VVP)
+
+sim: rtl
+	$(SIGNOFF) sim signoff/chopfront.toml chain --corner tt --samples 0
+
+blocks: rtl
+	@set -e; for b in $(BLOCK_BENCHES); do \
+	  echo "== block bench $$b (tt)"; \
+	  $(SIGNOFF) sim signoff/chopfront.toml $$b --corner tt --samples 0; \
+	done
+
+# signoff's verdict is its last line; only SIGNOFF PASS is signed off, and
+# SIGNOFF OPEN exits 0 with every failure on signoff/pending.
+signoff: rtl
+	@status=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+test: rtl blocks signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+* clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
+*
+* CHI, CHQ: 20 kHz squares in quadrature (5 ns edges) through kit buffers,
+* CAL high; 30 fF on every output (a few small transmission gates).
+* Prints: dead_i_r_ns / dead_i_f_ns (PI2 falls to PI1 rises at CHI's rise;
+* PI1 falls to PI2 rises at CHI's fall, 50% points), the same for Q,
+* skew_i_ps (PI1 rise to PI1B fall), t_r_ns, t_f_ns (PI1 10-90%),
+* calb_ok (CALB low while CAL high), q_pc (supply charge a 50 us period, pC).
+
+VDD vdd 0 {vdd}
+VDUT vdut 0 {vdd}
+VSS vss 0 0
+VI si 0 pulse(0 {vdd} 5u 5n 5n 24.995u 50u)
+VQ sq 0 pulse(0 {vdd} 17.5u 5n 5n 24.995u 50u)
+VC sc 0 pwl(0 0 2u 0 2.005u {vdd})
+XBI chi si vdd vss sg13g2_buf_1
+XBQ chq sq vdd vss sg13g2_buf_1
+XBC cal sc vdd vss sg13g2_buf_1
+XDUT vdut vss chi chq cal pi1 pi1b pi2 pi2b pq1 pq1b pq2 pq2b calb cf_clkdrv
+C1 pi1 vss 30f
+C2 pi1b vss 30f
+C3 pi2 vss 30f
+C4 pi2b vss 30f
+C5 pq1 vss 30f
+C6 pq1b vss 30f
+C7 pq2 vss 30f
+C8 pq2b vss 30f
+C9 calb vss 30f
+.save v(vdd) v(pi1) v(pi1b) v(pi2) v(pi2b) v(pq1) v(pq2) v(calb) i(vdut)
+
+.control
+tran 0.2n 110u 0 1n
+let vv = vecmax(v(vdd))
+let vh = vv / 2
+let v90 = 0.9 * vv
+let v10 = 0.1 * vv
+meas tran a1 when v(pi2) = $&vh fall = 2
+meas tran a2 when v(pi1) = $&vh rise = 2
+meas tran b1 when v(pi1) = $&vh fall = 2
+meas tran b2 when v(pi2) = $&vh rise = 2
+meas tran c1 when v(pq2) = $&vh fall = 2
+meas tran c2 when v(pq1) = $&vh rise = 2
+meas tran e1 when v(pq1) = $&vh fall = 2
+meas tran e2 when v(pq2) = $&vh rise = 2
+meas tran s1 when v(pi1b) = $&vh fall = 2
+meas tran r1 when v(pi1) = $&v10 rise = 2
+meas tran r2 when v(pi1) = $&v90 rise = 2
+meas tran f1 when v(pi1) = $&v90 fall = 2
+meas tran f2 when v(pi1) = $&v10 fall = 2
+meas tran vcb find v(calb) at = 50u
+meas tran qq integ i(vdut) from = 52u to = 102u
+let dead_i_r_ns = (a2 - a1) * 1e9
+let dead_i_f_ns = (b2 - b1) * 1e9
+let dead_q_r_ns = (c2 - c1) * 1e9
+let dead_q_f_ns = (e2 - e1) * 1e9
+let skew_i_ps = (s1 - a2) * 1e12
+let t_r_ns = (r2 - r1) * 1e9
+let t_f_ns = (f2 - f1) * 1e9
+let calb_ok = vcb lt 0.1
+let q_pc = -qq * 1e12
+echo "dead_i_r_ns = $&dead_i_r_ns"
+echo "dead_i_f_ns = $&dead_i_f_ns"
+echo "dead_q_r_ns = $&dead_q_r_ns"
+echo "dead_q_f_ns = $&dead_q_f_ns"
+echo "skew_i_ps = $&skew_i_ps"
+echo "t_r_ns = $&t_r_ns"
+echo "t_f_ns = $&t_f_ns"
+echo "calb_ok = $&calb_ok"
+echo "q_pc = $&q_pc"
+.endc
+.end

@@ -1,0 +1,53 @@
+* cf_idac: 6-bit binary current DAC for the resonator tuning (IHP SG13G2 LV).
+* IOUT = Iu*(K0+code), K0 = 74, Iu = IREF/12 (10.4 nA at tt with IREF
+* 0.125 uA): IOUT = 0.77 uA at code 0, 1.10 uA at code 32, 1.43 uA at code 63.
+* IOUT SINKS that current out of cf_selamp's ITUNE pin (PMOS diode there).
+*
+* Ports (in order):
+*   VDD VSS   supply 1.14..1.32 V (VDD is only the always-on switch gate)
+*   IREF      in: 0.125 uA (tt, PTAT) sourced by cf_bias into a cascoded
+*             NMOS diode stack (pin sits at ~0.55 V)
+*   D5..D0    code bits, CMOS levels from kit cells, high = on
+*   IOUT      out: sinks Iu*(K0+code); needs >= ~0.45 V (it sits at the
+*             ITUNE PMOS diode, ~0.8 V at tt)
+* Structure: a diode of 12 unit fingers (gate vg) under a
+* diode-connected cascode XCB whose gate (the IREF pin) also biases the output
+* cascode XCO: the units' drains sit at vg's voltage, like the diode's. Each
+* bit k is one device of 2**k unit fingers (1u x 10u each; the kit's mismatch
+* scales with the device's whole W*L, so it draws as 2**k units would) with
+* one NMOS switch (gate Dk) to node cs; the K0 group has a switch tied on
+* (same drop as the others). Supply current: none of its own.
+* K0 and Iu from f0 versus ITUNE of cf_selamp (bench selamp_ac at tt,
+* ss_cold, ff_hot): f0 spread over corners x1.53 (rppd +-10% and cap_cmim
+* +-10% move f0 the same way at the corners).
+* Typed out by tools/gen_idac.py (a regular netlist); junction areas and
+* perimeters from W and ng (tools/junctions.py).
+
+.subckt cf_idac VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT
+XCB IREF IREF vg VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode-connected cascode on the unit diodes: sets cs = vg via XCO
+XCO IOUT IREF cs VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; output cascode, 9x XCB's width for ~9x its current at mid code
+XR vg vg VSS VSS sg13_lv_nmos w=12u l=10u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u ; diode: 12 unit fingers
+XSK cs VDD dk VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; always-on switch of the K0 group
+XK dk vg VSS VSS sg13_lv_nmos w=74u l=10u ng=74 as=14.36p ad=14.06p ps=104.7u pd=102.1u ; K0 group: 74 unit fingers, always on
+XS5 cs D5 db5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 5 switch (drop << 10 mV at 32 units)
+XB5 db5 vg VSS VSS sg13_lv_nmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u ; bit 5: 32 unit fingers
+XS4 cs D4 db4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 4 switch (drop << 10 mV at 16 units)
+XB4 db4 vg VSS VSS sg13_lv_nmos w=16u l=10u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; bit 4: 16 unit fingers
+XS3 cs D3 db3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bit 3 switch (drop << 10 mV at 8 units)
+XB3 db3 vg VSS VSS sg13_lv_nmos w=8u l=10u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; bit 3: 8 unit fingers
+XS2 cs D2 db2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bit 2 switch (drop << 10 mV at 4 units)
+XB2 db2 vg VSS VSS sg13_lv_nmos w=4u l=10u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; bit 2: 4 unit fingers
+XS1 cs D1 db1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bit 1 switch (drop << 10 mV at 2 units)
+XB1 db1 vg VSS VSS sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; bit 1: 2 unit fingers
+XS0 cs D0 db0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bit 0 switch (drop << 10 mV at 1 units)
+XB0 db0 vg VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bit 0: 1 unit finger
+Cw_vg vg VSS 2f ; estimated wire load until drawn
+Cw_cs cs VSS 2f ; estimated wire load until drawn
+Cw_dk dk VSS 2f ; estimated wire load until drawn
+Cw_db0 db0 VSS 2f ; estimated wire load until drawn
+Cw_db1 db1 VSS 2f ; estimated wire load until drawn
+Cw_db2 db2 VSS 2f ; estimated wire load until drawn
+Cw_db3 db3 VSS 2f ; estimated wire load until drawn
+Cw_db4 db4 VSS 2f ; estimated wire load until drawn
+Cw_db5 db5 VSS 2f ; estimated wire load until drawn
+.ends cf_idac

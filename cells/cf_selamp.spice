@@ -1,0 +1,290 @@
+* cf_selamp: low-pass selective amplifier (Enz/Vittoz/Krummenacher 1987,
+* sec. III, Fig. 6b/7), fully differential gm-C resonator, IHP SG13G2 LV.
+*
+* Ports (in order):
+*   VDD VSS    supply, 1.14..1.32 V
+*   INP INN    chopped input, CM = VCMI ~0.30 V, +-5 mV differential
+*   OUTP OUTN  PMOS source-follower outputs of n2 (CM ~0.7 V at tt)
+*   VOCM       average of OUTP/OUTN through two matched rhigh (2.4 MOhm each)
+*   VCM1 VCM2  CMFB references of n1, n2 (gates only), ~0.50 V and ~0.45 V
+*   IB         bias in: cf_bias sinks 0.50 uA out of this pin (PMOS diode)
+*   ITUNE      tuning in: cf_idac sinks 0.84..1.41 uA (1.14 at code 32) out of this pin
+*              (PMOS diode); g2, g3, g4 all scale with it, so Q holds.
+*
+* Structure:
+*   gin: PMOS quad (2 devices a side), 1 uA a side, weak inversion, folded
+*        into NMOS cascodes at f1p/f1n.
+*   n1, n2: folded-cascode summing nodes (NMOS sink + NMOS cascode below,
+*        PMOS source + PMOS cascode above); 24 pF floating on each
+*        (two antiparallel 12 pF halves of 4 x 3.0 pF cap_cmim).
+*   g2 (n1 -> n2), g3 (n2 -> n1), g4 (n2 -> n2, damping): each is a linear
+*        V-to-I converter (PMOS pair, 0.5 uA a side, rppd 1.26 MOhm between
+*        the sources, two tail sources) feeding NMOS diodes d*a/d*b, followed
+*        by an NMOS translinear gain cell (Gilbert gain cell, weak inversion)
+*        whose tail is a copy of ITUNE.  Per device g = I_T/(I0*(R+2nUT/I0)):
+*        linear in ITUNE (tuning) while the +-0.35 V range is set by R
+*        (linearity).  g3 and g4 share one V-I converter; g4/g3 = I_T4/I_T3 =
+*        4/40 fingers, so Q = 10 at every code.  The gain cells' drains sink
+*        from the top folding nodes ft1*/ft2*.
+*   CMFB1/CMFB2: differential-difference pairs (PMOS, rhigh-degenerated,
+*        0.125 uA a device) compare n1 (n2) with VCM1 (VCM2) and set the top
+*        PMOS sources of ft1*/ft2*; nothing resistive touches n1/n2.
+*   Followers: PMOS, bulk tied to source, 0.5 uA each (gain 0.973).
+*
+* Currents at tt (code 28, ITUNE 1.05 uA): measured 23.95 uA in total
+*   (selamp_op, tt): input 2; n1 tops 2 x (2.59 CMFB + 0.84 ITUNE-tracking)
+*   = cascode standing 1.25 + g3 gain-cell half tail 2.0; n2 tops 2 x (2.81 +
+*   0.84) = 1.25 + g2 2.0 + g4 0.2; V-I tails 4 x 0.5; CMFB pairs 8 x 0.125
+*   plus mirrors 2 x 0.25; followers 2 x 0.5; boosters 4 x 0.0625; bias
+*   branches IB 0.5, ITUNE 1.05, 0.25 (nbd), 0.21 (ntd), 0.25 (vnc),
+*   0.12 (vpc), 0.25 (vq).
+* Noise (selamp_noise, tt, code 28): 203 nV/rtHz input-referred at 20 kHz
+*   (unchopped, before pi/(2 sqrt 2)); chain estimate noise.en_nv 226.
+*   Largest parts, each referred to the input: g2 and g3 about 123 each
+*   (gain-cell diodes 90, V-I tails 60, gain-cell outputs 42, rppd 29),
+*   n1/n2 tops 63/65, pair 38, n1/n2 sinks 38/28.  A current noise i at n1
+*   refers to the input as i/g_in, at n2 as (i/g_in)*sqrt(g3/g2): g2 weighs
+*   as much as g3.  PSP here gives a weak-inversion PMOS 1.8x 2qI of white
+*   noise and NMOS 1.3x, a long-L strongly inverted source 0.6..1.0x (with
+*   flicker at 20 kHz), hence the quiet units below.
+* CMFB acts on the top sources (all of the top current but an ITUNE-tracking
+*   0.84 uA): a bottom-side CMFB had a second, latched state with n1/n2 near
+*   VDD (V-I pairs off -> gain cells off -> tracking top currents unsunk).
+*   The CMFB-driven tops keep l=4: with long-L (l=16) units their gate
+*   capacitance became the CM loop's second pole and the CM of n1/n2 rang
+*   rail to rail at ~1 MHz in a transient (the .op was fine).
+* CMFB compensation: 1 pF cap_cmim from each of n1p/n1n/n2p/n2n to VSS (CM
+*   dominant poles); the whole chain's power-up ramp found a rail-to-rail
+*   ~1.6 MHz CM oscillation without them (the block benches start from .op).
+* NMOS cascodes on n1/n2 are regulated (booster XBB*): this kit's weak-
+*   inversion NMOS has gm/gds ~30, a plain cascode left ~57 nS on each node
+*   (10% of g4) and Q = 8.5.
+* Gain-cell diodes and outputs keep l=2: at l=4 (4x the gate area on the
+*   diode nodes) the extra phase of g2/g3 raised Q to 11.3/12.2/13.3 at codes
+*   0/32/63.
+* Sized with: the transconductor alone (g vs vd, g vs I_T, tt), then benches
+*   selamp_ac, gm_dc, selamp_op, selamp_noise, noise at tt: f0 20.60 kHz at
+*   code 32 (15.18 / 25.48 at 0 / 63), Q 9.73 / 9.76 / 9.81 at codes 0/32/63,
+*   peak gain n2/in 47.1; g 6.24 uS, within 4.1% (g2) and 6.5% (g3) over
+*   +-0.35 V, 0.4% over +-0.175 V (the tops' cascodes near cut-off beyond
+*   +-0.3 V); n2 0.313 V peak at full scale; smallest vds - vdsat 19 mV
+*   (XNC2P, n2 low) against the 50 mV rule.  ss_cold and ff_hot not rerun.
+*
+* Finger units: IB domain PMOS fingers w=4u l=4u at 0.25 uA (CMFB tails,
+*   mirrors of IB); quiet PMOS units w=2u l=16u at 0.25 uA from diode vq
+*   (input tail, V-I tails, follower sources: noise 0.72x 2qI against 1.77x,
+*   vsdsat 0.21 V); NMOS sinks w=4u l=8u at 0.25 uA (1.07x against 1.5x);
+*   ITUNE domain fingers w=2u l=4u at 0.105 uA.  Narrow PMOS
+*   fingers (<=10u) because wide single fingers raise |VT| in this kit.
+* Junction areas/perimeters from W and ng with the kit's 0.34u/0.38u
+*   diffusion widths (tools/junctions.py writes them).
+
+.subckt cf_selamp VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE
+
+*** bias: IB domain (0.50 uA in), ITUNE domain (1.14 uA in at code 32)
+XPB   IB IB VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; IB diode, 2 fingers x 0.25 uA, long L for matching
+XPT   ITUNE ITUNE VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; ITUNE diode, 10 fingers x 0.105 uA
+XPBN  nbd IB VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA into the NMOS IB diode
+XNBD  nbd nbd VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NMOS IB-domain diode, 1 unit w=4 l=8 at 0.25 uA (noise 1.07x 2qI, vdsat 0.12 V)
+XPTN  ntd ITUNE VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 0.21 uA into the NMOS ITUNE diode
+XNTD  ntd ntd VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; NMOS ITUNE-domain diode, 0.105 uA a finger
+XPVN  vnc IB VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA for the NMOS cascode bias
+XNVN  vnc vnc VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low W/L diode: VNC ~0.35 V puts f1/f2 near 0.18 V
+XNVP  vpc nbd VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.13 uA for the PMOS cascode bias
+XNVQ  vqc nbd VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA into the quiet PMOS diode
+XNVQC vq vnc vqc VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode: holds vqc near nbd (NMOS Early voltage is only a few volts), so vq's branch is 0.25 uA
+XPVQ  vq vq VDD VDD sg13_lv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; quiet PMOS unit w=2 l=16 at 0.25 uA: gm/ID 8.6, noise 0.72x 2qI (flicker included), vsdsat 0.21 V
+XPVP  vpc vpc VDD VDD sg13_lv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; low W/L diode: VPC ~0.51 V puts ft1/ft2 near 0.88 V, 0.32 V for the top sources
+
+*** input stage: PMOS quad, weak inversion, 0.5 uA a device, 1 uA a side
+XPTI  ti vq VDD VDD sg13_lv_pmos w=16u l=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; tail 2.0 uA, 8 quiet units (its noise is common mode)
+XI1   f1n INP ti ti sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; INP half 1: 10u fingers (low VT), 160 um2 for 1/f and offset
+XI2   f1n INP ti ti sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; INP half 2 (common-centroid partner of XI1)
+XI3   f1p INN ti ti sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; INN half 1
+XI4   f1p INN ti ti sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; INN half 2
+
+*** n1 summing node, p side
+XPM1P ft1p pcm1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; CMFB1 output, 10 units w=2 l=4 x 0.25 uA = 2.5 uA nominal (standing 1.25 + g3 half tail 2.0 - XPT1P 0.84); l=4 halves its flicker against l=2, and l=16 made the CM loop ring (its gate is the loop's second pole)
+XPT1P ft1p ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; ITUNE-tracking part 0.84 uA at code 28 (8 x 0.105): kept below the 1.25 uA the bottom can take, so no latched-high CM state
+XPC1P n1p vpc ft1p VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS cascode, weak inversion, 0.65..2.85 uA at full scale
+XNC1P n1p gc1p f1p VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB1P (NMOS gm/gds is only ~30 here)
+XBB1P gc1p f1p VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f1p at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBS1P gc1p IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
+XNB1P f1p nbd VSS VSS sg13_lv_nmos w=36u l=8u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; fixed sink 2.25 uA = input side 1.0 + cascode standing 1.25 (> the 1.0 uA peak of g3's output); w=4 l=8 units, noise 1.07x 2qI
+*** n1, n side
+XPM1N ft1n pcm1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; as XPM1P
+XPT1N ft1n ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; as XPT1P
+XPC1N n1n vpc ft1n VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XPC1P
+XNC1N n1n gc1n f1n VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB1N (NMOS gm/gds is only ~30 here)
+XBB1N gc1n f1n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f1n at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBS1N gc1n IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
+XNB1N f1n nbd VSS VSS sg13_lv_nmos w=36u l=8u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; as XNB1P
+
+*** n2 summing node, p side
+XPM2P ft2p pcm2 VDD VDD sg13_lv_pmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u ; CMFB2 output, 11 units = 2.75 uA nominal (1.25 + g2/g4 half tails 2.2 - XPT2P 0.84); l=4 as XPM1P
+XPT2P ft2p ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; ITUNE-tracking part 0.84 uA (as XPT1P)
+XPC2P n2p vpc ft2p VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS cascode
+XNC2P n2p gc2p f2p VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB2P (NMOS gm/gds is only ~30 here)
+XBB2P gc2p f2p VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f2p at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBS2P gc2p IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
+XNB2P f2p nbd VSS VSS sg13_lv_nmos w=20u l=8u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u ; fixed sink 1.25 uA = cascode standing current
+*** n2, n side
+XPM2N ft2n pcm2 VDD VDD sg13_lv_pmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48u pd=28.48u ; as XPM2P
+XPT2N ft2n ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; as XPT2P
+XPC2N n2n vpc ft2n VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XPC2P
+XNC2N n2n gc2n f2n VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB2N (NMOS gm/gds is only ~30 here)
+XBB2N gc2n f2n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f2n at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBS2N gc2n IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
+XNB2N f2n nbd VSS VSS sg13_lv_nmos w=20u l=8u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u ; as XNB2P
+
+*** resonator capacitors: 24 pF floating on n1 and on n2, two antiparallel
+*** 12 pF halves (4 x 3.0 pF each, 44.72 um square, 1.5 fF/um2)
+XC1A1 n1p n1n cap_cmim w=44.72u l=44.72u ; n1 half A (top plate n1p)
+XC1A2 n1p n1n cap_cmim w=44.72u l=44.72u
+XC1A3 n1p n1n cap_cmim w=44.72u l=44.72u
+XC1A4 n1p n1n cap_cmim w=44.72u l=44.72u
+XC1B1 n1n n1p cap_cmim w=44.72u l=44.72u ; n1 half B (top plate n1n)
+XC1B2 n1n n1p cap_cmim w=44.72u l=44.72u
+XC1B3 n1n n1p cap_cmim w=44.72u l=44.72u
+XC1B4 n1n n1p cap_cmim w=44.72u l=44.72u
+XC2A1 n2p n2n cap_cmim w=44.72u l=44.72u ; n2 half A (top plate n2p)
+XC2A2 n2p n2n cap_cmim w=44.72u l=44.72u
+XC2A3 n2p n2n cap_cmim w=44.72u l=44.72u
+XC2A4 n2p n2n cap_cmim w=44.72u l=44.72u
+XC2B1 n2n n2p cap_cmim w=44.72u l=44.72u ; n2 half B (top plate n2n)
+XC2B2 n2n n2p cap_cmim w=44.72u l=44.72u
+XC2B3 n2n n2p cap_cmim w=44.72u l=44.72u
+XC2B4 n2n n2p cap_cmim w=44.72u l=44.72u
+
+*** g2: input n1, output n2 (n1p up -> n2p up)
+XP2TA s2a vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail a, I0 = 0.5 uA, 2 quiet units (its noise flows through R differentially)
+XP2TB s2b vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail b
+XP2A  d2a n1p s2a s2a sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device, weak inversion, bulk=source (no body effect, low VSG)
+XP2B  d2b n1n s2b s2b sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device
+XR2   s2a s2b VSS rppd w=0.5u l=48u b=50 ; 1.26 MOhm: (R+2nUT/I0) = 0.35 V/(0.5*I0) sets +-0.35 V at 50% of I0; rppd for +-10% spread, 170 ppm/K
+XD2A  d2a d2a ss2 VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gain-cell input diode, weak inversion, 40 um2
+XD2B  d2b d2b ss2 VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gain-cell input diode
+XDS2  ss2 ss2 VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; common diode (1 uA, constant): lifts the diodes so t2 has headroom
+XQ2A  ft2p d2a t2 VSS sg13_lv_nmos w=80u l=2u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u ; gain-cell output, 2.1 uA, same density as the diodes
+XQ2B  ft2n d2b t2 VSS sg13_lv_nmos w=80u l=2u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u ; gain-cell output
+XT2   t2 ntd VSS VSS sg13_lv_nmos w=80u l=4u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; tail I_T2 = 40 x 0.105 = 4.2 uA, copy of ITUNE x4
+
+*** g3 and g4: shared V-I on n2; g3 outputs to n1 (n2p up -> n1p down),
+*** g4 to n2 (n2p up -> n2p down: damping)
+XP3TA s3a vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail a, I0 = 0.5 uA, 2 quiet units
+XP3TB s3b vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail b
+XP3A  d3a n2p s3a s3a sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device (as XP2A)
+XP3B  d3b n2n s3b s3b sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device
+XR3   s3a s3b VSS rppd w=0.5u l=48u b=50 ; as XR2
+XD3A  d3a d3a ss3 VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gain-cell input diode
+XD3B  d3b d3b ss3 VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gain-cell input diode
+XDS3  ss3 ss3 VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; common diode
+XQ3A  ft1n d3a t3 VSS sg13_lv_nmos w=80u l=2u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u ; g3 output, 2.1 uA
+XQ3B  ft1p d3b t3 VSS sg13_lv_nmos w=80u l=2u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u ; g3 output
+XT3   t3 ntd VSS VSS sg13_lv_nmos w=80u l=4u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; tail I_T3 = 4.2 uA
+XQ4A  ft2n d3a t4 VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g4 output, 0.21 uA: g4/g3 = 1/10
+XQ4B  ft2p d3b t4 VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; g4 output
+XT4   t4 ntd VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; tail I_T4 = 4 x 0.105 = 0.42 uA
+
+*** CMFB1: differential-difference pairs on n1 vs VCM1; the sense-side sum x1
+*** falls as n1 CM rises and sets the top sources XPM1P/N (via XNX1M, XPX1)
+XPC1A  c1a IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XPC1AR c1ar IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XPC1B  c1b IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XPC1BR c1br IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XCA1  x1 n1p c1a c1a sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n1p
+XCA2  VSS VCM1 c1ar c1ar sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
+XRCA  c1a c1ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XCB1  x1 n1n c1b c1b sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n1n
+XCB2  VSS VCM1 c1br c1br sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
+XRCB  c1b c1br VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XNX1  x1 x1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CMFB sense-side sum, 0.25 uA nominal (falls as the CM rises)
+XNX1M xm1 x1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:1 copy into the PMOS diode
+XNX1C pcm1 vnc xm1 VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode: holds xm1 near x1 (this NMOS has only ~1 V of Early voltage at 4u)
+XPX1  pcm1 pcm1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS diode, 1 unit w=2 l=4 at 0.25 uA; XPM1P/N are 10 units: 2.5 uA a side
+
+*** CMFB2: same on n2 vs VCM2, setting XPM2P/N
+XPC2A  c2a IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XPC2AR c2ar IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XPC2B  c2b IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XPC2BR c2br IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
+XCC1  x2 n2p c2a c2a sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n2p
+XCC2  VSS VCM2 c2ar c2ar sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
+XRCC  c2a c2ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XCD1  x2 n2n c2b c2b sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n2n
+XCD2  VSS VCM2 c2br c2br sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
+XRCD  c2b c2br VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XNX2  x2 x2 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CMFB sense-side sum, 0.25 uA nominal (falls as the CM rises)
+XNX2M xm2 x2 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:1 copy into the PMOS diode
+XNX2C pcm2 vnc xm2 VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode: holds xm2 near x2 (this NMOS has only ~1 V of Early voltage at 4u)
+XPX2  pcm2 pcm2 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; PMOS diode, 1 unit; XPM2P/N are 11 units: 2.75 uA a side
+
+*** output followers and VOCM
+XPFOP OUTP vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; follower source 0.5 uA, 2 quiet units
+XPFON OUTN vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; follower source 0.5 uA
+XFP   VSS n2p OUTP OUTP sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; follower, bulk=source (gain 0.985), 5u fingers for low VSG (0.28 V at tt)
+XFN   VSS n2n OUTN OUTN sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; follower
+XROP  OUTP VOCM VSS rhigh w=0.5u l=37u b=19 ; 2.4 MOhm, loads each follower by < 0.1 uA at full swing
+XRON  OUTN VOCM VSS rhigh w=0.5u l=37u b=19 ; matched partner
+
+*** estimated wire loads until drawn
+Cw_n1p n1p VSS 10f
+Cw_n1n n1n VSS 10f
+Cw_n2p n2p VSS 10f
+Cw_n2n n2n VSS 10f
+Cw_nbd nbd VSS 2f
+Cw_ntd ntd VSS 2f
+Cw_vnc vnc VSS 2f
+Cw_vpc vpc VSS 2f
+Cw_ti ti VSS 2f
+Cw_vq vq VSS 2f
+Cw_vqc vqc VSS 2f
+Cw_f1p f1p VSS 2f
+Cw_f1n f1n VSS 2f
+Cw_ft1p ft1p VSS 2f
+Cw_ft1n ft1n VSS 2f
+Cw_f2p f2p VSS 2f
+Cw_f2n f2n VSS 2f
+Cw_ft2p ft2p VSS 2f
+Cw_ft2n ft2n VSS 2f
+Cw_gc1p gc1p VSS 2f
+Cw_gc1n gc1n VSS 2f
+Cw_gc2p gc2p VSS 2f
+Cw_gc2n gc2n VSS 2f
+Cw_s2a s2a VSS 2f
+Cw_s2b s2b VSS 2f
+Cw_d2a d2a VSS 2f
+Cw_d2b d2b VSS 2f
+Cw_ss2 ss2 VSS 2f
+Cw_t2 t2 VSS 2f
+Cw_s3a s3a VSS 2f
+Cw_s3b s3b VSS 2f
+Cw_d3a d3a VSS 2f
+Cw_d3b d3b VSS 2f
+Cw_ss3 ss3 VSS 2f
+Cw_t3 t3 VSS 2f
+Cw_t4 t4 VSS 2f
+Cw_c1a c1a VSS 2f
+Cw_c1ar c1ar VSS 2f
+Cw_c1b c1b VSS 2f
+Cw_c1br c1br VSS 2f
+Cw_x1 x1 VSS 2f
+Cw_pcm1 pcm1 VSS 2f
+Cw_xm1 xm1 VSS 2f
+Cw_c2a c2a VSS 2f
+Cw_c2ar c2ar VSS 2f
+Cw_c2b c2b VSS 2f
+Cw_c2br c2br VSS 2f
+Cw_x2 x2 VSS 2f
+Cw_pcm2 pcm2 VSS 2f
+Cw_xm2 xm2 VSS 2f
+*** common-mode compensation of CMFB1/CMFB2: 1 pF from each resonator node
+*** to VSS makes the n1/n2 common-mode poles dominant. Without them the
+*** common mode of n1 and n2 went rail to rail at about 1.6 MHz after the
+*** supply ramp in the whole chain (the floating 24 pF add nothing to the
+*** common mode). Differentially the two 1 pF in series add 0.5 pF to 24 pF.
+XCM1P n1p VSS cap_cmim w=26u l=26u ; 1.0 pF, CM pole of n1
+XCM1N n1n VSS cap_cmim w=26u l=26u ; 1.0 pF
+XCM2P n2p VSS cap_cmim w=26u l=26u ; 1.0 pF, CM pole of n2
+XCM2N n2n VSS cap_cmim w=26u l=26u ; 1.0 pF
+.ends cf_selamp

@@ -1,0 +1,76 @@
+# Design failures met on the way
+
+Each entry: what failed, its cause, its fix. Figures name the run (bench,
+corner) that showed them; all are from the schematic (no block is drawn yet).
+
+## Selective amplifier (cf_selamp)
+
+1. **Common mode latched near VDD.** With CMFB1/CMFB2 acting on the bottom
+   sinks, the first operating point settled with n1 and n2 at 1.17 V: the
+   transconductors' pairs and gain cells were off, and nothing sank the
+   ITUNE-tracking top currents. *Cause:* a second stable state of the CM loop.
+   *Fix:* the CMFBs drive the top sources; the ITUNE-tracking part of the top
+   current (0.91 uA) stays below what the bottom can sink.
+2. **CMFB mirror 41% off, 80 mV CM error.** *Cause:* the mirror's drains sat
+   0.6 V apart, and this kit's weak-inversion NMOS has an Early voltage of
+   only 1-2 V. *Fix:* a cascode on the mirror.
+3. **Q = 8.5 instead of 10 (selamp_ac, tt).** *Cause:* plain NMOS cascodes
+   (gm/gds ~ 30 in weak inversion) left ~57 nS on each resonator node, 10% of
+   g4 (review R3). *Fix:* regulated cascodes (a 0.125 uA booster a side):
+   Q = 9.65.
+4. **g compressed 32% at +-0.35 V (gm_dc, tt).** *Cause:* the cascodes'
+   standing current (1.25 uA) was below the transconductor's 1.1 uA peak
+   output plus margin, so they cut off. *Fix:* 1.75 uA standing.
+5. **Wide single-finger PMOS raised |VT|:** VSG at 0.5 uA went from 0.28 V to
+   0.48 V at W/L = 100/1 in one finger. *Fix:* fingers of 10 um or less.
+6. **Hand formula of Q** must use gm_Q/(gm_D + gds_D) of the gain cell, not
+   the plain ratio.
+7. **ss_cold at the lock code (53), full swing:** the n2 common mode collapses
+   (0.354 V against VCM2 = 0.45 V) and a cascode goes 414 mV into triode; the
+   V-to-I tails have no headroom at 1.14 V cold. *Open:* corners are the next
+   work.
+
+## Modulators, op-amp, low-pass filter
+
+8. **No MOS capacitor for the LPF's C1.** *Cause:* the kit's thin-oxide lv
+   devices leak 32 nA per 2500 um^2 at 0.65 V at tt (208 nA at ff_hot); the
+   MOhm network can't carry that. *Fix:* one floating MIM C1 between the two
+   sides' nodes (same response with 155 pF in all instead of 522 pF); LPF area
+   about 0.12 mm^2 against the 0.1 mm^2 target.
+9. **opamp_dc first read 0.4 V of offset and 57 dB.** *Cause:* a node with
+   only capacitors on it: the operating point failed and silently became a
+   transient one. *Fix:* a DC path on that node in the bench (an inductor in
+   the DC feedback, so the input gate current doesn't shift it).
+10. **LPF corner at 210 Hz.** *Cause:* adding to C1 raises Q more than it moves
+    the corner. *Fix:* a small extra unit in C2 and its copy.
+11. **The op-amp's PMOS input pair (2500 um^2) did not fit at ss_cold** with
+    the input near 0.7 V (tail under 0.1 V). *Fix:* an NMOS pair of 7000 um^2
+    a device (R8's NMOS alternative) in weak inversion.
+
+## Calibration logic, clock driver, comparator
+
+12. **StrongARM offset from its SR latch.** *Cause:* a NAND SR latch hung
+    straight on the latch nodes loaded them by its state: 5-20 mV of offset
+    toward the last decision, and both +-5 mV inputs read 1 (sacomp_tr).
+    *Fix:* two identical kit inverters, then a NOR SR latch.
+13. **The Icarus reset test gave X** with `logic rst_n = 0` at declaration (no
+    negedge, so the asynchronous reset never fired). Under d_cosim the inputs
+    arrive as an x-to-0 edge. Matters for the reset test to come.
+
+## Benches and tools (ngspice, d_cosim, signoff)
+
+14. **d_cosim ran with no logic** ("Unable to open input file", "mismatched
+    input counts 10/0") for 10 minutes. *Cause:* `sim_args` without `$ROOT/`:
+    signoff links only paths under the root. *Fix:* `$ROOT/build/rtl/...`.
+15. **d_cosim's vector order:** ivlng takes each vector's nodes most
+    significant bit first; a list from bit 0 up put clk on code_in[5].
+    *Fix:* the harness lists them MSB first.
+16. **Icarus's libvvp runs once a process:** alterparam plus reset can't
+    restart the logic. *Fix:* a second reset pulse in the same transient.
+17. **ngspice control language:** `<` and `>` in `let` are file redirections
+    (use `lt`, `gt`); `log()` is the natural log (use `log10`); `ac lin 2`
+    gives one point (use three); a one-point vector can't be indexed; after
+    `noise` the spectrum plot is the current one; `{vdd}` is not expanded in
+    `.control` (the decks use `.csparam`).
+18. **cal_cosim took 7 minutes for 5.9 ms** with `tran 20n`: the step cap.
+    *Fix:* tmax 1 us.
