@@ -20,11 +20,14 @@ rtl: $(COSIM_VVP)
 sim: rtl
 	$(SIGNOFF) sim signoff/chopfront.toml chain --corner tt --samples 0
 
-blocks: rtl
-	@set -e; for b in $(BLOCK_BENCHES); do \
-	  echo "== block bench $$b (tt)"; \
-	  $(SIGNOFF) sim signoff/chopfront.toml $$b --corner tt --samples 0; \
-	done
+# block benches run side by side (one ngspice thread each), each in its own
+# run folder
+blocks: $(addprefix block-,$(BLOCK_BENCHES))
+
+block-%: rtl
+	@$(SIGNOFF) sim signoff/chopfront.toml $* --corner tt --samples 0 --out build/blocks/$* \
+	  > build/blocks-$*.log 2>&1 || { cat build/blocks-$*.log; exit 1; }
+	@echo "== block bench $* (tt)"; cat build/blocks-$*.log
 
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off, and
 # SIGNOFF OPEN exits 0 with every failure on signoff/pending.
@@ -38,7 +41,9 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-test: rtl blocks signoff
+test: rtl
+	$(MAKE) --no-print-directory -j8 blocks
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

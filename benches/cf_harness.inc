@@ -1,6 +1,7 @@
 * cf_harness.inc: the bench around cf_top shared by the whole-chain decks
 * (chain, fullscale, offset). Architecture, "Bench conditions (every bench)":
-*  - VDD ramps from 0 to {vdd} in 20 us; rst_n rises 50 us later (70 us).
+*  - VDD ramps from 0 to {vdd} in 20 us (the deck's VDD source); rst_n rises
+*    50 us later (70 us).
 *  - VREF = {vref} through 1 kOhm; IBIAS = 1.00 uA*(T/300.15 K) from VDD
 *    (a B-source of temper, so it counts in supply power), following the ramp.
 *  - CLK 80 kHz, 5 ns edges, through a kit inverter; it stops after

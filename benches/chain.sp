@@ -3,8 +3,12 @@
 * Sequence (architecture, "Figures and their benches"):
 *   0..~5.7 ms   power-up, reset, calibration (CAL = 1, test input), Vtc = +1 mV
 *   +1 mV level  OUT - VOCM averaged over 20 chopping periods (1 ms) after
-*                {tset} of settling from the end of calibration
-*   -1 mV level  the same after the step
+*                5.5 ms of settling from the end of calibration (OUT starts
+*                near VOCM: the demodulator is open during calibration)
+*   -1 mV level  the same after the step, 6.5 ms of settling
+* The LPF (200 Hz, Q ~ 0.7) settles as exp(-t/1.13 ms): 5.5 ms leaves 0.8% of
+* the 85 mV first step, 6.5 ms 0.5% of the 170 mV second one, so the gain
+* reads within about 0.5% (0.04 dB).
 *   ring-down    the clock stops; the resonator rings at the locked code's f0,
 *                read at the followers' outputs (extrema of the derivative, free
 *                of the settling DC), corrected from fd to f0 with the measured Q
@@ -12,9 +16,9 @@
 * Prints gain_db (signed: a negative dB means the chain inverted), t_cal_ms,
 * f0_err_pct, p_uw, code, cal_fail, and helpers (gain_vv, f0_khz, q_ring).
 
-.param tcal=5.75m tset=7m tavg=1m
-.param t1a={tcal+tset} t1b={tcal+tset+tavg}
-.param t2a={t1b+tset} t2b={t1b+tset+tavg}
+.param tcal=5.75m tset1=5.5m tset2=6.5m tavg=1m
+.param t1a={tcal+tset1} t1b={tcal+tset1+tavg}
+.param t2a={t1b+tset2} t2b={t1b+tset2+tavg}
 .param nclk={floor(t2b/12.5u)}
 .param tend={t2b+0.35m}
 

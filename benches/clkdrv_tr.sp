@@ -1,18 +1,22 @@
 * clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
 *
 * CHI, CHQ: 20 kHz squares in quadrature (5 ns edges) through kit buffers,
-* CAL high; 30 fF on every output (a few small transmission gates).
+* CAL high from 2 us to 30 us, then low; 30 fF on every output (a few small
+* transmission gates).
 * Prints: dead_i_r_ns / dead_i_f_ns (PI2 falls to PI1 rises at CHI's rise;
 * PI1 falls to PI2 rises at CHI's fall, 50% points), the same for Q,
 * skew_i_ps (PI1 rise to PI1B fall), t_r_ns, t_f_ns (PI1 10-90%),
-* calb_ok (CALB low while CAL high), q_pc (supply charge a 50 us period, pC).
+* calb_ok (CALB low while CAL high), pq_hold_ok (PQ1 and PQ2 both low while
+* CAL is high: the demodulator open during calibration), q_pc (supply charge
+* a 50 us period, pC). The Q dead times are read at CHQ's edges after CAL
+* has fallen (second edges of each phase).
 
 VDD vdd 0 {vdd}
 VDUT vdut 0 {vdd}
 VSS vss 0 0
 VI si 0 pulse(0 {vdd} 5u 5n 5n 24.995u 50u)
 VQ sq 0 pulse(0 {vdd} 17.5u 5n 5n 24.995u 50u)
-VC sc 0 pwl(0 0 2u 0 2.005u {vdd})
+VC sc 0 pwl(0 0 2u 0 2.005u {vdd} 30u {vdd} 30.005u 0)
 XBI chi si vdd vss sg13g2_buf_1
 XBQ chq sq vdd vss sg13g2_buf_1
 XBC cal sc vdd vss sg13g2_buf_1
@@ -26,7 +30,7 @@ C6 pq1b vss 30f
 C7 pq2 vss 30f
 C8 pq2b vss 30f
 C9 calb vss 30f
-.save v(vdd) v(pi1) v(pi1b) v(pi2) v(pi2b) v(pq1) v(pq2) v(calb) i(vdut)
+.save v(vdd) v(pi1) v(pi1b) v(pi2) v(pi2b) v(pq1) v(pq2) v(calb) v(cal) i(vdut)
 
 .control
 tran 0.2n 110u 0 1n
@@ -47,7 +51,9 @@ meas tran r1 when v(pi1) = $&v10 rise = 2
 meas tran r2 when v(pi1) = $&v90 rise = 2
 meas tran f1 when v(pi1) = $&v90 fall = 2
 meas tran f2 when v(pi1) = $&v10 fall = 2
-meas tran vcb find v(calb) at = 50u
+meas tran vcb find v(calb) at = 20u
+meas tran pq1h max v(pq1) from = 5u to = 29u
+meas tran pq2h max v(pq2) from = 5u to = 29u
 meas tran qq integ i(vdut) from = 52u to = 102u
 let dead_i_r_ns = (a2 - a1) * 1e9
 let dead_i_f_ns = (b2 - b1) * 1e9
@@ -57,6 +63,7 @@ let skew_i_ps = (s1 - a2) * 1e12
 let t_r_ns = (r2 - r1) * 1e9
 let t_f_ns = (f2 - f1) * 1e9
 let calb_ok = vcb lt 0.1
+let pq_hold_ok = (pq1h lt 0.1) * (pq2h lt 0.1)
 let q_pc = -qq * 1e12
 echo "dead_i_r_ns = $&dead_i_r_ns"
 echo "dead_i_f_ns = $&dead_i_f_ns"
@@ -66,6 +73,7 @@ echo "skew_i_ps = $&skew_i_ps"
 echo "t_r_ns = $&t_r_ns"
 echo "t_f_ns = $&t_f_ns"
 echo "calb_ok = $&calb_ok"
+echo "pq_hold_ok = $&pq_hold_ok"
 echo "q_pc = $&q_pc"
 .endc
 .end

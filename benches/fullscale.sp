@@ -2,12 +2,14 @@
 * -5 mV and +5 mV (locked rows function_tt, function). Transistors in every
 * analog block. fs_gain_db = (OUT(+5 mV) - OUT(-5 mV))/10 mV in dB, OUT read
 * against VOCM, each level averaged over 20 chopping periods (1 ms) after
-* {tset} of settling; signed (a negative dB means the chain inverted).
+* 5.5 ms (-5 mV, from OUT near VOCM at the end of calibration) and 6.5 ms
+* (+5 mV) of settling: the LPF settles as exp(-t/1.13 ms), leaving under 0.5%
+* of the 0.84 V difference; signed (a negative dB means the chain inverted).
 * Also prints the two levels (out_pos_v, out_neg_v) and the code.
 
-.param tcal=5.75m tset=7m tavg=1m
-.param t1a={tcal+tset} t1b={tcal+tset+tavg}
-.param t2a={t1b+tset} t2b={t1b+tset+tavg}
+.param tcal=5.75m tset1=5.5m tset2=6.5m tavg=1m
+.param t1a={tcal+tset1} t1b={tcal+tset1+tavg}
+.param t2a={t1b+tset2} t2b={t1b+tset2+tavg}
 .param nclk={floor(t2b/12.5u)+4}
 .param tend={t2b}
 

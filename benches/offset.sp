@@ -5,8 +5,11 @@
 * logic calibrates from power-up and then holds the code (as a loaded code).
 * Sequence:
 *   calibration        Vtc = 0 (the input modulator takes the test input)
-*   vos at {vdd}       OUT - VOCM over 20 chopping periods (1 ms) after 11 ms
-*                      of settling from the end of calibration
+*   vos at {vdd}       OUT - VOCM over 20 chopping periods (1 ms) after 5.5 ms
+*                      of settling from the end of calibration (OUT starts near
+*                      VOCM: the demodulator is open during calibration; the
+*                      LPF settles as exp(-t/1.13 ms): 5.5 ms leaves <1% of a
+*                      few-mV offset step)
 *   1.14 V, 1.32 V     VDD stepped (10 us ramps), code held; 3 ms settling each
 *   gain               back at {vdd}, Vtc = +1 mV; 4 ms settling: the gain of
 *                      this run refers the offsets to the input
@@ -17,7 +20,7 @@
 * signed helpers vos_signed_uv, vos_114_uv, vos_132_uv, gain_vv, code.
 
 .param tcal=5.75m tavg=1m
-.param ta0={tcal+11m}  tb0={ta0+tavg}
+.param ta0={tcal+5.5m} tb0={ta0+tavg}
 .param ta1={tb0+3m}    tb1={ta1+tavg}
 .param ta2={tb1+3m}    tb2={ta2+tavg}
 .param ta3={tb2+4m}    tb3={ta3+tavg}

@@ -19,7 +19,8 @@
 * Q = 10 at 20 kHz, PMOS followers) -> cf_chopout (CHQ phases) -> cf_lpf (MFB
 * 200 Hz) -> OUT. The comparator cf_sacomp samples the followers at CMPCLK.
 * Estimated wire loads on this level's nets until drawn: 2 fF a net, 10 fF on
-* clock and resonator-output nets.
+* the followers' outputs; the clock-phase nets carry theirs in cf_clkdrv and
+* the modulators (10 fF at each end).
 .subckt cf_top VDD VSS INP INN VCMI OUT VOCM VREF IBIAS CHI CHQ CAL CMPCLK
 + D5 D4 D3 D2 D1 D0 CMP
 
@@ -56,13 +57,4 @@ Cw_dp dp VSS 2f
 Cw_dn dn VSS 2f
 Cw_fp fp VSS 10f
 Cw_fn fn VSS 10f
-Cw_pi1 pi1 VSS 10f
-Cw_pi1b pi1b VSS 10f
-Cw_pi2 pi2 VSS 10f
-Cw_pi2b pi2b VSS 10f
-Cw_pq1 pq1 VSS 10f
-Cw_pq1b pq1b VSS 10f
-Cw_pq2 pq2 VSS 10f
-Cw_pq2b pq2b VSS 10f
-Cw_calb calb VSS 10f
 .ends cf_top

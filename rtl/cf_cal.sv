@@ -50,7 +50,9 @@ module cf_cal (
     // degrees at lock (n2 integrates n1, chain non-inverting, TP > TN), so at
     // chop_q's rising edge (a quarter period after chop_i's) the sample is
     // ~ sin(phase error): with f0 below 20 kHz the lag exceeds 90 degrees and
-    // OUTP < OUTN, i.e. cmp = 0. Fixed from the first whole-chain run.
+    // OUTP < OUTN, i.e. cmp = 0. Confirmed by the first whole-chain run
+    // (benches/chain.sp at tt, transistors, logic in d_cosim): with 0 the
+    // SAR landed on code 31 and the ring-down read f0 = 19.99 kHz.
     localparam logic F0_LOW_LEVEL = 1'b0;
 
     localparam int unsigned WAIT0_PERIODS = 16;  // settling before the MSB

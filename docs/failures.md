@@ -30,6 +30,22 @@ corner) that showed them; all are from the schematic (no block is drawn yet).
    V-to-I tails have no headroom at 1.14 V cold. *Open:* corners are the next
    work.
 
+8a. **Common mode of n1/n2 rang rail to rail at ~1.6 MHz after power-up in
+    the whole chain** (first chain run at tt: about 5 ns time steps throughout,
+    n1p swinging 0.04-0.93 V; the block benches start from .op and didn't
+    show it). *Cause:* the CMFB loops had no dominant pole: the 24 pF are
+    floating and add nothing to the common mode, so the mirror and gate poles
+    of the CMFB path were as slow as the node. *Fix:* 1 pF cap_cmim from each
+    of n1p, n1n, n2p, n2n to VSS (CM dominant poles; 0.5 pF more
+    differentially, f0 -2%). A second pass met the same ringing once more
+    with long-L CMFB top sources (their gate capacitance), kept at l=4.
+8b. **Noise 269 nV/rtHz against 60 (noise, tt).** *Cause:* each
+    transconductor is a V-to-I converter (1.26 MOhm, two tail sources) into a
+    x7.7 translinear gain cell: the gain cell multiplies the converter's and
+    its own diodes' noise; g2 weighs as much as g3. A second pass cut it to
+    226-229 and the block current from 28.9 to 24 uA; the row stays open
+    (docs/attempts/noise.md).
+
 ## Modulators, op-amp, low-pass filter
 
 8. **No MOS capacitor for the LPF's C1.** *Cause:* the kit's thin-oxide lv
@@ -72,5 +88,19 @@ corner) that showed them; all are from the schematic (no block is drawn yet).
     gives one point (use three); a one-point vector can't be indexed; after
     `noise` the spectrum plot is the current one; `{vdd}` is not expanded in
     `.control` (the decks use `.csparam`).
+17a. **adc_bridge with in_low < in_high counted every clock edge twice.** The
+    first chain run calibrated in 2.8 ms instead of 5.6 ms and landed on code
+    60. *Cause:* between the two thresholds the bridge outputs an unknown
+    state, and for Icarus both 0->x and x->1 are posedges. *Fix:* one
+    threshold, in_low = in_high = vdd/2.
+17b. **The whole chain simulated at 3.5 to 6 minutes a millisecond** (first
+    runs at tt), which puts a 22 ms chain bench past an hour. *Causes found by
+    counting time points:* the CM ringing above (x7); the clock driver's
+    delay chains (four dlygate4sd3 cells a chain: about 220 time points at
+    each clock edge, then 80 with NAND pairs and inverters), and 158 DAC unit
+    devices (one PSP evaluation each, every iteration). *Fixes:* CMFB
+    compensation; a cross-coupled NOR clock driver (3 gates in series); each
+    DAC bit one device of 2**k unit fingers (17 devices; the kit's mismatch
+    scales with the device's whole W*L, so the draw is that of its units).
 18. **cal_cosim took 7 minutes for 5.9 ms** with `tran 20n`: the step cap.
     *Fix:* tmax 1 us.
