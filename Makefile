@@ -5,11 +5,13 @@
 #   make blocks the design-review block benches at tt
 #   make test   build, block benches, `signoff run` on each configuration in
 #               signoff/, then print signoff/pending
+#   make offset the offset bench at tt and its 8 mismatch samples (outside CI:
+#               nine whole-chain runs of about 28 ms each; see sweeps/offset.toml)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim
 
-.PHONY: all rtl sim blocks test signoff pending clean
+.PHONY: all rtl sim blocks test signoff pending offset clean
 
 all: rtl
 
@@ -44,6 +46,9 @@ pending:
 test: rtl
 	$(MAKE) --no-print-directory -j8 blocks
 	$(MAKE) --no-print-directory signoff
+
+offset: rtl
+	$(SIGNOFF) sim sweeps/offset.toml offset --corner tt --samples 8 -j 9 --out build/sweeps/offset
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@
 *   f0_hand = g/(4 pi C), g = sqrt(g2 g3) per device from the operating point
 *     (V-I converter 2/(R + 1/gmPa + 1/gmPb) times the gain cell's
 *     gmQ/(gmD+gdsD), the diodes' conductance),
-*     C = 8 x 3.0 pF cap_cmim read from a copy at this corner, R from an rppd
+*     C = 8 x 3.0 pF cap_cmim plus the two 1 pF common-mode capacitors in
+*     series (0.5 pF across the pair), read from a copy at this corner, R from an rppd
 *     copy held at the cell resistor's potential;
 *   gpk_hand = (g_in/2) Q / (2 pi f C), g_in = gm of one input side.
 .param code=32
@@ -58,6 +59,8 @@ XCk5 cc 0 cap_cmim w=44.72u l=44.72u
 XCk6 cc 0 cap_cmim w=44.72u l=44.72u
 XCk7 cc 0 cap_cmim w=44.72u l=44.72u
 XCk8 cc 0 cap_cmim w=44.72u l=44.72u
+Vcm ccm 0 dc 0 ac 1
+XCk9 ccm 0 cap_cmim w=26u l=26u
 .control
 set pi=3.14159265
 set sfx="_khz"
@@ -90,7 +93,7 @@ let f0v = f0
 set qs = "$&qv"
 set f0s = "$&f0v"
 ac lin 1 20k 20k
-let c = imag(-i(vcc))/(2*$pi*20k)
+let c = imag(-i(vcc))/(2*$pi*20k) + 0.5*imag(-i(vcm))/(2*$pi*20k)
 set cs = "$&c"
 op
 let r = 0.01/abs(i(vrc))

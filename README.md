@@ -41,7 +41,44 @@ ngspice's d_cosim.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic: hand-written transistor netlists of every
+analog block with estimated wire loads (no block is drawn or extracted yet),
+the calibration logic in d_cosim. Each names the bench and corner that made
+it (`signoff sim signoff/chopfront.toml BENCH --corner C`, or the CI run).
+
+| figure | limit | tt | ss_cold (1.14 V, -20 C) | ff_hot (1.32 V, 85 C) | bench |
+|---|---|---|---|---|---|
+| chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.16 | 37.14 | 38.99 | chain |
+| gain, -5 mV to +5 mV (dB) | 35.5 .. 40.5 | 38.26 | 37.13 | 38.99 | fullscale |
+| calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain |
+| lock error, ring-down f0 (%) | <= 2 | 0.04 (19.991 kHz) | 0.26 | 0.32 | chain |
+| calibrated code (0..63), cal_fail | - | 31, 0 | 48, 0 | 22, 0 | chain |
+| supply power after calibration (uW) | <= 40 at tt | 35.1 | 29.4 | 45.6 | chain |
+| input noise, estimate (nV/rtHz) | <= 60 | **229.1** (missed) | no value (.noise op fails) | **234.6** | noise |
+| input offset, 8 samples (uV) | <= 25 (extracted core) | OFFSET_ROW | - | - | offset (make offset) |
+| offset shift 1.14 -> 1.32 V (uV) | <= 30 | SHIFT_ROW | - | - | offset (make offset) |
+| offset at tt, no mismatch (uV) | 5 (stretch) | OFFSET_TYP | - | - | offset (make offset) |
+| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | RIPPLE_ROW | - | - | offset (make offset) |
+
+Block figures at tt (`make blocks`, schematic):
+
+| block bench | figures |
+|---|---|
+| selamp_ac (R1, R3, R5) | f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63; Q 9.71 / 9.74 / 9.79; peak gain n2/in 47.07 at code 32 against (g_in/2)Q/(2 pi f C) = 47.03; g/(4 pi C) = 20.96 kHz against 20.18 measured (parasitic capacitance); follower gain 0.973 |
+| gm_dc (R2) | g = 6.24 uS a device; g2 linear within 4.1%, g3 within 6.5% over +-0.35 V (target 5%); 0.25% / 0.38% over +-0.175 V |
+| selamp_op (R4) | smallest VDS - VDSsat at full scale 30.5 mV (target 50 mV, at ss_cold 1.14 V: not yet run there); n2 0.290 V peak differential; VOCM 0.715 V; cf_selamp 23.95 uA |
+| selamp_noise | cf_selamp alone 206 nV/rtHz input-referred at 20 kHz before the pi/(2 sqrt 2) factor, with its breakdown |
+| opamp_dc | A0 73.1 dB, unity gain 91.5 kHz, 60.2 deg in unity gain, 3.38 uA |
+| lpf_ac | DC gain 2.199, corner 200.4 Hz, 90.5 dB down at 40 kHz |
+| chop_sw | switch path 1.29 kOhm, 0.71 fC into 2 pF a switching |
+| sacomp_tr | right at +-5 mV, 0.68 ns decision, 0.10 pC a decision |
+| clkdrv_tr | dead time 0.22 ns (I), 0.32 ns (Q), PQ phases held low in calibration |
+| cal_cosim | the logic alone lands on codes 37 and 5 exactly, 5.60 ms |
+
+CI: CI_WALL. The architecture aimed at 30 minutes; a whole-chain run takes
+about 67 minutes (20 ms simulated, eight runs side by side), so the offset
+bench's nine runs are a sweep outside CI (`make offset`, docs/failures.md).
+
 
 ## Commands
 

@@ -102,5 +102,21 @@ corner) that showed them; all are from the schematic (no block is drawn yet).
     compensation; a cross-coupled NOR clock driver (3 gates in series); each
     DAC bit one device of 2**k unit fingers (17 devices; the kit's mismatch
     scales with the device's whole W*L, so the draw is that of its units).
+17c. **CI can't hold the whole-chain benches in 30 minutes.** After the fixes
+    of 17b a whole-chain run still costs about 800 time points a chopping
+    period (each CHI/CHQ edge ~110 points through the kit buffer and the clock
+    driver at reltol 1e-4, each 80 kHz clock edge ~30-40) at ~2 ms a Newton
+    iteration for ~270 PSP devices: 2.4 minutes a simulated ms alone, 3.3 with
+    eight runs side by side. chain and fullscale (20 ms each) took 67 minutes
+    a run at tt; the offset bench (28 ms, nine runs) would need over two
+    hours more. *Fix for now:* the offset bench is a sweep outside CI
+    (sweeps/offset.toml, `make offset`), its rows stand in signoff/pending
+    with the sweep's figures; tried and dropped: slower bridge edges, kit
+    inverters in place of buffers, extra wire loads (3% or worse). *Open:*
+    a cheaper offset method (the model for long records, as the
+    specification allows) is the next work.
+17d. **.noise at ss_cold: the operating point does not converge** (gmin and
+    source stepping fail, NaN node voltages; noise bench, ss_cold). The
+    transient benches at ss_cold start from the supply ramp and run. *Open.*
 18. **cal_cosim took 7 minutes for 5.9 ms** with `tran 20n`: the step cap.
     *Fix:* tmax 1 us.
