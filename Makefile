@@ -1,39 +1,44 @@
-# chopfront: build from source, run the main simulation, run the tests.
-#   make        build the calibration logic for d_cosim (Icarus)
-#   make sim    the whole chain at tt from power-up: gain, calibration time,
-#               lock error, code (transistors, logic in d_cosim)
-#   make blocks the design-review block benches at tt
-#   make test   build, block benches, `signoff run` on each configuration in
-#               signoff/, then print signoff/pending
-#   make offset the offset bench at tt and its 8 mismatch samples (outside CI:
-#               nine whole-chain runs of about 28 ms each; see sweeps/offset.toml)
+# chopfront: build from source, main simulation, tests
+
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := cf_chopin cf_chopout cf_selamp
+GDS := $(DRAWN:%=build/gds/%.gds)
 BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim
+CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 
-.PHONY: all rtl sim blocks test signoff pending offset clean
+.PHONY: all rtl layout sim test unit kitrules signoff pending blocks crossings offset-samples clean
 
-all: rtl
+all: rtl layout
 
 include rtl/Makefile.inc
 
 rtl: $(COSIM_VVP)
 
-sim: rtl
+# layouts: KLayout Python from the kit's PCells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/pcells.py
+	$(KLAYOUT) -r layout/$*.py -rd out=$@
+
+# main job: the whole front end at tt from power-up, calibration in d_cosim
+sim: rtl layout
 	$(SIGNOFF) sim signoff/chopfront.toml chain --corner tt --samples 0
 
-# block benches run side by side (one ngspice thread each), each in its own
-# run folder
-blocks: $(addprefix block-,$(BLOCK_BENCHES))
+# short tests of the project's own scripts
+unit:
+	tclsh tests/decks_test.tcl
+	$(PYTHON_EXE) tests/test_kitrules.py
 
-block-%: rtl
-	@$(SIGNOFF) sim signoff/chopfront.toml $* --corner tt --samples 0 --out build/blocks/$* \
-	  > build/blocks-$*.log 2>&1 || { cat build/blocks-$*.log; exit 1; }
-	@echo "== block bench $* (tt)"; cat build/blocks-$*.log
+# our own measurement of LU.b and wide-metal spacing on the drawn cells
+kitrules: layout
+	$(PYTHON_EXE) layout/kitrules.py $(GDS)
 
-# signoff's verdict is its last line; only SIGNOFF PASS is signed off, and
-# SIGNOFF OPEN exits 0 with every failure on signoff/pending.
-signoff: rtl
+# signoff's verdict is its last line: only SIGNOFF PASS is signed off, and
+# SIGNOFF OPEN exits 0 with every failure on signoff/pending
+signoff: rtl layout
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || status=1; \
@@ -43,12 +48,22 @@ signoff: rtl
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-test: rtl
-	$(MAKE) --no-print-directory -j8 blocks
+test: all
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory kitrules
 	$(MAKE) --no-print-directory signoff
 
-offset: rtl
-	$(SIGNOFF) sim sweeps/offset.toml offset --corner tt --samples 8 -j 9 --out build/sweeps/offset
+# design-review block benches at tt, outside CI; results in doc/
+blocks: rtl
+	@for b in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim signoff/chopfront.toml $$b --corner tt --samples 0 --out build/blocks/$$b || exit 1; \
+	done
+
+# the crossings of the specification's ranges, outside CI (doc/crossings.md)
+crossings: rtl layout
+	@for c in $(CROSSINGS); do for b in $(BLOCK_BENCHES) stab; do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -1,30 +1,14 @@
-* chain: the whole chopfront from power-up at this corner, calibration logic in d_cosim
-* (locked rows gain, cal_time, lock, power). Transistors in every analog block.
-* Sequence (architecture, "Figures and their benches"):
-*   0..~5.7 ms   power-up, reset, calibration (CAL = 1, test input), Vtc = +1 mV
-*   +1 mV level  OUT - VOCM averaged over 20 chopping periods (1 ms) after
-*                5.5 ms of settling from the end of calibration (OUT starts
-*                near VOCM: the demodulator is open during calibration)
-*   -1 mV level  the same after the step, 6.5 ms of settling
-* The LPF (200 Hz, Q ~ 0.7) settles as exp(-t/1.13 ms): 5.5 ms leaves 0.8% of
-* the 85 mV first step, 6.5 ms 0.5% of the 170 mV second one, so the gain
-* reads within about 0.5% (0.04 dB).
-*   ring-down    the clock stops; the resonator rings at the locked code's f0,
-*                read at the followers' outputs (extrema of the derivative, free
-*                of the settling DC), corrected from fd to f0 with the measured Q
-* Power = VDD*I(VDD) + VREF*I(VREF), averaged over the +1 mV window.
-* Prints gain_db (signed: a negative dB means the chain inverted), t_cal_ms,
-* f0_err_pct, p_uw, code, cal_fail, and helpers (gain_vv, f0_khz, q_ring).
+* chain: whole front end from power-up, calibration, gains from one input ramp, ring-down f0
+* Every read of OUT is delayed by the LPF's lag, measured on the down ramp:
+* a read at "input passes v" plus the lag sees the gain at v.
 
-.param tcal=5.75m tset1=5.5m tset2=6.5m tavg=1m
-.param t1a={tcal+tset1} t1b={tcal+tset1+tavg}
-.param t2a={t1b+tset2} t2b={t1b+tset2+tavg}
-.param nclk={floor(t2b/12.5u)}
-.param tend={t2b+0.35m}
+.param t0=5.7m r1=0.75 emax=6.5 r2=1
+.param t1={t0 + emax/r1*1m}
+.param tstop={t1 + 13.6m}
+.param tend={tstop + 0.85m}
+.param nclk={floor(tstop/12.5u)}
 
-* thermocouple: +1 mV, then -1 mV from t1b
-VTC tcp vcmi pwl(0 1m {t1b} 1m {t1b+10u} -1m)
-* no code load
+VTC tcp vcmi pwl(0 0 {t0} 0 {t1} {emax*1m} {tend} {(emax - (tend - t1)/1m*r2)*1m})
 VLOAD cload_a 0 0
 VCI0 cin0_a 0 0
 VCI1 cin1_a 0 0
@@ -32,70 +16,123 @@ VCI2 cin2_a 0 0
 VCI3 cin3_a 0 0
 VCI4 cin4_a 0 0
 VCI5 cin5_a 0 0
-
 VDD vdd 0 pwl(0 0 20u {vdd})
 .include benches/cf_harness.inc
+.include benches/cf_logic.inc
 
-.save v(out) v(vocm) v(xtop.fp) v(xtop.fn) v(cal_done) v(cal_fail)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefs) v(rsts) v(cal)
-
-.csparam pvdd={vdd} pvref={vref} ct1a={t1a} ct1b={t1b} ct2a={t2a} ct2b={t2b} ctend={tend}
+.save v(out) v(voref) v(xtop.fp) v(xtop.fn) v(cal_done) v(cal_fail)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefs) v(rsts)
+.csparam pvdd={vdd} pvref={vref} ct0={t0} ct1={t1} cr1={r1} cr2={r2} cemax={emax}
+.csparam ctstop={tstop} ctend={tend}
 
 .control
-tran 0.5u $&ctend 0 0.5u
-* calibration time from rst_n rising
+tran 0.5u $&ctend 0 0.2u
+
+* calibration: time from reset, code, cal_fail
 meas tran trst when v(rsts)=0.6 rise=1
 meas tran tdone when v(cal_done)=0.6 rise=1
 let t_cal_ms = (tdone - trst)*1e3
-* code and cal_fail after calibration, read at the kit buffers' outputs
-meas tran vd0 find v(d0) at=$&ct1a
-meas tran vd1 find v(d1) at=$&ct1a
-meas tran vd2 find v(d2) at=$&ct1a
-meas tran vd3 find v(d3) at=$&ct1a
-meas tran vd4 find v(d4) at=$&ct1a
-meas tran vd5 find v(d5) at=$&ct1a
-meas tran vfail find v(cal_fail) at=$&ct1a
+meas tran vd0 find v(d0) at=$&ct0
+meas tran vd1 find v(d1) at=$&ct0
+meas tran vd2 find v(d2) at=$&ct0
+meas tran vd3 find v(d3) at=$&ct0
+meas tran vd4 find v(d4) at=$&ct0
+meas tran vd5 find v(d5) at=$&ct0
+meas tran vfail find v(cal_fail) at=$&ct0
 let lev = 0.5*pvdd
 let code = (vd0 gt lev) + 2*(vd1 gt lev) + 4*(vd2 gt lev) + 8*(vd3 gt lev) + 16*(vd4 gt lev) + 32*(vd5 gt lev)
 let cal_fail = vfail gt lev
-* the two levels, OUT read against VOCM
-let vo = v(out) - v(vocm)
-meas tran vpos avg vo from=$&ct1a to=$&ct1b
-meas tran vneg avg vo from=$&ct2a to=$&ct2b
-let gain_vv = (vpos - vneg)/2e-3
-let gain_db = 20*log10(abs(gain_vv))*gain_vv/abs(gain_vv)
-* power after calibration
-meas tran idd avg i(vdd) from=$&ct1a to=$&ct1b
-meas tran iref avg i(vrefs) from=$&ct1a to=$&ct1b
+
+* LPF lag
+let vo = v(out) - v(voref)
+let tx0 = ct1 + cemax/cr2*1e-3
+meas tran tz when vo=0 fall=1 td=$&ct1
+let lag = tz - tx0
+
+* reads: one chopping period centred on (time the input passes v) + lag
+let tu4 = ct0 + 4/cr1*1e-3 + lag
+let tu5 = ct0 + 5/cr1*1e-3 + lag
+let tdp1 = ct1 + (cemax - 1)/cr2*1e-3 + lag
+let tdm1 = ct1 + (cemax + 1)/cr2*1e-3 + lag
+let tdm4 = ct1 + (cemax + 4)/cr2*1e-3 + lag
+let tdm5 = ct1 + (cemax + 5)/cr2*1e-3 + lag
+let a = tu4 - 25u
+let b = tu4 + 25u
+meas tran ou4 avg vo from=$&a to=$&b
+let a = tu5 - 25u
+let b = tu5 + 25u
+meas tran ou5 avg vo from=$&a to=$&b
+let a = tdp1 - 25u
+let b = tdp1 + 25u
+meas tran odp1 avg vo from=$&a to=$&b
+let a = tdm1 - 25u
+let b = tdm1 + 25u
+meas tran odm1 avg vo from=$&a to=$&b
+let a = tdm4 - 25u
+let b = tdm4 + 25u
+meas tran odm4 avg vo from=$&a to=$&b
+let a = tdm5 - 25u
+let b = tdm5 + 25u
+meas tran odm5 avg vo from=$&a to=$&b
+
+* gains, signed dB (negative if the chain inverts)
+let g11 = (odp1 - odm1)/2e-3
+let g45 = (ou5 - ou4)/1e-3
+let g54 = (odm4 - odm5)/1e-3
+let gfs = (ou5 - odm5)/10e-3
+let gain_db = 20*log10(abs(g11))*g11/abs(g11)
+let fs_db = 20*log10(abs(gfs))*gfs/abs(gfs)
+let hi_db = 20*log10(abs(g45))*g45/abs(g45)
+let lo_db = 20*log10(abs(g54))*g54/abs(g54)
+let fs_gain_db = fs_db
+if abs(hi_db - 38) gt abs(fs_gain_db - 38)
+  let fs_gain_db = hi_db
+end
+if abs(lo_db - 38) gt abs(fs_gain_db - 38)
+  let fs_gain_db = lo_db
+end
+
+* power after calibration, input near zero
+let pa = ct1 + (cemax - 0.5)/cr2*1e-3
+let pb = ct1 + (cemax + 0.5)/cr2*1e-3
+meas tran idd avg i(vdd) from=$&pa to=$&pb
+meas tran iref avg i(vrefs) from=$&pa to=$&pb
 let p_uw = -(idd*pvdd + iref*pvref)*1e6
-* ring-down after the clock stops (20 us after the last clock edge): the
-* response is a constant plus one damped sinusoid; its derivative's zeros are
-* the extrema, spaced by exactly half the damped period.
-let tstop = ct2b + 20u
+
+* ring-down with the clock stopped, read where n2 is under 50 mV: the
+* derivative's zeros are the extrema, half a damped period apart
+let tr = ctstop + 0.5m
 let vr = v(xtop.fp) - v(xtop.fn)
 let dvr = deriv(vr)
-meas tran tn1 when dvr=0 rise=1 td=$&tstop
-meas tran tn4 when dvr=0 rise=4 td=$&tstop
+meas tran tn1 when dvr=0 rise=1 td=$&tr
+meas tran tn4 when dvr=0 rise=4 td=$&tr
 meas tran tx1 when dvr=0 fall=1 td=$&tn1
 meas tran tx4 when dvr=0 fall=4 td=$&tn1
 meas tran vn1 find vr at=$&tn1
 meas tran vn4 find vr at=$&tn4
 meas tran vx1 find vr at=$&tx1
 meas tran vx4 find vr at=$&tx4
-* damped frequency over 3 periods; Q from the decay of the peak-to-peak
-* swing over the same 3 periods, exp(3*pi/Q); f0 = fd/sqrt(1 - 1/(4Q^2))
 let fd = 3/(tn4 - tn1)
 let q_ring = 3*pi/ln((vx1 - vn1)/(vx4 - vn4))
 let f0_khz = fd/sqrt(1 - 1/(4*q_ring*q_ring))/1e3
 let f0_err_pct = abs(f0_khz/20 - 1)*100
+let ring_mv = (vx1 - vn1)*1e3
+
 echo "gain_db = $&gain_db"
-echo "gain_vv = $&gain_vv"
+echo "fs_gain_db = $&fs_gain_db"
+echo "fs_full_db = $&fs_db"
+echo "fs_top_db = $&hi_db"
+echo "fs_bottom_db = $&lo_db"
+let lag_ms = lag*1e3
+echo "lpf_lag_ms = $&lag_ms"
 echo "t_cal_ms = $&t_cal_ms"
 echo "f0_err_pct = $&f0_err_pct"
 echo "f0_khz = $&f0_khz"
 echo "q_ring = $&q_ring"
+echo "ring_pp_mv = $&ring_mv"
 echo "p_uw = $&p_uw"
 echo "code = $&code"
 echo "cal_fail = $&cal_fail"
+rusage all
 .endc
 .end

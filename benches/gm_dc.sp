@@ -16,7 +16,7 @@ Vref vr 0 {vref}
 Rref vr vrefp 1k
 Vcal cali 0 0
 Xbcal cal cali vdd 0 sg13g2_buf_1
-Xref 0 vrefp cal tp tn vcmi vcm1 vcm2 cf_refdiv
+Xref 0 vrefp cal tp tn vcmi vcm1 vcm2 voref cf_refdiv
 Vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}

@@ -1,24 +1,26 @@
-* lpf_ac: cf_lpf DC gain k, -3 dB frequency, attenuation at 40 kHz
-* Input: ideal differential source VD around VOCM = 0.65 V (input CM 0.65 V);
-* VOCM from an ideal source. Load: 10 pF (the next ADC's input).
-* lpf_gain   = (OUT(+50 mV) - OUT(-50 mV)) / 100 mV, DC (sign kept: +k)
-* f3db_hz    = frequency where |OUT/VD| falls 3 dB below its 0.1 Hz value
-* att_40k_db = 20 log10(|H(0.1 Hz)| / |H(40 kHz)|), attenuation of the
-*              demodulator's 40 kHz ripple relative to the DC gain (positive)
+* lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM
+* Inputs around the followers' common mode 0.70 V, VOREF 0.55 V through the
+* 20 kOhm of its divider tap; OUT and FB joined as in cf_top.
 .include cells/cf_lpf.spice
 VDD vdd 0 {vdd}
 * bias: PTAT current sunk out of IB (the cf_bias contract)
 BIB ib 0 I=0.5u*(temper+273.15)/300.15
-VOCM vocm 0 0.65
+VCM cm 0 0.70
+VOR vor 0 0.55
+RVOR vor voref 20k
 VD vd 0 dc 0 ac 1
-EP inp vocm vd 0 0.5
-EN inn vocm vd 0 -0.5
-XLPF vdd 0 inp inn vocm out ib cf_lpf
+EP inp cm vd 0 0.5
+EN inn cm vd 0 -0.5
+XLPF vdd 0 inp inn voref out out ib cf_lpf
 CL out 0 10p
 .control
-dc VD -0.05 0.05 0.1
-let lpf_gain = (v(out)[1] - v(out)[0])/0.1
+dc VD -0.05 0.05 0.05
+let lpf_gain = (v(out)[2] - v(out)[0])/0.1
+* OUT - VOREF at zero input: op-amp offset times (1 + k), and the input CM
+* (0.15 V above VOREF) times any R2/R2' mismatch
+let out_offset_mv = (v(out)[1] - v(voref)[1])*1e3
 echo "lpf_gain = $&lpf_gain"
+echo "out_offset_mv = $&out_offset_mv"
 ac dec 50 0.1 1Meg
 let hdb = db(v(out))
 meas ac h_dc_db find hdb at=0.1

@@ -1,13 +1,6 @@
-* selamp_op: operating-point table of cf_selamp at full scale (R4).
-* A 20 kHz square of +-5 mV (as cf_chopin gives for a 5 mV thermocouple)
-* through the thermocouple's 700/300 Ohm into INP-INN, at code 29 (f0 nearest
-* 20 kHz at tt), for 1.2 ms (7.5 resonator time constants of 159 us); then
-* the minimum over the last chopping period of vds - vdss of every device of
-* cf_selamp.  Prints vds_margin_min_mv and the device (echo line), the same
-* for diode-connected devices, the swings, the CM voltages and the supply
-* current of cf_selamp (own VDD source).  Real cf_bias, cf_idac, cf_refdiv.
-* Typed out by tools/gen_selamp_op.py from the cell's device list.
-.param code=29
+* selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz
+* Typed out by tools/gen_selamp_op.tcl from the cell's device list.
+.param code=32
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Bib vdd ibias I=1u*(temper+273.15)/300.15
@@ -18,7 +11,7 @@ Vref vr 0 {vref}
 Rref vr vrefp 1k
 Vcal cali 0 0
 Xbcal cal cali vdd 0 sg13g2_buf_1
-Xref 0 vrefp cal tp tn vcmi vcm1 vcm2 cf_refdiv
+Xref 0 vrefp cal tp tn vcmi vcm1 vcm2 voref cf_refdiv
 Vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
@@ -33,7 +26,7 @@ Xbf1 d1 b1 vdd 0 sg13g2_buf_1
 Xbf0 d0 b0 vdd 0 sg13g2_buf_1
 Xdac vdd 0 iref d5 d4 d3 d2 d1 d0 itune cf_idac
 * chopped full-scale input: +-5 mV square, 20 kHz, 100 ns edges
-Vtc tcp vcmi pulse(-5m 5m 0 100n 100n 24.9u 50u)
+Vtc tcp vcmi dc 0 ac 1 pulse(-5m 5m 0 100n 100n 24.9u 50u)
 Rtp tcp inp 700
 Rtn vcmi inn 300
 Xdut vdds 0 inp inn outp outn vocm vcm1 vcm2 ibsel itune cf_selamp
@@ -92,9 +85,51 @@ Con outn 0 50f
 .save @n.xdut.xpfop.nsg13_lv_pmos[vdss] @n.xdut.xpfon.nsg13_lv_pmos[vds] @n.xdut.xpfon.nsg13_lv_pmos[vdss] @n.xdut.xfp.nsg13_lv_pmos[vds]
 .save @n.xdut.xfp.nsg13_lv_pmos[vdss] @n.xdut.xfn.nsg13_lv_pmos[vds] @n.xdut.xfn.nsg13_lv_pmos[vdss]
 .control
+* trim search, MSB first: a bit is kept while n2 lags the input by more than
+* 90 degrees at 20 kHz (f0 low), the phase taken against the DC response.
+* optran follows every reset, which clears it: each operating point then
+* comes from a 1 ms transient from zero, because at ss_cold gmin and source
+* stepping find none at the higher codes.
+set code = 0
+set bitv = 32
+set lagk = 0
+set lagr = 0
+set sfx = "_deg"
+repeat 6
+  let trial = $code + $bitv
+  set trials = "$&trial"
+  alterparam code = $trials
+  reset
+  optran 0 0 0 1u 1m 0
+  ac lin 3 1 20k
+  let ph = cph(v(xdut.n2p) - v(xdut.n2n))*180/pi
+  let lag = ph[2] - ph[0]
+  let lag = lag - 360*(lag gt 0) + 360*(lag le -360)
+  echo "lag_c$trials$sfx = $&lag"
+  if lag lt -90
+    set code = $trials
+    set lagk = "$&lag"
+  else
+    set lagr = "$&lag"
+  end
+  let half = $bitv/2
+  set bitv = "$&half"
+end
+
+* the last kept trial is the code and the last rejected one is code + 1:
+* take whichever lags nearer 90 degrees
+let up = ($code lt 63) * (abs($lagr + 90) lt abs($lagk + 90))
+if up
+  let next = $code + 1
+  set code = "$&next"
+end
+alterparam code = $code
+reset
+optran 0 0 0 1u 1m 0
+echo "code = $code"
+
+* full scale: 1.2 ms is 7.5 resonator time constants of 159 us
 tran 0.2u 1.2m 1.15m 0.2u
-set worst = 1e9
-set worstd = 1e9
 let mmin = 1e9
 let dmin = 1e9
 let m = vecmin(@n.xdut.xpb.nsg13_lv_pmos[vds] - @n.xdut.xpb.nsg13_lv_pmos[vdss])

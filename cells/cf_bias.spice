@@ -1,20 +1,4 @@
-* cf_bias: bias distribution for the chopfront core (IHP SG13G2 LV).
-* Mirrors the bench's PTAT current IBIAS (1.00 uA at 27 C, sourced into the
-* IBIAS pin) with cascoded NMOS mirrors; nothing self-biased.
-*
-* Ports (in order):
-*   VDD VSS  supply 1.14..1.32 V
-*   IBIAS    in: 1.00 uA*(T/300.15 K) from the bench into an NMOS diode
-*            stack (pin sits at ~0.55 V at tt)
-*   IB_SEL   out: SINKS 0.50 uA (x0.50 of IBIAS) from cf_selamp's IB diode
-*   IB_OPA   out: SINKS 0.50 uA (x0.50 of IBIAS) from cf_opamp's IB diode
-*   IREF     out: SOURCES 0.125 uA (x0.125 of IBIAS) into cf_idac's diode
-* Supply current: IREF branch 0.125 uA (plus the outputs themselves).
-* Unit: NMOS finger w=2u l=8u at 0.125 uA (long L for matching and output
-* resistance; this kit's NMOS has only a few volts of Early voltage, so every
-* output is cascoded by a device whose gate is the diode stack's top).
-* Simulated: benches selamp_op / selamp_ac at tt (IB_SEL, IREF read there).
-* Junction areas/perimeters from W and ng (tools/junctions.py).
+* cf_bias: cascoded mirrors of the bench PTAT current
 
 .subckt cf_bias VDD VSS IBIAS IB_SEL IB_OPA IREF
 XNC   IBIAS IBIAS nb VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cascode diode on top of the mirror diode: IBIAS pin = VGS(cascode)+VGS(unit)

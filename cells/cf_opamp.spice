@@ -1,35 +1,4 @@
-* cf_opamp: two-stage Miller op-amp for the chopfront low-pass filter (IHP SG13G2)
-*
-* NMOS input pair (long-channel lv NMOS: |VGS| 0.06..0.2 V at 0.25 uA, so the
-* pair fits an input CM of 0.55..0.8 V from 1.14 V at ss_cold, where a PMOS
-* pair of 2500 um^2 leaves its tail under 0.1 V), PMOS mirror load, PMOS
-* common-source second stage with an NMOS current sink, Miller capacitor with
-* a series rppd resistor (zero moved into the left half-plane).
-*
-* Ports (architecture order):
-*   VDD   supply, 1.14..1.32 V
-*   VSS   ground
-*   INP   non-inverting input, CM 0.55..0.80 V (VOCM +- 65 mV in cf_lpf)
-*   INN   inverting input
-*   OUT   output, VOCM +- 0.42 V into the LPF network and 10 pF
-*   IB    bias: cf_bias sinks 0.50 uA (tt, PTAT) out of this pin; PMOS diode
-*         to VDD here (IB sits near VDD - 0.35 V)
-* Currents at tt: IB diode 0.5 uA, NMOS bias diode 0.5 uA, tail 0.5 uA,
-*   second stage 1.5 uA: 3.0 uA from VDD in all (the IB current included).
-* Simulated to size it: benches/opamp_dc.sp (tt, ss_cold, ff_hot) and
-*   benches/lpf_ac.sp (tt, ss_cold, ff_hot) with this cell inside cf_lpf.
-*   opamp_dc at tt: a0 73 dB, UGF 92 kHz, PM 60 deg (unity gain, LPF-like
-*   load), 3.38 uA (mirror ratios at unequal VDS add 0.38 uA to 3.0 uA).
-*   Mismatch, 8 fixed-seed samples at tt: sigma(Vos) ~117 uV, loads
-*   dominant (~100 uV) over the pair (~60 uV): 3 sigma ~0.35 mV, above the
-*   0.2 mV target of R8 (open: larger loads need the second stage and the
-*   compensation redone, since M5 scales with the loads).
-*   Gate current: the pair draws ~0.07 nA (tt) to ~1.3 nA (ff_hot) a device
-*   (thin oxide); cf_lpf's two sides see equal DC resistance, so equal
-*   currents cancel.
-* Offset: pair 7000 um^2 a device, loads 400 um^2 a device (review R8,
-*   3 sigma Vos <= 0.2 mV); M5 is six M4 units and MNS three MNB units, so
-*   the second stage runs at the loads' current density (no systematic offset).
+* cf_opamp: two-stage Miller op-amp of the LPF, NMOS input pair
 
 .subckt cf_opamp VDD VSS INP INN OUT IB
 

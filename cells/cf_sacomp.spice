@@ -1,35 +1,5 @@
-* cf_sacomp: clocked comparator, StrongARM latch plus NOR SR latch.
-*
-* Decides on CLK's rising edge (CLK high = evaluate, CLK low = precharge of
-* every latch node to VDD); OUT = 1 when v(INP) > v(INN) at that edge, held
-* by the SR latch until the next rising edge. No static current in either
-* clock phase: CLK low, the tail is off; after a decision one latch side is
-* at VSS with its PMOS off and the other at VDD with its NMOS off.
-*
-* Ports: VDD (1.14-1.32 V), VSS, INP, INN (input common mode 0.5-0.8 V, the
-* selective amplifier's PMOS followers), CLK (full-swing CMOS, 20 kHz),
-* OUT (full-swing CMOS, one kit buffer).
-* Bias: none (dynamic). Input offset, Pelgrom with the kit's mismatch
-* (delvto 3.9 mV um NMOS, 2.2 mV um PMOS, per device): input pair
-* 5.5 mV um / sqrt(2 um2) = 3.9 mV; the NMOS latch pair 10 mV and the PMOS
-* latch pair 5.7 mV, divided by the input stage's gain at latch onset (about
-* 3): sigma about 5 mV against the 8 mV target (review R10).
-* Simulated to size it: sacomp_tr (benches/sacomp_tr.sp), +-5 mV at CM 0.65 V:
-*   tt:      ok = 1, t_dec_ns = 0.68, q_pc = 0.103 pC, 0.5 nA with CLK low
-*   ss_cold: ok = 1, t_dec_ns = 0.94; ff_hot: ok = 1, t_dec_ns = 0.52
-*            (q_pc = 0.52 pC there, mostly 26 nA of leakage over 25 us)
-*   CM 0.5 V and 0.8 V: right at all three corners (t_dec_ns <= 1.17).
-* Offset: a ramp of 0.5 mV a decision, 20 fixed-seed mismatch samples at tt:
-*   mean 0.7 mV, sigma 5.4 mV.
-*
-*       VDD    VDD                VDD    VDD
-*        |      |                  |      |
-*   P3 -|  P5 -|(op)         (on)|- P6  |- P4      P1/P2 precharge A/B
-*        +------+---- on    op ---+------+
-*               |  N3 (g=op)  N4 (g=on) |
-*               A ---- N1 (INP)  N2 (INN) ---- B
-*                        \        /
-*                         TAIL - NT (CLK) - VSS
+* cf_sacomp: StrongARM comparator with a NOR SR latch, decides on the rising CLK edge
+
 .subckt cf_sacomp VDD VSS INP INN CLK OUT
 
 * tail switch: 2 um / 0.13 um, tens of uA peak for a ns-scale integration

@@ -1,83 +1,4 @@
-* cf_selamp: low-pass selective amplifier (Enz/Vittoz/Krummenacher 1987,
-* sec. III, Fig. 6b/7), fully differential gm-C resonator, IHP SG13G2 LV.
-*
-* Ports (in order):
-*   VDD VSS    supply, 1.14..1.32 V
-*   INP INN    chopped input, CM = VCMI ~0.30 V, +-5 mV differential
-*   OUTP OUTN  PMOS source-follower outputs of n2 (CM ~0.7 V at tt)
-*   VOCM       average of OUTP/OUTN through two matched rhigh (2.4 MOhm each)
-*   VCM1 VCM2  CMFB references of n1, n2 (gates only), ~0.50 V and ~0.45 V
-*   IB         bias in: cf_bias sinks 0.50 uA out of this pin (PMOS diode)
-*   ITUNE      tuning in: cf_idac sinks 0.84..1.41 uA (1.14 at code 32) out of this pin
-*              (PMOS diode); g2, g3, g4 all scale with it, so Q holds.
-*
-* Structure:
-*   gin: PMOS quad (2 devices a side), 1 uA a side, weak inversion, folded
-*        into NMOS cascodes at f1p/f1n.
-*   n1, n2: folded-cascode summing nodes (NMOS sink + NMOS cascode below,
-*        PMOS source + PMOS cascode above); 24 pF floating on each
-*        (two antiparallel 12 pF halves of 4 x 3.0 pF cap_cmim).
-*   g2 (n1 -> n2), g3 (n2 -> n1), g4 (n2 -> n2, damping): each is a linear
-*        V-to-I converter (PMOS pair, 0.5 uA a side, rppd 1.26 MOhm between
-*        the sources, two tail sources) feeding NMOS diodes d*a/d*b, followed
-*        by an NMOS translinear gain cell (Gilbert gain cell, weak inversion)
-*        whose tail is a copy of ITUNE.  Per device g = I_T/(I0*(R+2nUT/I0)):
-*        linear in ITUNE (tuning) while the +-0.35 V range is set by R
-*        (linearity).  g3 and g4 share one V-I converter; g4/g3 = I_T4/I_T3 =
-*        4/40 fingers, so Q = 10 at every code.  The gain cells' drains sink
-*        from the top folding nodes ft1*/ft2*.
-*   CMFB1/CMFB2: differential-difference pairs (PMOS, rhigh-degenerated,
-*        0.125 uA a device) compare n1 (n2) with VCM1 (VCM2) and set the top
-*        PMOS sources of ft1*/ft2*; nothing resistive touches n1/n2.
-*   Followers: PMOS, bulk tied to source, 0.5 uA each (gain 0.973).
-*
-* Currents at tt (code 28, ITUNE 1.05 uA): measured 23.95 uA in total
-*   (selamp_op, tt): input 2; n1 tops 2 x (2.59 CMFB + 0.84 ITUNE-tracking)
-*   = cascode standing 1.25 + g3 gain-cell half tail 2.0; n2 tops 2 x (2.81 +
-*   0.84) = 1.25 + g2 2.0 + g4 0.2; V-I tails 4 x 0.5; CMFB pairs 8 x 0.125
-*   plus mirrors 2 x 0.25; followers 2 x 0.5; boosters 4 x 0.0625; bias
-*   branches IB 0.5, ITUNE 1.05, 0.25 (nbd), 0.21 (ntd), 0.25 (vnc),
-*   0.12 (vpc), 0.25 (vq).
-* Noise (selamp_noise, tt, code 28): 203 nV/rtHz input-referred at 20 kHz
-*   (unchopped, before pi/(2 sqrt 2)); chain estimate noise.en_nv 226.
-*   Largest parts, each referred to the input: g2 and g3 about 123 each
-*   (gain-cell diodes 90, V-I tails 60, gain-cell outputs 42, rppd 29),
-*   n1/n2 tops 63/65, pair 38, n1/n2 sinks 38/28.  A current noise i at n1
-*   refers to the input as i/g_in, at n2 as (i/g_in)*sqrt(g3/g2): g2 weighs
-*   as much as g3.  PSP here gives a weak-inversion PMOS 1.8x 2qI of white
-*   noise and NMOS 1.3x, a long-L strongly inverted source 0.6..1.0x (with
-*   flicker at 20 kHz), hence the quiet units below.
-* CMFB acts on the top sources (all of the top current but an ITUNE-tracking
-*   0.84 uA): a bottom-side CMFB had a second, latched state with n1/n2 near
-*   VDD (V-I pairs off -> gain cells off -> tracking top currents unsunk).
-*   The CMFB-driven tops keep l=4: with long-L (l=16) units their gate
-*   capacitance became the CM loop's second pole and the CM of n1/n2 rang
-*   rail to rail at ~1 MHz in a transient (the .op was fine).
-* CMFB compensation: 1 pF cap_cmim from each of n1p/n1n/n2p/n2n to VSS (CM
-*   dominant poles); the whole chain's power-up ramp found a rail-to-rail
-*   ~1.6 MHz CM oscillation without them (the block benches start from .op).
-* NMOS cascodes on n1/n2 are regulated (booster XBB*): this kit's weak-
-*   inversion NMOS has gm/gds ~30, a plain cascode left ~57 nS on each node
-*   (10% of g4) and Q = 8.5.
-* Gain-cell diodes and outputs keep l=2: at l=4 (4x the gate area on the
-*   diode nodes) the extra phase of g2/g3 raised Q to 11.3/12.2/13.3 at codes
-*   0/32/63.
-* Sized with: the transconductor alone (g vs vd, g vs I_T, tt), then benches
-*   selamp_ac, gm_dc, selamp_op, selamp_noise, noise at tt: f0 20.60 kHz at
-*   code 32 (15.18 / 25.48 at 0 / 63), Q 9.73 / 9.76 / 9.81 at codes 0/32/63,
-*   peak gain n2/in 47.1; g 6.24 uS, within 4.1% (g2) and 6.5% (g3) over
-*   +-0.35 V, 0.4% over +-0.175 V (the tops' cascodes near cut-off beyond
-*   +-0.3 V); n2 0.313 V peak at full scale; smallest vds - vdsat 19 mV
-*   (XNC2P, n2 low) against the 50 mV rule.  ss_cold and ff_hot not rerun.
-*
-* Finger units: IB domain PMOS fingers w=4u l=4u at 0.25 uA (CMFB tails,
-*   mirrors of IB); quiet PMOS units w=2u l=16u at 0.25 uA from diode vq
-*   (input tail, V-I tails, follower sources: noise 0.72x 2qI against 1.77x,
-*   vsdsat 0.21 V); NMOS sinks w=4u l=8u at 0.25 uA (1.07x against 1.5x);
-*   ITUNE domain fingers w=2u l=4u at 0.105 uA.  Narrow PMOS
-*   fingers (<=10u) because wide single fingers raise |VT| in this kit.
-* Junction areas/perimeters from W and ng with the kit's 0.34u/0.38u
-*   diffusion widths (tools/junctions.py writes them).
+* cf_selamp: low-pass selective amplifier, fully differential gm-C resonator with CMFB and followers
 
 .subckt cf_selamp VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE
 
@@ -194,10 +115,10 @@ XPC1B  c1b IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XPC1BR c1br IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
 XCA1  x1 n1p c1a c1a sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n1p
 XCA2  VSS VCM1 c1ar c1ar sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-XRCA  c1a c1ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XRCA  c1a c1ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: CMFB gm; 3x this held only 60 deg of margin at the cost of 150 mV of CM error at the corners
 XCB1  x1 n1n c1b c1b sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n1n
 XCB2  VSS VCM1 c1br c1br sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-XRCB  c1b c1br VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XRCB  c1b c1br VSS rhigh w=0.5u l=37u b=13 ; as XRCA
 XNX1  x1 x1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CMFB sense-side sum, 0.25 uA nominal (falls as the CM rises)
 XNX1M xm1 x1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:1 copy into the PMOS diode
 XNX1C pcm1 vnc xm1 VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode: holds xm1 near x1 (this NMOS has only ~1 V of Early voltage at 4u)
@@ -210,10 +131,10 @@ XPC2B  c2b IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XPC2BR c2br IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
 XCC1  x2 n2p c2a c2a sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n2p
 XCC2  VSS VCM2 c2ar c2ar sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-XRCC  c2a c2ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XRCC  c2a c2ar VSS rhigh w=0.5u l=37u b=13 ; as XRCA
 XCD1  x2 n2n c2b c2b sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n2n
 XCD2  VSS VCM2 c2br c2br sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-XRCD  c2b c2br VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: keeps the 0.125 uA pair out of saturation over the +-0.16 V single-ended swing
+XRCD  c2b c2br VSS rhigh w=0.5u l=37u b=13 ; as XRCA
 XNX2  x2 x2 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CMFB sense-side sum, 0.25 uA nominal (falls as the CM rises)
 XNX2M xm2 x2 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:1 copy into the PMOS diode
 XNX2C pcm2 vnc xm2 VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode: holds xm2 near x2 (this NMOS has only ~1 V of Early voltage at 4u)
@@ -227,57 +148,6 @@ XFN   VSS n2n OUTN OUTN sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68
 XROP  OUTP VOCM VSS rhigh w=0.5u l=37u b=19 ; 2.4 MOhm, loads each follower by < 0.1 uA at full swing
 XRON  OUTN VOCM VSS rhigh w=0.5u l=37u b=19 ; matched partner
 
-*** estimated wire loads until drawn
-Cw_n1p n1p VSS 10f
-Cw_n1n n1n VSS 10f
-Cw_n2p n2p VSS 10f
-Cw_n2n n2n VSS 10f
-Cw_nbd nbd VSS 2f
-Cw_ntd ntd VSS 2f
-Cw_vnc vnc VSS 2f
-Cw_vpc vpc VSS 2f
-Cw_ti ti VSS 2f
-Cw_vq vq VSS 2f
-Cw_vqc vqc VSS 2f
-Cw_f1p f1p VSS 2f
-Cw_f1n f1n VSS 2f
-Cw_ft1p ft1p VSS 2f
-Cw_ft1n ft1n VSS 2f
-Cw_f2p f2p VSS 2f
-Cw_f2n f2n VSS 2f
-Cw_ft2p ft2p VSS 2f
-Cw_ft2n ft2n VSS 2f
-Cw_gc1p gc1p VSS 2f
-Cw_gc1n gc1n VSS 2f
-Cw_gc2p gc2p VSS 2f
-Cw_gc2n gc2n VSS 2f
-Cw_s2a s2a VSS 2f
-Cw_s2b s2b VSS 2f
-Cw_d2a d2a VSS 2f
-Cw_d2b d2b VSS 2f
-Cw_ss2 ss2 VSS 2f
-Cw_t2 t2 VSS 2f
-Cw_s3a s3a VSS 2f
-Cw_s3b s3b VSS 2f
-Cw_d3a d3a VSS 2f
-Cw_d3b d3b VSS 2f
-Cw_ss3 ss3 VSS 2f
-Cw_t3 t3 VSS 2f
-Cw_t4 t4 VSS 2f
-Cw_c1a c1a VSS 2f
-Cw_c1ar c1ar VSS 2f
-Cw_c1b c1b VSS 2f
-Cw_c1br c1br VSS 2f
-Cw_x1 x1 VSS 2f
-Cw_pcm1 pcm1 VSS 2f
-Cw_xm1 xm1 VSS 2f
-Cw_c2a c2a VSS 2f
-Cw_c2ar c2ar VSS 2f
-Cw_c2b c2b VSS 2f
-Cw_c2br c2br VSS 2f
-Cw_x2 x2 VSS 2f
-Cw_pcm2 pcm2 VSS 2f
-Cw_xm2 xm2 VSS 2f
 *** common-mode compensation of CMFB1/CMFB2: 1 pF from each resonator node
 *** to VSS makes the n1/n2 common-mode poles dominant. Without them the
 *** common mode of n1 and n2 went rail to rail at about 1.6 MHz after the

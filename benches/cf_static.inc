@@ -1,0 +1,13 @@
+* cf_static.inc: static levels on the logic nodes, for AC analyses around the harness
+* CHI and CHQ low hold both modulators in their crossed phase; CAL and CMPCLK
+* low; the deck sets the code bits with .param b0..b5 (0 or 1).
+VSCHI b_chi 0 0
+VSCHQ b_chq 0 0
+VSCAL b_cal 0 0
+VSCMP b_cmpclk 0 0
+VS0 b_c0 0 {b0*vdd}
+VS1 b_c1 0 {b1*vdd}
+VS2 b_c2 0 {b2*vdd}
+VS3 b_c3 0 {b3*vdd}
+VS4 b_c4 0 {b4*vdd}
+VS5 b_c5 0 {b5*vdd}

@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# offset: input offset with this sample's calibrated code loaded (mode offset), or its shift under supply ripple (mode ripple)
+#
+# The code is found by a trim search on the calibration's own criterion: the
+# phase of n2 at 20 kHz, 90 degrees behind the input at lock (AC runs with the
+# modulators held). Another ngspice run then powers the front end up with that
+# code loaded through the logic's code_load and reads OUT - VOREF. Every deck
+# instantiates the same kit devices in the same order, so the mismatch draws
+# of a sample are the same in all of them (the logic in d_cosim runs only in
+# the first analysis of a process, hence separate runs).
+
+set mode [lindex $argv 0]
+if {$mode ni {offset ripple}} {
+    puts stderr "usage: offset.tcl offset|ripple"
+    exit 2
+}
+foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF PDK_ROOT} {
+    if {![info exists env($var)]} {
+        puts stderr "offset.tcl: $var is not set (run it as a signoff command bench)"
+        exit 2
+    }
+}
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set vref $env(SIGNOFF_VREF)
+set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+source [file join $root benches decks.tcl]
+
+# timing (s): settling before each 20-period window, windows of 1 ms
+set settle0 2.5e-3
+set settle1 2e-3
+set ramp 50e-6
+set window 1e-3
+
+# common part of both decks
+proc circuit {logic} {
+    global root stdcells
+    set text "\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include $stdcells\n"
+    append text [expand [file join $root benches cf_harness.inc] $root]
+    append text [expand [file join $root benches $logic] $root]
+    return $text
+}
+
+# code by the trim search, then the chopped gain estimate at that code
+proc search_circuit {code} {
+    global vdd
+    set text "* offset trim search, code $code\n.param nclk=1"
+    for {set k 0} {$k < 6} {incr k} {
+        append text " b$k=[expr {($code >> $k) & 1}]"
+    }
+    append text "\nVDD vdd 0 dc $vdd pwl(0 0 20u $vdd)\nVTC tcp vcmi dc 0 ac 1\n"
+    append text [circuit cf_static.inc]
+    return $text
+}
+set code [search_code $dir search_circuit]
+set gain_control {
+.control
+ac lin 3 1 20k
+* chopped gain: (8/pi^2) |n2 followers at 20 kHz| times the LPF's DC gain
+let h20 = mag(v(xtop.fp) - v(xtop.fn))
+let hlpf = mag(v(out) - v(voref))/mag(v(xtop.dp) - v(xtop.dn))
+let ph = cph(v(xtop.fp) - v(xtop.fn))*180/pi
+let lock_deg = ph[2] - ph[0] + 90
+let gest = 8/pi^2*h20[2]*hlpf[0]
+echo "gain_est = $&gest"
+echo "lock_phase_deg = $&lock_deg"
+.endc}
+set result [run_deck $dir gain [powered_deck $dir gain [search_circuit $code] $gain_control] {gain_est lock_phase_deg}]
+set gain [dict get $result gain_est]
+if {$gain <= 0} {
+    puts stderr "offset.tcl: gain estimate $gain at code $code"
+    exit 1
+}
+
+# supply schedule and windows: the corner's own supply first, then whichever
+# of 1.14 V and 1.32 V it is not, the code held throughout
+set t0 [expr {$settle0}]
+set w0 [list $t0 [expr {$t0 + $window}]]
+if {$mode eq "offset"} {
+    set levels [list $vdd]
+    foreach level {1.14 1.32} {
+        if {abs($level - $vdd) > 1e-6} { lappend levels $level }
+    }
+    set pwl "0 0 20u $vdd"
+    set windows {}
+    set t $settle0
+    set previous $vdd
+    foreach level $levels {
+        if {$level != $previous} {
+            append pwl " $t $previous [expr {$t + $ramp}] $level"
+            set t [expr {$t + $ramp + $settle1}]
+        }
+        set name w[llength [dict keys $windows]]
+        dict set windows $name [list $t [expr {$t + $window}]]
+        dict set at $level $name
+        set t [expr {$t + $window}]
+        set previous $level
+    }
+    set tend $t
+    set supply "VDD vdd 0 pwl($pwl)"
+    set tmax 1u
+} else {
+    set t1 [expr {[lindex $w0 1] + $settle1}]
+    set w1 [list $t1 [expr {$t1 + $window}]]
+    set tend [lindex $w1 1]
+    set supply "VDD vdd vrip pwl(0 0 20u $vdd)\nVRIP vrip 0 sin(0 20m 1meg [lindex $w0 1])"
+    set windows [list w0 $w0 w1 $w1]
+    set tmax 0.1u
+}
+
+# transient deck
+set bitlevels {}
+for {set k 0} {$k < 6} {incr k} {
+    append bitlevels "VCI$k cin${k}_a 0 [expr {(($code >> $k) & 1) * $vdd}]\n"
+}
+set tran "* offset $mode, code $code loaded\n.param nclk=[expr {int($tend / 12.5e-6) + 4}]\n$supply\n"
+append tran "VTC tcp vcmi 0\nVLOAD cload_a 0 $vdd\n$bitlevels"
+append tran [circuit cf_logic.inc]
+append tran ".save v(out) v(voref)\n.control\ntran 0.5u $tend 0 $tmax\nlet vo = v(out) - v(voref)\n"
+set names {}
+foreach {name span} $windows {
+    lassign $span a b
+    set m [expr {($a + $b) / 2}]
+    append tran "meas tran $name avg vo from=$a to=$b\n"
+    append tran "meas tran ${name}a avg vo from=$a to=$m\n"
+    append tran "meas tran ${name}b avg vo from=$m to=$b\n"
+    append tran "echo \"$name = \$&$name\"\necho \"${name}_early = \$&${name}a\"\necho \"${name}_late = \$&${name}b\"\n"
+    lappend names $name ${name}_early ${name}_late
+}
+append tran "rusage all\n.endc\n.end\n"
+set out [run_deck $dir tran $tran $names]
+
+# referred to the input by the search's gain estimate
+proc uv {volts} { return [expr {$volts / $::gain * 1e6}] }
+set settle 0
+foreach {name span} $windows {
+    set drift [expr {abs([uv [dict get $out ${name}_late]] - [uv [dict get $out ${name}_early]])}]
+    set settle [expr {max($settle, $drift)}]
+}
+puts "code = $code"
+puts "gain_est_db = [expr {20 * log10($gain)}]"
+puts "lock_phase_deg = [dict get $result lock_phase_deg]"
+puts "settle_uv = $settle"
+if {$mode eq "offset"} {
+    set vos [uv [dict get $out w0]]
+    set v114 [uv [dict get $out [dict get $at 1.14]]]
+    set v132 [uv [dict get $out [dict get $at 1.32]]]
+    puts "vos_signed_uv = $vos"
+    puts "vos_114_uv = $v114"
+    puts "vos_132_uv = $v132"
+    puts "vos_uv = [expr {abs($vos)}]"
+    puts "dvos_uv = [expr {abs($v132 - $v114)}]"
+} else {
+    puts "ripple_uv = [expr {abs([uv [dict get $out w1]] - [uv [dict get $out w0]])}]"
+}

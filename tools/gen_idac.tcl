@@ -1,0 +1,69 @@
+#!/usr/bin/env tclsh
+# gen_idac: type out cells/cf_idac.spice (then tools/junctions.tcl fills in the junctions)
+
+# Each group is one device with one 1 um finger a unit (ng = units, no m=).
+# The kit's mismatch scales with the whole device's W*L, so a group draws as
+# its parallel units would, and the netlist keeps 17 devices instead of 158.
+set offset_units 74
+set diode_units 12
+set unit_w 1
+set unit_l 10
+
+proc group {n} {
+    global unit_w unit_l
+    return "w=[expr {$n * $unit_w}]u l=${unit_l}u ng=$n"
+}
+
+# header
+set header [string map [list @K0@ $offset_units @NREF@ $diode_units] {* cf_idac: 6-bit binary current DAC for the resonator tuning (IHP SG13G2 LV).
+* IOUT = Iu*(K0+code), K0 = @K0@, Iu = IREF/@NREF@ (10.4 nA at tt with IREF
+* 0.125 uA): IOUT = 0.77 uA at code 0, 1.10 uA at code 32, 1.43 uA at code 63.
+* IOUT SINKS that current out of cf_selamp's ITUNE pin (PMOS diode there).
+*
+* Ports (in order):
+*   VDD VSS   supply 1.14..1.32 V (VDD is only the always-on switch gate)
+*   IREF      in: 0.125 uA (tt, PTAT) sourced by cf_bias into a cascoded
+*             NMOS diode stack (pin sits at ~0.55 V)
+*   D5..D0    code bits, CMOS levels from kit cells, high = on
+*   IOUT      out: sinks Iu*(K0+code); needs >= ~0.45 V (it sits at the
+*             ITUNE PMOS diode, ~0.8 V at tt)
+* Structure: a diode of @NREF@ unit fingers (gate vg) under a
+* diode-connected cascode XCB whose gate (the IREF pin) also biases the output
+* cascode XCO: the units' drains sit at vg's voltage, like the diode's. Each
+* bit k is one device of 2**k unit fingers (1u x 10u each; the kit's mismatch
+* scales with the device's whole W*L, so it draws as 2**k units would) with
+* one NMOS switch (gate Dk) to node cs; the K0 group has a switch tied on
+* (same drop as the others). Supply current: none of its own.
+* K0 and Iu from f0 versus ITUNE of cf_selamp (bench selamp_ac at tt,
+* ss_cold, ff_hot): f0 spread over corners x1.53 (rppd +-10% and cap_cmim
+* +-10% move f0 the same way at the corners).
+* Typed out by tools/gen_idac.py (a regular netlist); junction areas and
+* perimeters from W and ng (tools/junctions.py).
+
+.subckt cf_idac VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT
+XCB IREF IREF vg VSS sg13_lv_nmos w=1u l=2u ng=1 ; diode-connected cascode on the unit diodes: sets cs = vg via XCO
+XCO IOUT IREF cs VSS sg13_lv_nmos w=9u l=2u ng=1 ; output cascode, 9x XCB's width for ~9x its current at mid code
+}]
+
+set out $header
+append out "XR vg vg VSS VSS sg13_lv_nmos [group $diode_units] ; diode: $diode_units unit fingers\n"
+append out "XSK cs VDD dk VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; always-on switch of the K0 group\n"
+append out "XK dk vg VSS VSS sg13_lv_nmos [group $offset_units] ; K0 group: $offset_units unit fingers, always on\n"
+
+# bits, MSB first: switch, then the unit group
+set switch_w {5 2u 4 2u 3 1u 2 1u 1 0.5u 0 0.5u}
+for {set b 5} {$b >= 0} {incr b -1} {
+    set n [expr {1 << $b}]
+    set plural [expr {$n > 1 ? "s" : ""}]
+    append out "XS$b cs D$b db$b VSS sg13_lv_nmos w=[dict get $switch_w $b] l=0.13u ng=1 ; bit $b switch (drop << 10 mV at $n units)\n"
+    append out "XB$b db$b vg VSS VSS sg13_lv_nmos [group $n] ; bit $b: $n unit finger$plural\n"
+}
+
+# wire loads
+foreach net {vg cs dk db0 db1 db2 db3 db4 db5} {
+    append out "Cw_$net $net VSS 2f ; estimated wire load until drawn\n"
+}
+append out ".ends cf_idac\n"
+
+fconfigure stdout -translation lf -encoding utf-8
+puts -nonewline $out

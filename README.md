@@ -9,8 +9,9 @@ chopping frequency by a calibration at start-up. Supply 1.14-1.32 V,
 less of offset after calibration (the specification's targets; what is met
 today is in the table below and in `signoff/pending`).
 
-This is a first cut: every block is a hand-written transistor netlist on the
-kit's devices (no block is drawn yet), and the calibration logic is
+This is a first cut: every block is a transistor netlist on the kit's
+devices, hand-written but for cf_idac, which tools/gen_idac.py types out (no
+block is drawn yet), and the calibration logic is
 synthesisable SystemVerilog that runs inside the analog benches through
 ngspice's d_cosim.
 
@@ -41,8 +42,8 @@ ngspice's d_cosim.
 
 ## Results
 
-All figures are from the schematic: hand-written transistor netlists of every
-analog block with estimated wire loads (no block is drawn or extracted yet),
+All figures are from the schematic: the transistor netlists of every analog
+block with estimated wire loads (no block is drawn or extracted yet),
 the calibration logic in d_cosim. Each names the bench and corner that made
 it (`signoff sim signoff/chopfront.toml BENCH --corner C`, or the CI run).
 
