@@ -6,12 +6,13 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := cf_chopin cf_chopout cf_selamp
 GDS := $(DRAWN:%=build/gds/%.gds)
+PEX := $(DRAWN:%=build/pex/%.spice)
 BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 
-.PHONY: all rtl layout sim test unit kitrules signoff pending blocks crossings offset-samples clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings clean
 
-all: rtl layout
+all: rtl layout pex
 
 include rtl/Makefile.inc
 
@@ -23,13 +24,29 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/pcells.py
 	$(KLAYOUT) -r layout/$*.py -rd out=$@
 
+# the drawn core as the chain simulates it: Magic's extraction (through the
+# cell's own analog configuration) with parallel fingers as one instance
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice tools/mergefingers.tcl
+	$(SIGNOFF) extract signoff/$*.toml $*
+	@mkdir -p build/pex
+	tclsh tools/mergefingers.tcl build/extracted/$*.spice $@
+
 # main job: the whole front end at tt from power-up, calibration in d_cosim
-sim: rtl layout
+sim: rtl layout pex
 	$(SIGNOFF) sim signoff/chopfront.toml chain --corner tt --samples 0
 
-# short tests of the project's own scripts
+# short tests of the project's own scripts; generated files equal their generators' output
 unit:
 	tclsh tests/decks_test.tcl
+	tclsh tests/mergefingers_test.tcl
+	@mkdir -p build/gen
+	tclsh tools/gen_idac.tcl > build/gen/cf_idac.spice
+	tclsh tools/junctions.tcl build/gen/cf_idac.spice
+	diff build/gen/cf_idac.spice cells/cf_idac.spice
+	tclsh tools/gen_selamp_op.tcl > build/gen/selamp_op.sp
+	diff build/gen/selamp_op.sp benches/selamp_op.sp
 	$(PYTHON_EXE) tests/test_kitrules.py
 
 # our own measurement of LU.b and wide-metal spacing on the drawn cells
@@ -38,7 +55,7 @@ kitrules: layout
 
 # signoff's verdict is its last line: only SIGNOFF PASS is signed off, and
 # SIGNOFF OPEN exits 0 with every failure on signoff/pending
-signoff: rtl layout
+signoff: rtl layout pex
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || status=1; \

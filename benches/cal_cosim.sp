@@ -1,21 +1,4 @@
 * cal_cosim: cf_cal (SystemVerilog, Icarus) in d_cosim, logic alone
-*
-* Build first: make build/rtl/cf_cal_cosim.vvp (rtl/Makefile.inc). signoff
-* replaces $ROOT by the project root and links a sim_args path under it into
-* the run folder (./cosimN); a path without $ROOT is not linked.
-*
-* CLK 80 kHz (5 ns edges) through a kit inverter; VDD ramps from 0 in 20 us;
-* rst_n rises 70 us after t = 0. The comparator is a model of the resonator:
-* "f0 low" (cmp = F0_LOW_LEVEL) while the code on the buffered D5..D0 pins is
-* at or below {target}, i.e. f0 crosses 20 kHz between target and target+1,
-* so the SAR, which keeps the largest code whose f0 is still low, must land
-* on target. Two calibrations in one transient (Icarus's libvvp runs once a
-* process, so alterparam/reset can't restart it): target = 37 from the first
-* reset; rst_n low again from 6.0 to 6.05 ms, then target_b = 5.
-* Prints: code_final, cal_fail, t_cal_ms (cal_done rise - rst_n rise),
-* code_ok (1 when code_final = 37), quad_us (chop_q after chop_i),
-* cmpclk_ok (24 comparator clocks, all before cal_done, none after, and
-* cal_en low), then code_final_b, cal_fail_b, t_cal_ms_b, code_ok_b.
 
 .param target = 37
 .param target_b = 5

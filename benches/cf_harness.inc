@@ -1,7 +1,4 @@
 * cf_harness.inc: bench around cf_top for the whole-chain decks
-* The deck defines VDD (node vdd), .param nclk (clock periods before the clock
-* stops), VTC between tcp and vcmi, and includes what drives the logic nodes
-* b_*: cf_logic.inc (the calibration logic) or cf_static.inc (levels).
 
 * reference and PTAT bias, rising with the supply in a transient
 VREFS vrefs 0 dc {vref} pwl(0 0 20u {vref})

@@ -1,6 +1,4 @@
 * cf_logic.inc: the calibration logic in d_cosim behind the bench's bridges
-* The deck defines the code-load levels cload_a and cin0_a..cin5_a; ivlng
-* takes each vector MSB first.
 AIN [clkb rstb cmp cload_a cin0_a cin1_a cin2_a cin3_a cin4_a cin5_a]
 + [l_clk l_rst l_cmp l_load l_ci0 l_ci1 l_ci2 l_ci3 l_ci4 l_ci5] bridge_in
 * one threshold: an unknown state between two gives Icarus two posedges an edge

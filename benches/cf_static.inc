@@ -1,6 +1,4 @@
 * cf_static.inc: static levels on the logic nodes, for AC analyses around the harness
-* CHI and CHQ low hold both modulators in their crossed phase; CAL and CMPCLK
-* low; the deck sets the code bits with .param b0..b5 (0 or 1).
 VSCHI b_chi 0 0
 VSCHQ b_chq 0 0
 VSCAL b_cal 0 0

@@ -1,10 +1,9 @@
 * chain: whole front end from power-up, calibration, gains from one input ramp, ring-down f0
-* Every read of OUT is delayed by the LPF's lag, measured on the down ramp:
-* a read at "input passes v" plus the lag sees the gain at v.
 
-.param t0=5.7m r1=0.75 emax=6.5 r2=1
+.param t0=5.7m r1=1.25 emax=6.5 r2=1.25
 .param t1={t0 + emax/r1*1m}
-.param tstop={t1 + 13.6m}
+* clock runs until the -5 mV read is out of the LPF (lag 1.9 ms at ss_cold)
+.param tstop={t1 + (emax + 5)/r2*1m + 2.5m}
 .param tend={tstop + 0.85m}
 .param nclk={floor(tstop/12.5u)}
 
@@ -73,6 +72,10 @@ let b = tdm4 + 25u
 meas tran odm4 avg vo from=$&a to=$&b
 let a = tdm5 - 25u
 let b = tdm5 + 25u
+if b gt ctstop
+  echo "chain: the -5 mV read ends after the clock stops"
+  quit 1
+end
 meas tran odm5 avg vo from=$&a to=$&b
 
 * gains, signed dB (negative if the chain inverts)

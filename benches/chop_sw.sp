@@ -1,15 +1,4 @@
 * chop_sw: cf_chopin switch path Ron and charge injection
-* Phases: 20 kHz, P1 high 0.1..24.9 us, P2 high 25.1..49.9 us (200 ns dead
-* time), bench pulse sources with 5 ns edges through kit cells
-* (sg13g2_buf_1 for the phase, sg13g2_inv_1 for its complement); CAL = 0.
-* ron_kohm: DUT 1, INP at 0.3005 V, OUTP held at 0.300 V by a source, P1 high:
-*   Ron = 0.5 mV / I, one path = selector gate + P1 chopper gate.
-* qinj_fc: DUT 2, INP/INN from VCMI = 0.30 V through the thermocouple's
-*   700 / 300 Ohm leads (Vtc = 0), OUTP and OUTN loaded by 2 pF cap_cmim
-*   (the selective amplifier's input gates); charge kicked into OUTP's
-*   2 pF by P1 turning off: 2 pF * (V(OUTP) in the dead time, 150 ns after
-*   P1 falls - V(OUTP) 50 ns before it falls); 2 pF nominal (the kit's
-*   cap_cmim is +-10 % at ss_cold / ff_hot).
 VDD vdd 0 {vdd}
 * phases
 VP1S p1s 0 pulse(0 {vdd} 0.1u 5n 5n 24.795u 50u)

@@ -1,10 +1,4 @@
 * chopout_sw: cf_chopout switch path Ron over the demodulator's input range
-* Phases held static by kit cells (sg13g2_buf_1 for the phase, sg13g2_inv_1
-* for its complement): P1 high, P2 low.
-* ron_kohm: INP at VCM + 0.25 mV, OUTP held at VCM - 0.25 mV by a source,
-*   Ron = 0.5 mV / I of the P1 gate, swept over VCM = 0.43..0.88 V (the
-*   follower outputs' swing); the largest value over the sweep.
-* ron_low_kohm, ron_high_kohm: the same at 0.43 V and 0.88 V.
 VDD vdd 0 {vdd}
 * phases
 VP1S p1s 0 {vdd}

@@ -1,15 +1,4 @@
 * clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
-*
-* CHI, CHQ: 20 kHz squares in quadrature (5 ns edges) through kit buffers,
-* CAL high from 2 us to 30 us, then low; 30 fF on every output (a few small
-* transmission gates).
-* Prints: dead_i_r_ns / dead_i_f_ns (PI2 falls to PI1 rises at CHI's rise;
-* PI1 falls to PI2 rises at CHI's fall, 50% points), the same for Q,
-* skew_i_ps (PI1 rise to PI1B fall), t_r_ns, t_f_ns (PI1 10-90%),
-* calb_ok (CALB low while CAL high), pq_hold_ok (PQ1 and PQ2 both low while
-* CAL is high: the demodulator open during calibration), q_pc (supply charge
-* a 50 us period, pC). The Q dead times are read at CHQ's edges after CAL
-* has fallen (second edges of each phase).
 
 VDD vdd 0 {vdd}
 VDUT vdut 0 {vdd}

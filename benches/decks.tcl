@@ -43,21 +43,34 @@ proc read_figures {log names} {
     return $result
 }
 
-proc run_deck {dir name text names} {
+# Runs a deck; returns {ok FIGURES} or {failed REASON}. Gmin and source
+# stepping that both fail count as a failure even when ngspice goes on with
+# a transient operating point, whose state can be a wrong one.
+proc try_deck {dir name text names} {
     set deck [file join $dir $name.sp]
     set f [open $deck w]
     puts -nonewline $f $text
     close $f
     set log [file join $dir $name.log]
     if {[catch {exec -ignorestderr sh -c "cd [list $dir] && ngspice -b $name.sp > $name.log 2>&1"} message]} {
-        puts stderr "ngspice failed on $deck: $message"
-        exit 1
+        return [list failed "ngspice failed on $deck: $message"]
     }
     set f [open $log]
     set text [read $f]
     close $f
+    if {[regexp {source stepping failed} $text]} {
+        return [list failed "$deck: no DC operating point by gmin or source stepping"]
+    }
     if {[catch {read_figures $text $names} result]} {
-        puts stderr "$deck: $result"
+        return [list failed "$deck: $result"]
+    }
+    return [list ok $result]
+}
+
+proc run_deck {dir name text names} {
+    lassign [try_deck $dir $name $text $names] status result
+    if {$status ne "ok"} {
+        puts stderr $result
         exit 1
     }
     return $result
@@ -109,10 +122,13 @@ proc raw_last_voltages {path} {
 
 # A deck whose operating point is found from power-up: CIRCUIT (title line,
 # includes, elements; its supplies carry a dc value and a pwl ramp from zero)
-# is first simulated for 1 ms from power-up, and the last node voltages go
-# into the returned deck as .nodeset lines ahead of CONTROL.
-proc powered_deck {dir name circuit control} {
-    run_deck $dir ${name}_up "$circuit\n.control\ntran 1u 1m 0.98m\nset filetype=ascii\nwrite ${name}_up.raw\n.endc\n.end\n" {}
+# is first simulated for 0.3 ms from power-up, and the last node voltages go
+# into the returned deck as .nodeset lines ahead of CONTROL. START, when
+# given, is the circuit for the power-up run. The 0.1 us step cap keeps the
+# ramp from stopping with "timestep too small" at ss_cold.
+proc powered_deck {dir name circuit control {start ""}} {
+    if {$start eq ""} { set start $circuit }
+    run_deck $dir ${name}_up "$start\n.control\ntran 0.1u 0.3m 0.29m 0.1u\nset filetype=ascii\nwrite ${name}_up.raw\n.endc\n.end\n" {}
     if {[catch {raw_last_voltages [file join $dir ${name}_up.raw]} state]} {
         puts stderr "$name: $state"
         exit 1
@@ -122,6 +138,20 @@ proc powered_deck {dir name circuit control} {
         append nodesets ".nodeset $node=$value\n"
     }
     return "$circuit\n$nodesets$control\n.end\n"
+}
+
+# An AC deck run as it is, and again from a power-up operating point if
+# ngspice finds none by itself (ss_cold); with ::powerup_first set, from the
+# power-up at once (a failed .op of the whole loop took 11 minutes)
+set powerup_first 0
+proc ac_run {dir name circuit control names {start ""}} {
+    if {!$::powerup_first} {
+        lassign [try_deck $dir $name "$circuit\n$control\n.end\n" $names] status result
+        if {$status eq "ok"} {
+            return $result
+        }
+    }
+    return [run_deck $dir ${name}_p [powered_deck $dir $name $circuit $control $start] $names]
 }
 
 # The calibration's criterion as a trim search: n2 (the followers' outputs
@@ -140,8 +170,7 @@ echo "lag_deg = $&lag"
     set code 0
     for {set bit 32} {$bit >= 1} {set bit [expr {$bit / 2}]} {
         set trial [expr {$code + $bit}]
-        set deck [powered_deck $dir search$trial [{*}$circuit $trial] $control]
-        set lag [dict get [run_deck $dir search$trial $deck {lag_deg}] lag_deg]
+        set lag [dict get [ac_run $dir search$trial [{*}$circuit $trial] $control {lag_deg}] lag_deg]
         if {$lag < -90} {
             set code $trial
         }

@@ -1,11 +1,4 @@
 * gm_dc: DC transfer of the g2 and g3 transconductors inside cf_selamp (R2),
-* measured without changing the cell: top-level sources are tied to the
-* flattened inner nets xdut.n1p/xdut.n1n and xdut.n2p/xdut.n2n.  For g2 the
-* n1 pair is swept +-0.4 V differential about VCM1 while n2 is held at VCM2
-* through 0 V sources whose currents are read (g4 and the CMFB see a fixed
-* n2, so only g2's output moves); for g3 the roles swap.  Per device
-* g = 2*d(i_side)/d(vd) (a pair's per-side current is g*vd/2).  Code 32,
-* real cf_bias, cf_idac, cf_refdiv.
 .param code=32
 Vdd vdd 0 {vdd}
 Bib vdd ibias I=1u*(temper+273.15)/300.15

@@ -1,6 +1,4 @@
 * lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM
-* Inputs around the followers' common mode 0.70 V, VOREF 0.55 V through the
-* 20 kOhm of its divider tap; OUT and FB joined as in cf_top.
 .include cells/cf_lpf.spice
 VDD vdd 0 {vdd}
 * bias: PTAT current sunk out of IB (the cf_bias contract)

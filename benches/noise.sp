@@ -1,9 +1,4 @@
 * noise: input noise estimate, .noise of the unchopped front end at 20 kHz times pi/(2 sqrt 2)
-* ngspice has no periodic noise analysis and its devices are silent in a
-* transient, so this is an estimate: the modulators are held (CHI and CHQ
-* high, CAL low), the code is found by the calibration's criterion (n2 lags
-* the input by 90 degrees at 20 kHz), and the noise is read at the followers'
-* outputs, not at OUT, which the LPF attenuates by 80 dB at 20 kHz.
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 VDD vdd 0 dc {vdd} pwl(0 0 20u {vdd})

@@ -1,13 +1,5 @@
 #!/usr/bin/env tclsh
 # offset: input offset with this sample's calibrated code loaded (mode offset), or its shift under supply ripple (mode ripple)
-#
-# The code is found by a trim search on the calibration's own criterion: the
-# phase of n2 at 20 kHz, 90 degrees behind the input at lock (AC runs with the
-# modulators held). Another ngspice run then powers the front end up with that
-# code loaded through the logic's code_load and reads OUT - VOREF. Every deck
-# instantiates the same kit devices in the same order, so the mismatch draws
-# of a sample are the same in all of them (the logic in d_cosim runs only in
-# the first analysis of a process, hence separate runs).
 
 set mode [lindex $argv 0]
 if {$mode ni {offset ripple}} {
@@ -29,8 +21,8 @@ set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 source [file join $root benches decks.tcl]
 
 # timing (s): settling before each 20-period window, windows of 1 ms
-set settle0 2.5e-3
-set settle1 2e-3
+set settle0 4e-3
+set settle1 1e-3
 set ramp 50e-6
 set window 1e-3
 
@@ -57,6 +49,10 @@ proc search_circuit {code} {
 set code [search_code $dir search_circuit]
 set gain_control {
 .control
+op
+* DC at the comparator's inputs (the followers), modulators held
+let cmp_dc = (v(xtop.fp) - v(xtop.fn))*1e3
+echo "cmp_dc_mv = $&cmp_dc"
 ac lin 3 1 20k
 * chopped gain: (8/pi^2) |n2 followers at 20 kHz| times the LPF's DC gain
 let h20 = mag(v(xtop.fp) - v(xtop.fn))
@@ -67,7 +63,7 @@ let gest = 8/pi^2*h20[2]*hlpf[0]
 echo "gain_est = $&gest"
 echo "lock_phase_deg = $&lock_deg"
 .endc}
-set result [run_deck $dir gain [powered_deck $dir gain [search_circuit $code] $gain_control] {gain_est lock_phase_deg}]
+set result [ac_run $dir gain [search_circuit $code] $gain_control {gain_est lock_phase_deg cmp_dc_mv}]
 set gain [dict get $result gain_est]
 if {$gain <= 0} {
     puts stderr "offset.tcl: gain estimate $gain at code $code"
@@ -142,6 +138,7 @@ foreach {name span} $windows {
 puts "code = $code"
 puts "gain_est_db = [expr {20 * log10($gain)}]"
 puts "lock_phase_deg = [dict get $result lock_phase_deg]"
+puts "cmp_dc_mv = [dict get $result cmp_dc_mv]"
 puts "settle_uv = $settle"
 if {$mode eq "offset"} {
     set vos [uv [dict get $out w0]]

@@ -1,13 +1,4 @@
 * opamp_dc: cf_opamp open-loop gain, unity-gain frequency, phase margin, supply current
-* Open loop at AC, closed at DC: OUT feeds INN back through 1 GH with 1 F
-* from INN to ground (resonance ~5 uHz; an inductor rather than a resistor,
-* as the thin-oxide inputs draw gate current), so the operating point is
-* the unity-gain follower's at CM 0.65 V and the AC gain is the open-loop one.
-* vout_offset_uv: OUT - INP at that point (systematic offset, no mismatch).
-* Load: 10 pF (the next stage), the LPF's C2 (27 pF) into the op-amp input
-* capacitance (~20 pF), and 10 MOhm to the CM (the LPF's R2).
-* pm_deg: 180 + phase of the open-loop gain at the UGF, i.e. the phase margin
-* in unity-gain feedback (the LPF loop has feedback factor < 1: less demanding).
 VDD vdd 0 {vdd}
 * bias: PTAT current sunk out of IB (the cf_bias contract)
 BIB ib 0 I=0.5u*(temper+273.15)/300.15

@@ -1,18 +1,9 @@
 #!/usr/bin/env tclsh
 # powerup: run an AC deck from the operating point of a power-up transient of the same circuit
-#
-# Usage, as a signoff command bench: tclsh benches/powerup.tcl DECK [-search] [NAME=VALUE ...]
-# At ss_cold, gmin and source stepping find no operating point for the whole
-# front end. We simulate the deck's circuit for 1 ms from power-up (its supply
-# carries a dc value for the AC and a pwl ramp for this transient), give the
-# last node voltages to ngspice as .nodeset, and then run the deck as written.
-# NAME=VALUE replaces the deck's ".param NAME=..." in the power-up run only:
-# a hold capacitor of a loop-gain bench would keep its node at zero there.
-# With -search the deck's tuning code (its ".param b0=... b5=..." line) is
-# first found by the calibration's criterion (search_code in decks.tcl).
 
 set root [pwd]
 source [file join $root benches decks.tcl]
+set powerup_first 1
 
 if {[llength $argv] < 1} {
     puts stderr "usage: powerup.tcl DECK \[-search\] \[NAME=VALUE ...\]"
@@ -61,7 +52,7 @@ if {$search} {
     set circuit [string range $circuit [string length $head] end]
 }
 
-# power-up transient
+# circuit of the power-up run
 set start $circuit
 foreach pair $overrides {
     lassign [split $pair =] name value
@@ -71,21 +62,16 @@ foreach pair $overrides {
         exit 2
     }
 }
-run_deck $dir powerup "$head$start\n.control\ntran 1u 1m 0.98m\nset filetype=ascii\nwrite powerup.raw\n.endc\n.end\n" {}
-if {[catch {raw_last_voltages [file join $dir powerup.raw]} state]} {
-    puts stderr "powerup.tcl: $state"
-    exit 1
-}
-set nodesets ""
-dict for {node value} $state {
-    append nodesets ".nodeset $node=$value\n"
-}
 
-# the deck itself; every figure it echoes is passed on
+# the deck itself, from the power-up's operating point; every figure it
+# echoes is passed on
 set names [regexp -all -inline {echo "(\w+) = } $control]
 set names [lmap {match name} $names {set name}]
-set figures [run_deck $dir deck "$head$circuit$nodesets$control\n.end\n" $names]
-set f [open [file join $dir deck.log]]
+set control [string trimright $control]
+set figures [ac_run $dir deck "$head$circuit" $control $names "$head$start"]
+set log [file join $dir deck_p.log]
+if {![file exists $log]} { set log [file join $dir deck.log] }
+set f [open $log]
 foreach line [split [read $f] \n] {
     if {[regexp {^(\w+) = (\S+)$} $line -> name value] && ![dict exists $figures $name]} {
         dict set figures {*}[read_figures $line [list $name]]

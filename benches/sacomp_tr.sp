@@ -1,17 +1,4 @@
 * sacomp_tr: cf_sacomp transient, +5 mV then -5 mV on successive clocks
-*
-* Input CM {cm} = 0.65 V (the followers' output CM); CLK 80 kHz-like
-* (12.5 us period, 5 ns edges) from a bench source through a kit buffer.
-* CLK rises at about 2 us (input -5 mV: sets OUT = 0 whatever the SR latch
-* held at t = 0), 14.5 us (+5 mV) and 27 us (-5 mV); the input steps at
-* 11 us and 23.5 us, while CLK is low. The comparator has its own supply so
-* its charge is read alone.
-* Prints: ok (1 when the +5 mV and the -5 mV decisions after it are right,
-* and the first sets OUT = 0), t_dec_ns (worst of the two: CLK rise at 50%
-* to OUT past 90% / 10% of VDD), q_pc (supply charge per decision, in pC:
-* the mean of two whole clock periods, both edges), i_off_na (supply current
-* late in the precharge phase, CLK low, in nA); then the same decisions at
-* CM 0.5 V and 0.8 V: ok_cm050, ok_cm080, t_dec_ns_cm050, t_dec_ns_cm080.
 
 .param cm = 0.65
 .param vd = 5m

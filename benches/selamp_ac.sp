@@ -1,13 +1,4 @@
 * selamp_ac: AC of cf_selamp from the thermocouple to n2 and to OUTP-OUTN at
-* codes 0, 32, 63 (reviews R1, R3, R5), with the real cf_bias, cf_idac and
-* cf_refdiv.  Prints f0, peak gain and Q, and the hand formulas beside them:
-*   f0_hand = g/(4 pi C), g = sqrt(g2 g3) per device from the operating point
-*     (V-I converter 2/(R + 1/gmPa + 1/gmPb) times the gain cell's
-*     gmQ/(gmD+gdsD), the diodes' conductance),
-*     C = 8 x 3.0 pF cap_cmim plus the two 1 pF common-mode capacitors in
-*     series (0.5 pF across the pair), read from a copy at this corner, R from an rppd
-*     copy held at the cell resistor's potential;
-*   gpk_hand = (g_in/2) Q / (2 pi f C), g_in = gm of one input side.
 .param code=32
 Vdd vdd 0 {vdd}
 * PTAT bias current from VDD into IBIAS

@@ -1,17 +1,4 @@
 * selamp_noise: input-referred noise of cf_selamp alone at 20 kHz, with a
-* breakdown.  Thermocouple (700/300 Ohm leads, low lead to VCMI) into INP/INN,
-* .noise from Vtc to OUTP-OUTN (the followers' outputs), real cf_bias, cf_idac
-* and cf_refdiv.  The code is found first, as in benches/noise.sp, by a trim
-* search on the phase at 20 kHz (lock = -90 deg against the DC response).
-* No modulators: this is the unchopped block; the chain's estimate (noise.sp)
-* adds the switches and the factor pi/(2 sqrt 2).
-* Prints en_sel_nv (input-referred, nV/rtHz), gain_20k, code, and the share of
-* each part of the cell, referred to the input the same way (sqrt of the sum of
-* its devices' output noise powers divided by the gain): the input pair, the
-* g2 and g3 transconductors (V-I tails, V-I devices and rppd, gain-cell diodes,
-* gain-cell outputs), g4's outputs, the top sources and the sinks of n1 and n2,
-* the thermocouple's leads.  ngspice's noise1 plot holds one vector a noise
-* generator (device total in V/rtHz); the sums below square them.
 .param code=32
 Vdd vdd 0 {vdd}
 * PTAT bias current from VDD into IBIAS

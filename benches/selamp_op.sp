@@ -1,5 +1,4 @@
-* selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz
-* Typed out by tools/gen_selamp_op.tcl from the cell's device list.
+* selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz (typed out by tools/gen_selamp_op.tcl)
 .param code=32
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}

@@ -1,10 +1,4 @@
 * stab: phase margin of the LPF loop and of the selective amplifier's two CMFB loops
-* LPF: Middlebrook's double injection at the break between the op-amp's OUT
-* and the network's FB pin, T = (Tv*Ti - 1)/(Tv + Ti + 2) from two AC runs.
-* CMFB: Blackman's formula at the common mode of n1 (n2), T = Zol/Zcl - 1,
-* where Zol is the port's impedance in a copy whose CMFB output node pcm1
-* (pcm2) is held by 1 F, which nulls the loop's controlled sources and leaves
-* the cell unchanged. Tuning codes 0 and 63 bound every code.
 
 .param inj=0
 .param chold=1

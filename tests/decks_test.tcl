@@ -3,20 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches decks.tcl]
-set failures 0
-
-proc check {label script expected} {
-    global failures
-    if {[catch {uplevel 1 $script} result]} {
-        set result "error: $result"
-    }
-    if {![string match $expected $result]} {
-        puts "FAIL $label: got {$result}, expected {$expected}"
-        incr failures
-    } else {
-        puts "ok   $label"
-    }
-}
+source [file join $root tests check.tcl]
 
 # known answer, the last line of a name wins, signs and exponents kept
 set log "Circuit: offset\nw0                  =  -3.120000e-04\nw0 = -3.120000e-04\ncode = 31\ngain_est = 8.1e1\n"
@@ -46,6 +33,25 @@ check "absolute kept" {string match "*.include /abs/path.lib*" $text} 1
 check "root put in" {string match "*$tmp/build/x.vvp*" $text} 1
 check "missing include" {expand [file join $tmp missing.sp] $tmp} "error: couldn't open*"
 file delete -force $tmp
+
+# raw_last_voltages: the last point's node voltages, inner device nodes and
+# currents left out; garbled and missing files fail
+set raw [file join [pwd] build decks_test.raw]
+file mkdir [file dirname $raw]
+set f [open $raw w]
+puts $f "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:"
+puts $f "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(n.x1.r#i1)\tvoltage\n\t3\ti(v1)\tcurrent"
+puts $f "Values:\n 0\t0.0\n\t0.1\n\t0.2\n\t-1e-3\n 1\t1e-3\n\t0.55\n\t0.3\n\t-2e-3"
+close $f
+check "last point" {dict get [raw_last_voltages $raw] v(a)} 0.55
+check "inner node out" {dict exists [raw_last_voltages $raw] v(n.x1.r#i1)} 0
+check "current out" {dict size [raw_last_voltages $raw]} 1
+set f [open $raw w]; puts $f "Title: t\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\tgarbage"; close $f
+check "garbled raw" {raw_last_voltages $raw} "error: *not a number*"
+set f [open $raw w]; puts $f "no header here"; close $f
+check "not a raw file" {raw_last_voltages $raw} "error: *not an ngspice ASCII raw file"
+file delete $raw
+check "missing raw" {raw_last_voltages $raw} "error: couldn't open*"
 
 if {$failures} {
     puts "decks_test: $failures failures"

@@ -15,30 +15,7 @@ proc group {n} {
 }
 
 # header
-set header [string map [list @K0@ $offset_units @NREF@ $diode_units] {* cf_idac: 6-bit binary current DAC for the resonator tuning (IHP SG13G2 LV).
-* IOUT = Iu*(K0+code), K0 = @K0@, Iu = IREF/@NREF@ (10.4 nA at tt with IREF
-* 0.125 uA): IOUT = 0.77 uA at code 0, 1.10 uA at code 32, 1.43 uA at code 63.
-* IOUT SINKS that current out of cf_selamp's ITUNE pin (PMOS diode there).
-*
-* Ports (in order):
-*   VDD VSS   supply 1.14..1.32 V (VDD is only the always-on switch gate)
-*   IREF      in: 0.125 uA (tt, PTAT) sourced by cf_bias into a cascoded
-*             NMOS diode stack (pin sits at ~0.55 V)
-*   D5..D0    code bits, CMOS levels from kit cells, high = on
-*   IOUT      out: sinks Iu*(K0+code); needs >= ~0.45 V (it sits at the
-*             ITUNE PMOS diode, ~0.8 V at tt)
-* Structure: a diode of @NREF@ unit fingers (gate vg) under a
-* diode-connected cascode XCB whose gate (the IREF pin) also biases the output
-* cascode XCO: the units' drains sit at vg's voltage, like the diode's. Each
-* bit k is one device of 2**k unit fingers (1u x 10u each; the kit's mismatch
-* scales with the device's whole W*L, so it draws as 2**k units would) with
-* one NMOS switch (gate Dk) to node cs; the K0 group has a switch tied on
-* (same drop as the others). Supply current: none of its own.
-* K0 and Iu from f0 versus ITUNE of cf_selamp (bench selamp_ac at tt,
-* ss_cold, ff_hot): f0 spread over corners x1.53 (rppd +-10% and cap_cmim
-* +-10% move f0 the same way at the corners).
-* Typed out by tools/gen_idac.py (a regular netlist); junction areas and
-* perimeters from W and ng (tools/junctions.py).
+set header [string map [list @K0@ $offset_units @NREF@ $diode_units] {* cf_idac: 6-bit binary current DAC, IOUT = IREF/@NREF@*(@K0@+code) (typed out by tools/gen_idac.tcl, junctions by tools/junctions.tcl)
 
 .subckt cf_idac VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT
 XCB IREF IREF vg VSS sg13_lv_nmos w=1u l=2u ng=1 ; diode-connected cascode on the unit diodes: sets cs = vg via XCO

@@ -17,8 +17,7 @@ proc instance {name model} {
     return "@n.xdut.$name.$kind"
 }
 
-set out {* selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz
-* Typed out by tools/gen_selamp_op.tcl from the cell's device list.
+set out {* selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz (typed out by tools/gen_selamp_op.tcl)
 .param code=32
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}

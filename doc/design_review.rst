@@ -1,0 +1,260 @@
+Design review table
+===================
+
+One row for each finding of the plan's reviews (R1 to R15, the later cases
+C1 to C6, B1 to B5 on the revised budgets, D1 to D5 on a worked noise
+budget): the failing case in short, its severity, the fix or the reason for
+none, the test or run that covers it, and its status now. Severity: *high*
+(a locked row fails), *medium* (a budget or design target fails, or a row
+passes for the wrong reason), *low* (a method or bookkeeping fault).
+
+"Schematic" means the hand-written netlists; "extracted" means the drawn
+core (cf_chopin, cf_selamp, cf_chopout) as Magic extracts it, with parallel
+fingers merged (``make pex``), and every other block as schematic. Figures
+name their run: ``chain tt`` is ``signoff sim signoff/chopfront.toml chain
+--corner tt``; ``make blocks`` and ``make crossings`` are the block benches.
+The chain, offset, ripple, noise and stab figures below are on the extracted
+core; the block benches (selamp_ac, gm_dc, selamp_op) run on the schematic
+(``--schematic``, they probe devices by name).
+
+Findings R1 to R15
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - R1
+     - a pair into a floating C integrates at g/(2C): f0 halves and the SAR pins at 63
+     - high
+     - 24 pF floating on n1 and n2, g = 6 uS a device at lock
+     - selamp_ac: f0 and peak gain beside g/(4 pi C) and (g_in/2)Q/(2 pi f C)
+     - closed: tt peak gain 47.19 against 47.15, f0 20.18 kHz against 20.96 (parasitic C, 3.7%); ff_hot 49.41 against 49.85
+   * - R2
+     - +-0.32 V at n2 needs about 1 uA peak; 3 uA for g2 + g3 + g4 slews above 3.7 mV
+     - high
+     - g2, g3 linear V-to-I converters into gain cells, about 4 uA each
+     - gm_dc at the three corners; chain.fs_gain_db (rows function_tt, function)
+     - rows met (see README); the 5% target over +-0.35 V missed: g3 6.3% at tt, 1.6% ff_hot; at ss_cold g falls 90% at +-0.35 V and 1.8% (g2) / 3.4% (g3) at +-0.175 V (gm_dc, schematic): the V-to-I tails lose headroom at 1.14 V cold; listed in signoff/pending (crossings)
+   * - R3
+     - uncascoded drains on n1, n2 load g4: Q 6.7
+     - high
+     - every drain cascoded (regulated cascodes)
+     - selamp_ac prints Q at codes 0, 32, 63; chain prints q_ring
+     - closed: Q 9.73 / 9.77 / 9.81 at tt, 9.44 / 9.57 / 9.65 at ff_hot (selamp_ac); ring-down Q in the README
+   * - R4
+     - input pair and n1 loads have no common window
+     - high
+     - folded cascode, separate VCM1 and VCM2
+     - selamp_op: smallest VDS - VDSsat at full scale
+     - open: -55.5 mV at ff_hot (schematic); at tt and ss_cold the bench's operating point does not converge with the current options (signoff/pending: crossings)
+   * - R5
+     - tuning range: ss_cold needs x1.3, the code pins at 63 with cal_done high
+     - high
+     - K0, Iu from the measured f0 spread; cal_fail on 0 and 63
+     - selamp_ac f0 at codes 0 and 63; chain prints code and cal_fail
+     - closed at the three corners: codes in the README, cal_fail 0; f0 14.87 to 24.96 kHz (tt), 16.38 to 26.27 kHz (ff_hot); selamp_ac's own .op fails at ss_cold (the chain's calibration there lands inside the range)
+   * - R6
+     - only a weak-inversion g keeps f0 still over temperature
+     - medium
+     - drift after calibration is the model's figure
+     - the model's lock-drift curve
+     - not built yet (signoff/pending: model)
+   * - R7
+     - fs_gain_db read from a bench that did not print it
+     - high
+     - the chain prints chain.fs_gain_db (the locked rows now read it)
+     - signoff run: function_tt, function
+     - closed
+   * - R8
+     - LPF op-amp offset too large for its 8 uV share
+     - high
+     - NMOS pair 7000 um^2 a device, loads 400 um^2
+     - offset.vos_uv over the 8 samples
+     - see the offset rows in the README
+   * - R9
+     - gain budget: tt must sit at 38.4 +- 0.4 dB
+     - high
+     - LPF ratio, followers with bulk at source
+     - chain.gain_db at three corners
+     - rows met; tt below the 38.4 centre (README)
+   * - R10
+     - DC at the comparator input acts like latch offset
+     - medium
+     - counted in the lock budget with the latch offset
+     - comparator-input DC over the samples; a chain run with 25 mV in series
+     - closed: on a copy with 25 mV in series at the comparator's + input (chain tt, extracted core) the calibration gave code 33 against 32 and f0 20.11 against 19.95 kHz (lock 0.55% against 0.23%); the offset bench prints cmp_dc_mv, the DC between the comparator's inputs at the operating point (modulators held), for every sample (README)
+   * - R11
+     - LPF resistors' noise and area uncounted
+     - medium
+     - rhigh <= 10 MOhm; LPF noise in the datasheet
+     - LPF .noise in the datasheet
+     - not built yet (datasheet)
+   * - R12
+     - a negative gain voids the log
+     - low
+     - chain non-inverting; lone-max figures printed as absolute values
+     - chain.gain_db printed signed
+     - closed
+   * - R13
+     - noise read at OUT is attenuated 80 dB by the LPF
+     - low
+     - .noise to the followers' output
+     - noise.en_nv with gain_20k beside it
+     - closed as a method (the row itself is missed)
+   * - R14
+     - the offset bench too long for CI
+     - high
+     - code by trim search in the same run, then one transient with it loaded
+     - CI CPU time; offset rows in CI
+     - closed: the offset bench runs in CI (README: CPU time a run)
+   * - R15
+     - LPF reference and CM mismatch times resistor mismatch
+     - medium
+     - superseded by VOREF (C1, B1); the INN side's R2 has a replica of the VOREF tap's resistance
+     - offset.vos_uv; a run with 0.1% mismatch in one MFB resistor
+     - closed: on a copy with the INP side's R2 0.1% high (XR2Pa 0.4% long), offset tt read -1.98 uV against -3.37 uV (extracted core, trap): 1.4 uV for 0.1%, inside the 25 uV row; the offset rows cover the samples
+
+Later cases C1 to C6 (C1 to C4 also came as cases 1 to 4 of a second review)
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - C1
+     - at 1.14 V OUT can't rise 0.42 V above the followers' average
+     - high
+     - held: OUT clipped at ss_cold (chain, schematic); fixed with VOREF = 0.55 V from cf_refdiv, every figure read against it
+     - chain.fs_gain_db at ss_cold (segments, C2)
+     - fixed (doc/failures.md 19 to 21)
+   * - C2
+     - fs_gain_db over -5..+5 mV passes with OUT clipped from 2 mV up
+     - high
+     - held as a method fault: fs_gain_db is the gain farthest from 38 dB of -5..+5, -5..-4 and +4..+5 mV, all from one calibration
+     - rows function_tt, function
+     - fixed: chain prints fs_full_db, fs_top_db, fs_bottom_db
+   * - C3
+     - the SAR locks the large-signal resonance; the ring-down from the test swing hides it
+     - high
+     - f0 read where n2 is small (ring-down from 0.5 ms after the clock stops)
+     - chain.f0_err_pct with ring_pp_mv
+     - fixed as a measurement (n2 25 to 31 mV peak to peak where f0 is read, chain at the three corners); g2, g3 change between small signal and the test swing not within 0.15% (gm_dc: 0.26% / 0.38% over +-0.175 V at tt; signoff/pending: review_B5)
+   * - C4
+     - the fallback gain split breaks the 150 mV test swing
+     - medium
+     - not taken; the rule stands in the plan
+     - none needed while the fallback is not taken
+     - not built (fallback not taken)
+   * - C5
+     - noise budget counted g2, g3 as plain pairs
+     - high
+     - hand budgets per family first (doc/noise.md)
+     - noise.en_nv; selamp_noise breakdown
+     - open: no family closes; row missed (doc/attempts/noise.md)
+   * - C6
+     - CI over its CPU budget with the offset rows outside it
+     - high
+     - trap at reltol 1e-3, finger-merged extraction, trim-searched offset code, shorter windows
+     - .ci/run prints CPU time
+     - see README (CI)
+
+Review of the revised budgets, B1 to B5
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - B1
+     - figures read against VOCM after a separate reference: -1.74 mV offset
+     - high
+     - every figure reads OUT against VOREF; the INN side's R2 carries a replica of the tap's resistance
+     - offset.vos_uv
+     - closed (offset rows in the README)
+   * - B2
+     - the benches as written need about 700 CPU-minutes
+     - high
+     - function rows on the chain; offset by trim search; ripple alone at tt
+     - .ci/run CPU time
+     - see README (CI)
+   * - B3
+     - a class-A family at the scaled peak needs about 45 uW
+     - medium
+     - each family's current in doc/noise.md
+     - chain.p_uw at tt; doc/noise.md
+     - power met at tt; no family built
+   * - B4
+     - the noise target leaves no margin; ss_cold gave no value
+     - high
+     - tt target 49.5 raw; ss_cold through a power-up operating point
+     - noise.en_nv at three corners
+     - ss_cold gives a value now; the row is missed at every corner
+   * - B5
+     - the lock lines summed to 2.0%
+     - medium
+     - comparator and DC 20 mV 3 sigma, g2 and g3 within 0.15%
+     - chain.f0_err_pct; gm_dc at the test swing
+     - lock met at three corners; the 0.15% line is not met (C3; signoff/pending: review_B5)
+
+Worked noise budget, D1 to D5
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - D1
+     - a converter's g is 2/(R + 2nUT/I0), not 1/R
+     - high
+     - used in every hand budget of doc/noise.md
+     - doc/noise.md
+     - answered in the budget; the family was not built
+   * - D2
+     - the modulation index is fixed by the half drop: 0.4 V a half for 0.15%
+     - high
+     - answered in doc/noise.md (no common mode fits at 1.14 V)
+     - doc/noise.md
+     - answered; not built
+   * - D3
+     - the stack does not fit at 1.14 V; a splitter is no cascode
+     - high
+     - answered in doc/noise.md
+     - selamp_op at ss_cold and ff_hot
+     - answered; the built design's own stack misses at ff_hot (R4)
+   * - D4
+     - the sinks carry the sum of every source's current
+     - medium
+     - counted at the sum in doc/noise.md
+     - selamp_noise breakdown
+     - answered
+   * - D5
+     - the tuning must span corners and mismatch (about x1.8)
+     - medium
+     - the built DAC spans x1.68 at tt (14.87 to 24.96 kHz) with the corners' codes inside
+     - f0 at codes 0 and 63; chain codes
+     - the mismatch samples' codes come from the offset bench's search (README)

@@ -3,15 +3,16 @@
 chopfront amplifies a thermocouple's microvolts for an industrial
 temperature-sensor chip: a low-pass selective chopper amplifier after Enz,
 Vittoz and Krummenacher ("A CMOS Chopper Amplifier", IEEE JSSC, June 1987,
-sections III-IV), whose gm-C resonator (Q = 10) is locked to the 20 kHz
-chopping frequency by a calibration at start-up. Supply 1.14-1.32 V,
+sections III and IV), whose gm-C resonator (Q = 10) is locked to the 20 kHz
+chopping frequency by a calibration at start-up. Supply 1.14 to 1.32 V,
 -20 to 85 C, +-5 mV of differential input, 38 dB of chopped gain, 25 uV or
-less of offset after calibration (the specification's targets; what is met
-today is in the table below and in `signoff/pending`).
+less of offset after calibration. What is met today is in the results table
+below; every row that is not is in `signoff/pending`.
 
-This is a first cut: every block is a transistor netlist on the kit's
-devices, hand-written but for cf_idac, which tools/gen_idac.py types out (no
-block is drawn yet), and the calibration logic is
+Every analog block is a hand-written transistor netlist on the kit's devices
+(cf_idac is typed out by `tools/gen_idac.tcl`). The core that carries the
+signal at microvolts (cf_chopin, cf_selamp, cf_chopout) is drawn in KLayout
+Python (`layout/`) and simulated as extracted. The calibration logic is
 synthesisable SystemVerilog that runs inside the analog benches through
 ngspice's d_cosim.
 
@@ -20,66 +21,147 @@ ngspice's d_cosim.
 ```
  thermocouple          cf_chopin              cf_selamp                                  cf_chopout        cf_lpf
  Vtc, 700/300 Ohm  ->  select (CAL) + chop  ->  folded-cascode gin -> n1 -g2-> n2      ->   chop on CHQ  ->  MFB 200 Hz,  -> OUT
- INP, INN              on CHI phases          n1 <-g3- n2, g4 damps n2, CMFB1/2,         |                 x2.2 (VOCM ref)
+ INP, INN              on CHI phases          n1 <-g3- n2, g4 damps n2, CMFB1/2,         |                 x2.2 about VOREF
                        [TP, TN from            24 pF floating on n1 and n2,              +-> cf_sacomp (StrongARM) -> CMP
                         cf_refdiv]             PMOS followers -> OUTP/OUTN, VOCM
- VREF 0.6 V -> cf_refdiv (rppd): VCMI, VCM1, VCM2, TP/TN (open when CAL = 0)
+ VREF 0.6 V -> cf_refdiv (rppd): VCMI, VCM1, VCM2, VOREF, TP/TN (open when CAL = 0)
  IBIAS (PTAT) -> cf_bias -> IB_SEL, IB_OPA, IREF -> cf_idac (6 bit) -> ITUNE (g2, g3, g4 together)
  CLK 80 kHz -> cf_cal (SystemVerilog) -> CHI CHQ CAL CMPCLK D5..D0 -> cf_clkdrv (kit cells) -> phases
 ```
 
-| cell | file | what it is |
-|---|---|---|
-| cf_top | cells/cf_top.spice | the whole analog front end (parent) |
-| cf_chopin, cf_chopout | cells/ | CMOS transmission-gate modulators |
-| cf_selamp | cells/cf_selamp.spice | resonator: PMOS input quad, V-to-I converters with translinear gain cells tuned by ITUNE, CMFBs, followers, VOCM |
-| cf_idac | cells/cf_idac.spice | 6-bit binary current DAC, IOUT = Iu(74 + code) (typed out by tools/gen_idac.py) |
-| cf_sacomp | cells/cf_sacomp.spice | StrongARM latch and SR latch |
-| cf_opamp, cf_lpf | cells/ | two-stage Miller op-amp; differential-input MFB low-pass (parent) |
-| cf_refdiv, cf_bias | cells/ | rppd reference divider with the test input; PTAT bias mirrors |
-| cf_clkdrv | cells/cf_clkdrv.spice | non-overlapping phases from kit cells |
-| cf_cal | rtl/cf_cal.sv, rtl/cf_cal_cosim.sv | clocks, successive-approximation calibration, code load |
+## Pins (cf_top)
+
+| pin | type | direction | range and notes |
+|---|---|---|---|
+| VDD, VSS | supply | in | 1.14 to 1.32 V |
+| INP, INN | analog | in | thermocouple, +-5 mV differential; INN's lead returns to VCMI |
+| VCMI | analog | out | VREF/2 = 0.30 V, the thermocouple's low-lead reference (rppd tap, 2 pF on chip) |
+| OUT | analog | out | VOREF + G (INP - INN), G = 38 dB: VOREF +- 0.42 V at +-5 mV; 10 pF load |
+| VOREF | analog | out | 11/12 VREF = 0.55 V, 20 kOhm source, 2 pF on chip; OUT is read against it |
+| VOCM | analog | out | monitor: the followers' average (0.65 to 0.72 V) |
+| VREF | analog | in | 0.600 V (through 1 kOhm in the benches); draws 2.9 uA at tt |
+| IBIAS | analog | in | 1.00 uA x T/300.15 K, sourced into the pin |
+| CHI, CHQ | digital | in | 20 kHz in quadrature from cf_cal, CMOS levels |
+| CAL | digital | in | 1 during calibration: test input on, demodulator open |
+| CMPCLK | digital | in | comparator clock during calibration |
+| D5..D0 | digital | in | tuning code, 0 to 63 |
+| CMP | digital | out | comparator decision (CMOS) |
+
+## Cells
+
+| cell | file | ports (in order) | what it is |
+|---|---|---|---|
+| cf_top | cells/cf_top.spice | VDD VSS INP INN VCMI OUT VOCM VOREF VREF IBIAS CHI CHQ CAL CMPCLK D5 D4 D3 D2 D1 D0 CMP | the whole analog front end (parent) |
+| cf_chopin | cells/cf_chopin.spice, layout/cf_chopin.py | VDD VSS INP INN TP TN CAL CALB P1 P1B P2 P2B OUTP OUTN | input selector (CAL takes TP, TN) and chopper, CMOS transmission gates; drawn |
+| cf_selamp | cells/cf_selamp.spice, layout/cf_selamp.py | VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE | resonator: PMOS input quad folded into regulated cascodes; g2, g3 V-to-I converters into gain cells tuned by ITUNE, g4 = g/10; CMFB1 on n1, CMFB2 on n2; 24 pF floating on each; PMOS followers; drawn |
+| cf_chopout | cells/cf_chopout.spice, layout/cf_chopout.py | VDD VSS INP INN P1 P1B P2 P2B OUTP OUTN | demodulator on CHQ phases, transmission gates (W = 3 um); drawn |
+| cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/12 x (74 + code), sunk from ITUNE; each bit one device of 2^k unit fingers |
+| cf_sacomp | cells/cf_sacomp.spice | VDD VSS INP INN CLK OUT | StrongARM latch, two kit inverters, NOR SR latch |
+| cf_opamp | cells/cf_opamp.spice | VDD VSS INP INN OUT IB | two-stage Miller op-amp, NMOS input pair of 7000 um^2 a device |
+| cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.2 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |
+| cf_refdiv | cells/cf_refdiv.spice | VSS VREF CAL TP TN VCMI VCM1 VCM2 VOREF | rppd strings: VCM1 0.50 V, VCM2 0.45 V, VCMI 0.30 V, VOREF 0.55 V (low-impedance string), test input 3.96 mV (open when CAL = 0) |
+| cf_bias | cells/cf_bias.spice | VDD VSS IBIAS IB_SEL IB_OPA IREF | cascoded mirrors of the PTAT input current |
+| cf_clkdrv | cells/cf_clkdrv.spice | VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB | non-overlapping phases from kit cells at transistor level; PQ phases held low during calibration |
+| cf_cal | rtl/cf_cal.sv, rtl/cf_cal_cosim.sv | clk rst_n cmp code_load code_in[5:0] -> chop_i chop_q cal_en cmp_clk code[5:0] cal_done cal_fail | I and Q clocks from the 80 kHz clock, successive approximation (4 decisions a bit), code load, cal_fail on codes 0 and 63 |
 
 ## Results
 
-All figures are from the schematic: the transistor netlists of every analog
-block with estimated wire loads (no block is drawn or extracted yet),
-the calibration logic in d_cosim. Each names the bench and corner that made
-it (`signoff sim signoff/chopfront.toml BENCH --corner C`, or the CI run).
+Each figure names the bench and run that made it. "Extracted" means the
+drawn core (cf_chopin, cf_selamp, cf_chopout) as extracted, every other
+block as schematic; "schematic" means the hand-written netlists only. Runs:
+`signoff sim signoff/chopfront.toml BENCH --corner C` on this commit's
+sources (`--samples 8` for the mismatch samples), with the options of
+`signoff/chopfront.toml` (trap, reltol 1e-3).
 
-| figure | limit | tt | ss_cold (1.14 V, -20 C) | ff_hot (1.32 V, 85 C) | bench |
-|---|---|---|---|---|---|
-| chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.16 | 37.14 | 38.99 | chain |
-| gain, -5 mV to +5 mV (dB) | 35.5 .. 40.5 | 38.26 | 37.13 | 38.99 | fullscale |
-| calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain |
-| lock error, ring-down f0 (%) | <= 2 | 0.04 (19.991 kHz) | 0.26 | 0.32 | chain |
-| calibrated code (0..63), cal_fail | - | 31, 0 | 48, 0 | 22, 0 | chain |
-| supply power after calibration (uW) | <= 40 at tt | 35.1 | 29.4 | 45.6 | chain |
-| input noise, estimate (nV/rtHz) | <= 60 | **229.1** (missed) | no value (.noise op fails) | **234.6** | noise |
-| input offset, 8 samples (uV) | <= 25 (extracted core) | OFFSET_ROW | - | - | offset (make offset) |
-| offset shift 1.14 -> 1.32 V (uV) | <= 30 | SHIFT_ROW | - | - | offset (make offset) |
-| offset at tt, no mismatch (uV) | 5 (stretch) | OFFSET_TYP | - | - | offset (make offset) |
-| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | RIPPLE_ROW | - | - | offset (make offset) |
+| figure | limit | tt | ss_cold (1.14 V, -20 C) | ff_hot (1.32 V, 85 C) | bench | netlist |
+|---|---|---|---|---|---|---|
+| chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.11 | 37.15 | 38.97 | chain | extracted |
+| gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.30 | 35.54 (bottom) | 38.83 | chain | extracted |
+| the three segments: full / top / bottom (dB) | - | 38.12 / 38.30 / 38.13 | 36.68 / 35.64 / 35.54 | 38.83 / 38.47 / 38.37 | chain | extracted |
+| calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain | extracted |
+| lock error, small-signal ring-down (%) | <= 2 | 0.23 | 0.22 | 0.07 | chain | extracted |
+| ring-down: Q, n2 swing (mV peak to peak) | - | 9.87, 34.6 | 9.80, 26.6 | 9.64, 34.7 | chain | extracted |
+| calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
+| supply power after calibration (uW) | <= 40 at tt | 36.45 | 30.76 | 47.11 (row at tt only) | chain | extracted |
+| input offset, worst of 8 samples (uV) | <= 25 | 13.73 (sample 7) | - | - | offset, --samples 8 | extracted |
+| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.69 (sample 4) | - | - | offset, --samples 8 | extracted |
+| input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.37 | 2.19 | 2.50 | offset | extracted |
+| offset shift, no mismatch (uV) | <= 30 | 0.55 | 1.40 | 0.51 | offset | extracted |
+| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | 2.63 | - | - | ripple | extracted |
+| input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
+| LPF loop phase margin (deg) | >= 45 | 73.9 | 78.9 | 68.9 | stab | extracted |
+| worst CMFB phase margin (deg) | >= 45 | 45.3 | 59.5 | **29.5** (missed) | stab | extracted |
 
-Block figures at tt (`make blocks`, schematic):
+The function rows at ss_cold hold by 0.04 dB: the bottom segment (-4 to
+-5 mV) reads 35.54 dB there, the top 35.64. Part of that is the bench: at
+ss_cold the LPF's corner is 131 Hz (its lag 1.88 ms), so the up ramp turns
+at +6.5 mV before the +5 mV read has left the filter, and the chain's own
+gain at +-1 mV moved from 36.98 to 37.15 dB between ramps of 1 and
+1.25 mV/ms. An earlier run with slower ramps (0.75 mV/ms up, 1 down, code
+49) read fs_gain_db = 36.21 dB at ss_cold. The large-signal headroom of
+cf_selamp at ss_cold is open (doc/crossings.md, selamp_op), so the margin
+is thin either way.
+
+The offset bench loads the code found by a trim search on the calibration's
+own criterion (n2 lags the input by 90 degrees at 20 kHz, AC with the
+modulators held), then powers the front end up with that code, waits 4 ms,
+averages OUT - VOREF over 20 chopping periods (1 ms) and refers it to the
+input by an AC gain estimate of the same run, then steps the supply (1 ms
+settling) to the other ends. At tt with no mismatch the search gives code
+32 and the calibration of the chain bench code 32.
+Settling: with the supply held, the worst sample's output (sample 7, code
+42) moved by 0.37 uV (input-referred) between the 4-5 ms window and 6.5-7 ms
+(a 7 ms record of the same deck). The bench prints settle_uv, the largest
+difference between a window's two halves, input-referred: 1.60 uV at tt,
+2.11 at ss_cold, 0.26 at ff_hot (offset runs above, no mismatch), all of it
+in the windows that follow a supply step (1 ms after the ramp), so dvos_uv
+is good to about 2 uV of its 30; the first window, which gives vos_uv, moved
+0.03, 0.37 and 0.04 uV between its halves.
+
+Offset samples (`offset --samples 8`, tt, extracted core; code from the
+search, signed offset, shift):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| code | 37 | 38 | 35 | 32 | 31 | 31 | 42 | 25 |
+| vos (uV) | -4.44 | -5.88 | -11.52 | -3.52 | 0.47 | -10.64 | -13.73 | -10.42 |
+| dvos (uV) | 0.56 | 0.54 | 0.57 | 0.69 | 0.55 | 0.66 | 0.68 | 0.51 |
+| settle_uv | 1.57 | 1.62 | 1.69 | 1.61 | 1.61 | 1.59 | 1.60 | 1.74 |
+
+The same run took 5032 s of CPU for its nine runs (eight samples and the
+nominal), about 9.3 CPU-minutes a run. With the earlier windows (2.5 ms
+before the first, 2 ms after each step) sample 7 read 16.99 uV: the first
+window had not settled.
+
+Block figures (`make blocks`, schematic; `--schematic`, as these benches
+probe devices by name):
 
 | block bench | figures |
 |---|---|
-| selamp_ac (R1, R3, R5) | f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63; Q 9.71 / 9.74 / 9.79; peak gain n2/in 47.07 at code 32 against (g_in/2)Q/(2 pi f C) = 47.03; g/(4 pi C) = 20.96 kHz against 20.18 measured (parasitic capacitance); follower gain 0.973 |
-| gm_dc (R2) | g = 6.24 uS a device; g2 linear within 4.1%, g3 within 6.5% over +-0.35 V (target 5%); 0.25% / 0.38% over +-0.175 V |
-| selamp_op (R4) | smallest VDS - VDSsat at full scale 30.5 mV (target 50 mV, at ss_cold 1.14 V: not yet run there); n2 0.290 V peak differential; VOCM 0.715 V; cf_selamp 23.95 uA |
-| selamp_noise | cf_selamp alone 206 nV/rtHz input-referred at 20 kHz before the pi/(2 sqrt 2) factor, with its breakdown |
-| opamp_dc | A0 73.1 dB, unity gain 91.5 kHz, 60.2 deg in unity gain, 3.38 uA |
-| lpf_ac | DC gain 2.199, corner 200.4 Hz, 90.5 dB down at 40 kHz |
-| chop_sw | switch path 1.29 kOhm, 0.71 fC into 2 pF a switching |
-| sacomp_tr | right at +-5 mV, 0.68 ns decision, 0.10 pC a decision |
-| clkdrv_tr | dead time 0.22 ns (I), 0.32 ns (Q), PQ phases held low in calibration |
-| cal_cosim | the logic alone lands on codes 37 and 5 exactly, 5.60 ms |
+| selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold: the bench's .op does not converge |
+| gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.0% and g3 6.3% (tt), 4.0% and 1.6% (ff_hot), 90% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.38% (tt), 1.8% / 3.4% (ss_cold) |
+| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the current options |
+| lpf_ac | DC gain 2.203, corner 200 Hz; output offset -0.26 mV at input CM 0.70 V (op-amp CMRR) |
 
-CI: CI_WALL. The architecture aimed at 30 minutes; a whole-chain run takes
-about 67 minutes (20 ms simulated, eight runs side by side), so the offset
-bench's nine runs are a sweep outside CI (`make offset`, docs/failures.md).
+## CI
 
+`.ci/run` prints the CPU time of the whole run (user plus system of it and
+its children) and its wall time. Last run, fresh clone, 8 cores:
+@CI@. Budget: 200 CPU-minutes, no run over 30.
+
+CPU time of each run (user time of `signoff sim ... --corner C`, with 7 to
+11 runs side by side on 8 cores, this commit's benches):
+
+| bench | tt | ss_cold | ff_hot | runs in CI |
+|---|---|---|---|---|
+| chain (23.45 ms simulated) | 23.6 | 25.3 | 23.7 | 3 |
+| offset (9.1 ms at tt, 7.05 ms elsewhere) | 8.5 nominal, 9.3 a sample | 7.3 | 7.1 | 11 |
+| ripple (7.05 ms, step 0.1 us) | 10.4 | - | - | 1 |
+| noise (seven AC runs from power-up) | 1.3 | 1.4 | 1.3 | 3 |
+| stab | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
+
+That adds up to about 195 CPU-minutes with the build, the drawn cells'
+configurations and the unit tests.
 
 ## Commands
 
@@ -89,8 +171,9 @@ the code):
 
     make sim
 
-Pass the tests (builds from source, runs the block benches, runs
-`signoff run` on each configuration in `signoff/`, prints `signoff/pending`):
+Pass the tests (builds from source, runs the short tests of the project's
+scripts, runs `signoff run` on each configuration in `signoff/`, prints
+`signoff/pending`):
 
     make test
 
@@ -98,22 +181,51 @@ CI (`.ci/run`) installs what is missing and calls `make test`.
 
 ## Tools this project needs
 
-- `signoff` (the project's sign-off command, installed on these machines;
+- `signoff`, the project's sign-off command (installed on these machines;
   `signoff help`). Its last line is the verdict: only `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means everything that failed is listed in
   `signoff/pending`.
-- ngspice 45 with d_cosim (Icarus through ivlng), Icarus Verilog, the IHP
-  SG13G2 kit under `$PDK_ROOT`, make, python3 (for the netlist generators in
-  tools/ only).
+- ngspice 45 with d_cosim (Icarus through ivlng), Icarus Verilog, Magic
+  (through `signoff extract`), KLayout with its Python module (`$PYTHON_EXE`),
+  Tcl (`tclsh`), make, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+## Simulation settings
+
+`[spice] options = "method=trap reltol=1e-3 rshunt=1e12"`. Compared at tt on
+whole runs: trap at reltol 1e-3 against gear at 1e-4 moved the chain's gain by
+0.007 dB and left the code, calibration time and power unchanged; the offset
+bench read -5.011, -1.728 and -1.620 uV against gear's -4.985, -1.716 and
+-1.601 (the architecture's "CI time"). On the extracted core at tt the
+offset bench reads -3.37 uV with trap at 1e-3 and read -3.53 uV with gear at
+1e-3 in an earlier run (doc/failures.md 29). Trap stopped once ("timestep too
+small" at the thermocouple node) where the input overdrove the amplifier at
+ss_cold; the chain bench caps its step at 0.2 us, with which it runs to the
+end at every corner, and the offset bench ramps each supply step over 50 us:
+all three corners and all eight samples ran to the end.
+xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
+rshunt gives the bodies of the extracted poly resistors a DC path.
+
+The extracted core is simulated from `build/pex/` (`make pex`): Magic's
+extraction of each drawn cell (`signoff extract` through the cell's own
+analog configuration) with parallel fingers merged into one instance with
+m = N by `tools/mergefingers.tcl`; nets and capacitances are Magic's. Magic
+writes every finger as its own device (459 in cf_selamp against the
+schematic's 114), which doubled a run's time.
 
 ## Where things are
 
-- `signoff/chopfront.toml`: the sign-off configuration (kind models); it
-  includes `signoff/chopfront.limits.toml`, the locked copy of the
-  specification's rows. `signoff/pending`: every open row and part.
-- `benches/`: plain ngspice decks. `chain`, `fullscale`, `offset`, `noise`
-  are the locked rows' benches (`cf_harness.inc` is their common bench around
-  cf_top); the others are block benches for the design review.
-- `docs/review.md` (design-review findings and what covers them),
-  `docs/failures.md` (design failures met, cause and fix),
-  `docs/attempts/` (recorded attempts on rows still missed).
+- `signoff/chopfront.toml`: the sign-off configuration of the front end
+  (kind models); it includes `signoff/chopfront.limits.toml`, the locked copy
+  of the specification's rows. `signoff/cf_chopin.toml`, `cf_chopout.toml`,
+  `cf_selamp.toml`: the drawn cells (DRC, LVS, extraction, their own rows).
+  `signoff/pending`: every open row and part.
+- `benches/`: plain ngspice decks and the two command benches
+  (`offset.tcl`, `powerup.tcl`); what each one does is in `doc/benches.md`.
+- `layout/`: KLayout Python of the drawn cells, `kitrules.py` (own
+  measurement of LU.b and the wide-metal spacing rules, `make kitrules`).
+- `tools/`: netlist generators and `mergefingers.tcl`, with their tests in
+  `tests/`.
+- `doc/design_review.rst` (review findings and what covers them),
+  `doc/failures.md` (design failures met, cause and fix), `doc/noise.md` (the
+  noise decision), `doc/attempts/` (recorded attempts on rows still missed),
+  `doc/crossings.md` (`make crossings`), `doc/layout/` (layout pictures).

@@ -21,6 +21,12 @@ configuration, run only to find the cause of a failure, and the note under
 the table or the failure below says what the copy changed. Limits are the
 locked rows where a bench maps to one, otherwise the block's design target.
 
+These runs were made once, on the cells as they stood with the CMFB
+degeneration at 5.1 MOhm (attempt 4 of doc/attempts/stab_cmfb.md), which
+the design later dropped for 1.7 MOhm (doc/failures.md item 22). They were
+not repeated on the present cells, and their failures stand in
+`signoff/pending` (crossings) until they are.
+
 ## Results
 
 **cf_selamp, bench selamp_ac.** Target: 20 kHz between f0 at code 0 and at

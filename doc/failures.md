@@ -1,7 +1,9 @@
 # Design failures met on the way
 
 Each entry: what failed, its cause, its fix. Figures name the run (bench,
-corner) that showed them; all are from the schematic (no block is drawn yet).
+corner) that showed them; entries 1 to 18 are from the schematic, before the
+core was drawn; later ones say whether the core was the schematic or the
+extracted layout.
 
 ## Selective amplifier (cf_selamp)
 
@@ -27,8 +29,9 @@ corner) that showed them; all are from the schematic (no block is drawn yet).
    the plain ratio.
 7. **ss_cold at the lock code (53), full swing:** the n2 common mode collapses
    (0.354 V against VCM2 = 0.45 V) and a cascode goes 414 mV into triode; the
-   V-to-I tails have no headroom at 1.14 V cold. *Open:* corners are the next
-   work.
+   V-to-I tails have no headroom at 1.14 V cold. *Still open as a stack
+   margin* (selamp_op at the crossings, doc/crossings.md); the chain's
+   fs_gain_db at ss_cold stays inside the function row (README).
 
 8a. **Common mode of n1/n2 rang rail to rail at ~1.6 MHz after power-up in
     the whole chain** (first chain run at tt: about 5 ns time steps throughout,
@@ -44,7 +47,7 @@ corner) that showed them; all are from the schematic (no block is drawn yet).
     x7.7 translinear gain cell: the gain cell multiplies the converter's and
     its own diodes' noise; g2 weighs as much as g3. A second pass cut it to
     226-229 and the block current from 28.9 to 24 uA; the row stays open
-    (docs/attempts/noise.md).
+    (doc/attempts/noise.md).
 
 ## Modulators, op-amp, low-pass filter
 
@@ -114,9 +117,75 @@ corner) that showed them; all are from the schematic (no block is drawn yet).
     with the sweep's figures; tried and dropped: slower bridge edges, kit
     inverters in place of buffers, extra wire loads (3% or worse). *Open:*
     a cheaper offset method (the model for long records, as the
-    specification allows) is the next work.
+    specification allows) is the next work. *Closed later* by entries 24
+    and 25: the offset bench loads a trim-searched code, and the runs use
+    trap at reltol 1e-3 on a finger-merged extraction.
 17d. **.noise at ss_cold: the operating point does not converge** (gmin and
     source stepping fail, NaN node voltages; noise bench, ss_cold). The
-    transient benches at ss_cold start from the supply ramp and run. *Open.*
+    transient benches at ss_cold start from the supply ramp and run. *Fix:*
+    benches/powerup.tcl runs the AC deck's own circuit from a supply ramp,
+    hands the last node voltages to ngspice as .nodeset and runs the deck
+    again; noise, stab and the offset search use it where plain .op fails.
 18. **cal_cosim took 7 minutes for 5.9 ms** with `tran 20n`: the step cap.
     *Fix:* tmax 1 us.
+
+## Corners, the output reference, the drawn core (later work)
+
+19. **OUT clipped at ss_cold** (review C1; chain, ss_cold, schematic): the
+    LPF's reference was VOCM, the followers' average, 0.73 to 0.76 V, and OUT
+    must reach its reference + 0.42 V under one saturated PMOS at 1.14 V.
+    *Fix:* a port VOREF = 11/12 VREF (0.55 V) from its own low-impedance rppd
+    string in cf_refdiv (12 units, about 22 kOhm, 2 pF to VSS); the LPF and
+    every figure read OUT against VOREF; VOCM stays a monitor.
+20. **The VOREF tap unbalanced the MFB network:** its 20 kOhm Thevenin
+    resistance sat in series with the INP side's R2 only, a ratio error of
+    the CM difference (0.15 V) times the network's CM gain. *Fix:* a 20 kOhm
+    rppd replica in series with the INN side's R2 (XR2Ne).
+21. **The LPF took about 13 ms to settle after power-up** with C2' returned
+    to VSS (its bottom plate charged through MOhm from VOREF). *Fix:* C2'
+    returned to VOREF: about 2 ms.
+22. **CMFB phase margin about 27 deg at tt** (stab, schematic) once the
+    bench could measure it. Raising the degeneration R raised the margin
+    and lost the common mode at the corners (n1 and n2 100 to 200 mV off at
+    5.1 MOhm; chain ss_cold fs_gain_db 30.7 dB). *Open:* the design keeps
+    1.7 MOhm; the attempts and analysis are in doc/attempts/stab_cmfb.md.
+23. **The demodulator's switches had 55 kOhm at ss_cold** (chopout_sw, the
+    followers' high swing) against the 20 kOhm of its row. *Fix:* W 1 to 3 um
+    (13.5 kOhm).
+24. **The extracted core doubled a run's CPU time** (a 1.5 ms chain test:
+    253 s against 116 s on the schematic). *Cause:* Magic writes every finger
+    of a multi-finger device as its own instance: 459 PSP instances in
+    cf_selamp against the schematic's 114, each evaluated every iteration.
+    *Fix:* the simulated netlist is Magic's (through `signoff extract`) with
+    parallel fingers merged into one instance with m = N
+    (tools/mergefingers.tcl, make pex), capacitances and nets untouched:
+    71.6 s against 160.2 s for the chain's first 2 ms at tt.
+25. **Trap stopped with "timestep too small"** at the thermocouple node tcp
+    (offset sample 5 at tt, at a 10 us supply step; and the chain at ss_cold
+    while the input overdrove the amplifier). *Fix:* the supply steps of the
+    offset bench are 50 us ramps, and the chain caps its step at 0.2 us;
+    see the README for the setting taken and its comparison with gear.
+26. **xmu = 0.4 (trap's damping) lowered the ring-down Q by about 10%**, a
+    numerical loss that reads as a circuit one: not used.
+27. **Tcl regular expressions:** `\b` is a backspace in Tcl's ARE, not a word
+    boundary (use `\y`, or `\m` and `\M`); a figure read with `\b` found
+    nothing.
+28. **f0 read at the calibration swing** (review C3): the ring-down read
+    from the clock stop includes the large-signal resonance. *Fix:* the
+    chain reads the ring-down from 0.5 ms after the clock stops, where n2 is
+    25 to 31 mV peak to peak at the three corners (under 50 mV), and prints ring_pp_mv beside f0_err_pct.
+29. **The AC trim search and the calibration disagree by one code at tt**
+    (no mismatch: the chain's calibration 31, the search 30 or 32 by run).
+    *Cause:* 20 kHz falls within a fraction of an LSB of a code boundary and
+    the calibration decides at the test swing, with the comparator's own
+    offset. The offset bench read -3.55 uV at code 30 (schematic, trap) and
+    -3.53 uV at code 32 (extracted core, gear at reltol 1e-3) at tt: a code's
+    step moves the figure far less than the row's margin. On the extracted
+    core with trap at reltol 1e-3 both give 32 at tt.
+30. **A failed .op cost 11 CPU-minutes** (stab at ss_cold: gmin stepping,
+    source stepping and ngspice's transient operating point all fail before
+    benches/powerup.tcl falls back to its power-up run; the noise search
+    lost about a minute on each of its seven AC runs the same way). *Fix:*
+    powerup.tcl starts every AC deck from the power-up operating point:
+    stab and noise take 1.0 to 1.4 CPU-minutes at each corner (12.1 and 9.2
+    at ss_cold before), with the same figures at tt, ss_cold and ff_hot.

@@ -1,0 +1,266 @@
+# Benches: what each one does
+
+Each deck opens with one line; this page holds the rest of its description
+(moved out of the decks). The locked rows' benches are `chain`, `offset`
+(`benches/offset.tcl`), `ripple` (the same script), `noise` and `stab`
+(through `benches/powerup.tcl`); the others are block benches for the design
+review (`make blocks`) and the analog configurations' rows.
+
+## `benches/cal_cosim.sp`
+
+cal_cosim: cf_cal (SystemVerilog, Icarus) in d_cosim, logic alone
+
+Build first: make build/rtl/cf_cal_cosim.vvp (rtl/Makefile.inc). signoff
+replaces $ROOT by the project root and links a sim_args path under it into
+the run folder (./cosimN); a path without $ROOT is not linked.
+
+CLK 80 kHz (5 ns edges) through a kit inverter; VDD ramps from 0 in 20 us;
+rst_n rises 70 us after t = 0. The comparator is a model of the resonator:
+"f0 low" (cmp = F0_LOW_LEVEL) while the code on the buffered D5..D0 pins is
+at or below {target}, i.e. f0 crosses 20 kHz between target and target+1,
+so the SAR, which keeps the largest code whose f0 is still low, must land
+on target. Two calibrations in one transient (Icarus's libvvp runs once a
+process, so alterparam/reset can't restart it): target = 37 from the first
+reset; rst_n low again from 6.0 to 6.05 ms, then target_b = 5.
+Prints: code_final, cal_fail, t_cal_ms (cal_done rise - rst_n rise),
+code_ok (1 when code_final = 37), quad_us (chop_q after chop_i),
+cmpclk_ok (24 comparator clocks, all before cal_done, none after, and
+cal_en low), then code_final_b, cal_fail_b, t_cal_ms_b, code_ok_b.
+
+## `benches/chain.sp`
+
+chain: whole front end from power-up, calibration, gains from one input ramp, ring-down f0
+
+Power-up and calibration with the input at zero (cal_done about 5.66 ms);
+from t0 = 5.7 ms the thermocouple voltage ramps up at 1.25 mV/ms to
++6.5 mV, then down at 1.25 mV/ms through -5 mV; the clock runs until 2.5 ms
+after the input passes -5 mV, then stops for the ring-down. Every read of
+OUT is one chopping period centred on "input passes v" plus the LPF's lag,
+which is measured on the down ramp (OUT - VOREF crossing zero); so a read
+sees the gain at v. gain_db from +-1 mV on the down ramp, fs_top_db from +4
+and +5 mV on the up ramp, fs_bottom_db from -4 and -5 mV, fs_full_db from
++5 and -5 mV; fs_gain_db is the one farthest from 38 dB. The deck stops
+with an error if the -5 mV read would end after the clock stops. Power is
+read over the down ramp's +-0.5 mV around zero. The ring-down: from 0.5 ms
+after the clock stops, the zeros of d(n2)/dt give the damped period over
+three cycles and Q from the decay, so f0 is read with n2 well under 50 mV
+(ring_pp_mv). Step capped at 0.2 us (trap stopped at ss_cold without it,
+doc/failures.md 25).
+
+## `benches/chop_sw.sp`
+
+chop_sw: cf_chopin switch path Ron and charge injection
+
+Phases: 20 kHz, P1 high 0.1..24.9 us, P2 high 25.1..49.9 us (200 ns dead
+time), bench pulse sources with 5 ns edges through kit cells
+(sg13g2_buf_1 for the phase, sg13g2_inv_1 for its complement); CAL = 0.
+ron_kohm: DUT 1, INP at 0.3005 V, OUTP held at 0.300 V by a source, P1 high:
+Ron = 0.5 mV / I, one path = selector gate + P1 chopper gate.
+qinj_fc: DUT 2, INP/INN from VCMI = 0.30 V through the thermocouple's
+700 / 300 Ohm leads (Vtc = 0), OUTP and OUTN loaded by 2 pF cap_cmim
+(the selective amplifier's input gates); charge kicked into OUTP's
+2 pF by P1 turning off: 2 pF * (V(OUTP) in the dead time, 150 ns after
+P1 falls - V(OUTP) 50 ns before it falls); 2 pF nominal (the kit's
+cap_cmim is +-10 % at ss_cold / ff_hot).
+
+## `benches/chopout_sw.sp`
+
+chopout_sw: cf_chopout switch path Ron over the demodulator's input range
+
+Phases held static by kit cells (sg13g2_buf_1 for the phase, sg13g2_inv_1
+for its complement): P1 high, P2 low.
+ron_kohm: INP at VCM + 0.25 mV, OUTP held at VCM - 0.25 mV by a source,
+Ron = 0.5 mV / I of the P1 gate, swept over VCM = 0.43..0.88 V (the
+follower outputs' swing); the largest value over the sweep.
+ron_low_kohm, ron_high_kohm: the same at 0.43 V and 0.88 V.
+
+## `benches/clkdrv_tr.sp`
+
+clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
+
+CHI, CHQ: 20 kHz squares in quadrature (5 ns edges) through kit buffers,
+CAL high from 2 us to 30 us, then low; 30 fF on every output (a few small
+transmission gates).
+Prints: dead_i_r_ns / dead_i_f_ns (PI2 falls to PI1 rises at CHI's rise;
+PI1 falls to PI2 rises at CHI's fall, 50% points), the same for Q,
+skew_i_ps (PI1 rise to PI1B fall), t_r_ns, t_f_ns (PI1 10-90%),
+calb_ok (CALB low while CAL high), pq_hold_ok (PQ1 and PQ2 both low while
+CAL is high: the demodulator open during calibration), q_pc (supply charge
+a 50 us period, pC). The Q dead times are read at CHQ's edges after CAL
+has fallen (second edges of each phase).
+
+## `benches/gm_dc.sp`
+
+gm_dc: DC transfer of the g2 and g3 transconductors inside cf_selamp (R2),
+
+measured without changing the cell: top-level sources are tied to the
+flattened inner nets xdut.n1p/xdut.n1n and xdut.n2p/xdut.n2n.  For g2 the
+n1 pair is swept +-0.4 V differential about VCM1 while n2 is held at VCM2
+through 0 V sources whose currents are read (g4 and the CMFB see a fixed
+n2, so only g2's output moves); for g3 the roles swap.  Per device
+g = 2*d(i_side)/d(vd) (a pair's per-side current is g*vd/2).  Code 32,
+real cf_bias, cf_idac, cf_refdiv.
+
+## `benches/lpf_ac.sp`
+
+lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM
+
+Inputs around the followers' common mode 0.70 V, VOREF 0.55 V through the
+20 kOhm of its divider tap; OUT and FB joined as in cf_top.
+
+## `benches/noise.sp`
+
+noise: input noise estimate, .noise of the unchopped front end at 20 kHz times pi/(2 sqrt 2)
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so this is an estimate: the modulators are held (CHI and CHQ
+high, CAL low), the code is found by the calibration's criterion (n2 lags
+the input by 90 degrees at 20 kHz), and the noise is read at the followers'
+outputs, not at OUT, which the LPF attenuates by 80 dB at 20 kHz.
+
+## `benches/opamp_dc.sp`
+
+opamp_dc: cf_opamp open-loop gain, unity-gain frequency, phase margin, supply current
+
+Open loop at AC, closed at DC: OUT feeds INN back through 1 GH with 1 F
+from INN to ground (resonance ~5 uHz; an inductor rather than a resistor,
+as the thin-oxide inputs draw gate current), so the operating point is
+the unity-gain follower's at CM 0.65 V and the AC gain is the open-loop one.
+vout_offset_uv: OUT - INP at that point (systematic offset, no mismatch).
+Load: 10 pF (the next stage), the LPF's C2 (27 pF) into the op-amp input
+capacitance (~20 pF), and 10 MOhm to the CM (the LPF's R2).
+pm_deg: 180 + phase of the open-loop gain at the UGF, i.e. the phase margin
+in unity-gain feedback (the LPF loop has feedback factor < 1: less demanding).
+
+## `benches/sacomp_tr.sp`
+
+sacomp_tr: cf_sacomp transient, +5 mV then -5 mV on successive clocks
+
+Input CM {cm} = 0.65 V (the followers' output CM); CLK 80 kHz-like
+(12.5 us period, 5 ns edges) from a bench source through a kit buffer.
+CLK rises at about 2 us (input -5 mV: sets OUT = 0 whatever the SR latch
+held at t = 0), 14.5 us (+5 mV) and 27 us (-5 mV); the input steps at
+11 us and 23.5 us, while CLK is low. The comparator has its own supply so
+its charge is read alone.
+Prints: ok (1 when the +5 mV and the -5 mV decisions after it are right,
+and the first sets OUT = 0), t_dec_ns (worst of the two: CLK rise at 50%
+to OUT past 90% / 10% of VDD), q_pc (supply charge per decision, in pC:
+the mean of two whole clock periods, both edges), i_off_na (supply current
+late in the precharge phase, CLK low, in nA); then the same decisions at
+CM 0.5 V and 0.8 V: ok_cm050, ok_cm080, t_dec_ns_cm050, t_dec_ns_cm080.
+
+## `benches/selamp_ac.sp`
+
+selamp_ac: AC of cf_selamp from the thermocouple to n2 and to OUTP-OUTN at
+
+codes 0, 32, 63 (reviews R1, R3, R5), with the real cf_bias, cf_idac and
+cf_refdiv.  Prints f0, peak gain and Q, and the hand formulas beside them:
+f0_hand = g/(4 pi C), g = sqrt(g2 g3) per device from the operating point
+(V-I converter 2/(R + 1/gmPa + 1/gmPb) times the gain cell's
+gmQ/(gmD+gdsD), the diodes' conductance),
+C = 8 x 3.0 pF cap_cmim plus the two 1 pF common-mode capacitors in
+series (0.5 pF across the pair), read from a copy at this corner, R from an rppd
+copy held at the cell resistor's potential;
+gpk_hand = (g_in/2) Q / (2 pi f C), g_in = gm of one input side.
+
+## `benches/selamp_blk.sp`
+
+selamp_blk: cf_selamp alone at mid code, AC from the thermocouple to n2: f0, Q and peak gain
+
+## `benches/selamp_noise.sp`
+
+selamp_noise: input-referred noise of cf_selamp alone at 20 kHz, with a
+
+breakdown.  Thermocouple (700/300 Ohm leads, low lead to VCMI) into INP/INN,
+.noise from Vtc to OUTP-OUTN (the followers' outputs), real cf_bias, cf_idac
+and cf_refdiv.  The code is found first, as in benches/noise.sp, by a trim
+search on the phase at 20 kHz (lock = -90 deg against the DC response).
+No modulators: this is the unchopped block; the chain's estimate (noise.sp)
+adds the switches and the factor pi/(2 sqrt 2).
+Prints en_sel_nv (input-referred, nV/rtHz), gain_20k, code, and the share of
+each part of the cell, referred to the input the same way (sqrt of the sum of
+its devices' output noise powers divided by the gain): the input pair, the
+g2 and g3 transconductors (V-I tails, V-I devices and rppd, gain-cell diodes,
+gain-cell outputs), g4's outputs, the top sources and the sinks of n1 and n2,
+the thermocouple's leads.  ngspice's noise1 plot holds one vector a noise
+generator (device total in V/rtHz); the sums below square them.
+
+## `benches/selamp_op.sp`
+
+selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz
+
+Typed out by tools/gen_selamp_op.tcl from the cell's device list.
+
+## `benches/stab.sp`
+
+stab: phase margin of the LPF loop and of the selective amplifier's two CMFB loops
+
+LPF: Middlebrook's double injection at the break between the op-amp's OUT
+and the network's FB pin, T = (Tv*Ti - 1)/(Tv + Ti + 2) from two AC runs.
+CMFB: Blackman's formula at the common mode of n1 (n2), T = Zol/Zcl - 1,
+where Zol is the port's impedance in a copy whose CMFB output node pcm1
+(pcm2) is held by 1 F, which nulls the loop's controlled sources and leaves
+the cell unchanged. Tuning codes 0 and 63 bound every code.
+
+## `benches/cf_harness.inc`
+
+cf_harness.inc: bench around cf_top for the whole-chain decks
+
+The deck defines VDD (node vdd), .param nclk (clock periods before the clock
+stops), VTC between tcp and vcmi, and includes what drives the logic nodes
+b_*: cf_logic.inc (the calibration logic) or cf_static.inc (levels).
+
+## `benches/cf_logic.inc`
+
+cf_logic.inc: the calibration logic in d_cosim behind the bench's bridges
+
+The deck defines the code-load levels cload_a and cin0_a..cin5_a; ivlng
+takes each vector MSB first.
+
+## `benches/cf_static.inc`
+
+cf_static.inc: static levels on the logic nodes, for AC analyses around the harness
+
+CHI and CHQ low hold both modulators in their crossed phase; CAL and CMPCLK
+low; the deck sets the code bits with .param b0..b5 (0 or 1).
+
+## `benches/offset.tcl`
+
+offset: input offset with this sample's calibrated code loaded (mode offset), or its shift under supply ripple (mode ripple)
+
+The code is found by a trim search on the calibration's own criterion: the
+phase of n2 at 20 kHz, 90 degrees behind the input at lock (AC runs with the
+modulators held). Another ngspice run then powers the front end up with that
+code loaded through the logic's code_load and reads OUT - VOREF. Every deck
+instantiates the same kit devices in the same order, so the mismatch draws
+of a sample are the same in all of them (the logic in d_cosim runs only in
+the first analysis of a process, hence separate runs).
+
+Timing: 4 ms from power-up to the first window; each window 1 ms (20
+chopping periods); a supply step is a 50 us ramp followed by 1 ms before its
+window. Mode offset: a window at the corner's supply (vos_uv), then at
+whichever of 1.14 V and 1.32 V it is not (dvos_uv = |v(1.32) - v(1.14)|).
+Mode ripple: a window, then 20 mV at 1 MHz on VDD and a second window
+(ripple_uv, step 0.1 us). Each output is referred to the input by
+gain_est_db, (8/pi^2) times n2's followers at 20 kHz times the LPF's DC
+gain, from an AC run at the loaded code. Also printed: lock_phase_deg (n2's
+phase at 20 kHz from -90 degrees), cmp_dc_mv (the DC between the
+comparator's inputs, fp - fn, at that run's operating point), settle_uv
+(the largest change between the halves of a window, input-referred).
+
+## `benches/powerup.tcl`
+
+powerup: run an AC deck from the operating point of a power-up transient of the same circuit
+
+Usage, as a signoff command bench: tclsh benches/powerup.tcl DECK [-search] [NAME=VALUE ...]
+At ss_cold, gmin and source stepping find no operating point for the whole
+front end, and failing takes minutes. So every AC deck this script runs
+starts from power-up: its circuit is simulated for 0.3 ms from a supply ramp
+(the supply carries a dc value for the AC and a pwl ramp for this
+transient), the last node voltages go to ngspice as .nodeset, and the deck
+runs from them (ac_run in decks.tcl with powerup_first set; the offset
+bench's AC runs try a plain .op first).
+NAME=VALUE replaces the deck's ".param NAME=..." in the power-up run only:
+a hold capacitor of a loop-gain bench would keep its node at zero there.
+With -search the deck's tuning code (its ".param b0=... b5=..." line) is
+first found by the calibration's criterion (search_code in decks.tcl).
