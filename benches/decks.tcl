@@ -22,7 +22,7 @@ proc expand {path root} {
 proc read_figures {log names} {
     set values [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR)\y|failed!|[Tt]imestep too small|interrupted|can not be reused} $line]} {
+        if {[regexp {^\s*(Error|ERROR)\y|failed!|[Tt]imestep too small|interrupted|can not be reused|Unable to open input file|co-simulator (input|output) counts} $line]} {
             error "ngspice: [string trim $line]"
         }
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -43,11 +43,29 @@ proc read_figures {log names} {
     return $result
 }
 
+# ngspice lowercases a model line, so each d_cosim file is given to it
+# through a link with a lowercase name in the run folder
+proc link_cosim {dir name text} {
+    set out ""
+    set k 0
+    while {[regexp -indices {sim_args=\["(/[^"]+)"\]} $text -> span]} {
+        lassign $span a b
+        set link [string tolower ${name}_cosim$k.vvp]
+        file delete [file join $dir $link]
+        file link -symbolic [file join $dir $link] [string range $text $a $b]
+        append out [string range $text 0 [expr {$a - 1}]] ./$link
+        set text [string range $text [expr {$b + 1}] end]
+        incr k
+    }
+    return $out$text
+}
+
 # Runs a deck; returns {ok FIGURES} or {failed REASON}. Gmin and source
 # stepping that both fail count as a failure even when ngspice goes on with
 # a transient operating point, whose state can be a wrong one.
 proc try_deck {dir name text names} {
     set deck [file join $dir $name.sp]
+    set text [link_cosim $dir $name $text]
     set f [open $deck w]
     puts -nonewline $f $text
     close $f

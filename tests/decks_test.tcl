@@ -21,6 +21,20 @@ check "failed measure" {read_figures "w0 = 1\n meas tran w1 avg vo from=1 to=2 f
 check "timestep" {read_figures "doAnalyses: TRAN:  Timestep too small; time = 0.0139\nw0 = 1\n" {w0}} "error: ngspice*"
 check "error line" {read_figures "Error: no such vector vo\nw0 = 1\n" {w0}} "error: ngspice*"
 check "empty log" {read_figures "" {w0}} "error: no figure w0 *"
+check "cosim file missing" {read_figures "/tmp/ci.ab/x.vvp: Unable to open input file.\nw0 = 1\n" {w0}} "error: ngspice*"
+check "cosim counts" {read_figures "Instance: acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0.\nw0 = 1\n" {w0}} "error: ngspice*"
+
+# d_cosim paths go through lowercase links in the run folder
+set tmp [file join [pwd] build test_decks]
+file delete -force $tmp
+file mkdir $tmp
+set vvp [file join $tmp Logic.VVP]
+close [open $vvp w]
+set linked [link_cosim $tmp Tran ".model a d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\nR1 a 0 1\n"]
+check "cosim link in text" {set linked} {*sim_args=\["./tran_cosim0.vvp"\]*R1 a 0 1*}
+check "cosim link target" {file readlink [file join $tmp tran_cosim0.vvp]} $vvp
+check "no cosim, text kept" {link_cosim $tmp x "R1 a 0 1\n"} "R1 a 0 1\n"
+file delete -force $tmp
 
 # expand: relative includes inlined, $ROOT put in, absolute ones kept
 set tmp [file join [pwd] build decks_test]

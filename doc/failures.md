@@ -189,3 +189,12 @@ extracted layout.
     powerup.tcl starts every AC deck from the power-up operating point:
     stab and noise take 1.0 to 1.4 CPU-minutes at each corner (12.1 and 9.2
     at ss_cold before), with the same figures at tt, ss_cold and ff_hot.
+31. **The offset bench ran without its logic** when the project's path had
+    capitals (a CI clone under /tmp/ci.Jz3e): ngspice lowercases a .model
+    line, so d_cosim's sim_args path named no file; ngspice only warned
+    ("Unable to open input file", "mismatched XSPICE/co-simulator input
+    counts") and the run went on with the clocks undriven, reading 38 to
+    703 uV over the samples. *Fix:* benches/decks.tcl gives each d_cosim
+    file to ngspice through a link with a lowercase name in the run folder
+    (as signoff does for its own decks), and both warnings now fail a run
+    (tests/decks_test.tcl).
