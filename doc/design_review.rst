@@ -89,7 +89,7 @@ Findings R1 to R15
      - medium
      - counted in the lock budget with the latch offset
      - comparator-input DC over the samples; a chain run with 25 mV in series
-     - closed: on a copy with 25 mV in series at the comparator's + input (chain tt, extracted core) the calibration gave code 33 against 32 and f0 20.11 against 19.95 kHz (lock 0.55% against 0.23%); the offset bench prints cmp_dc_mv, the DC between the comparator's inputs at the operating point (modulators held), for every sample (README)
+     - closed: on a copy with 25 mV in series at the comparator's + input (chain tt, extracted core) the calibration gave code 33 against 32 and f0 20.11 against 19.95 kHz (lock 0.55% against 0.23%); the offset bench prints cmp_dc_mv, the DC between the comparator's inputs at the operating point (modulators held), for every sample (README): over the 8 samples at tt it reads -21.9 to 14.7 mV (CI run, extracted core), so sample 2 lies above the 20 mV that the budget allows at 3 sigma together with the latch offset; by the 25 mV run it moves the lock by about 0.3%, well inside the 2% row
    * - R11
      - LPF resistors' noise and area uncounted
      - medium

@@ -119,7 +119,8 @@ is good to about 2 uV of its 30; the first window, which gives vos_uv, moved
 0.03, 0.37 and 0.04 uV between its halves.
 
 Offset samples (`offset --samples 8`, tt, extracted core; code from the
-search, signed offset, shift):
+search, signed offset, shift, and the DC at the comparator's inputs with
+the modulators held, which acts as latch offset in the calibration):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -127,6 +128,7 @@ search, signed offset, shift):
 | vos (uV) | -4.44 | -5.88 | -11.52 | -3.52 | 0.47 | -10.64 | -13.73 | -10.42 |
 | dvos (uV) | 0.56 | 0.54 | 0.57 | 0.69 | 0.55 | 0.66 | 0.68 | 0.51 |
 | settle_uv | 1.57 | 1.62 | 1.69 | 1.61 | 1.61 | 1.59 | 1.60 | 1.74 |
+| cmp_dc (mV) | 12.38 | -21.88 | 0.87 | 8.74 | 2.82 | -1.84 | 14.73 | 12.18 |
 
 The same run took 5032 s of CPU for its nine runs (eight samples and the
 nominal), about 9.3 CPU-minutes a run. With the earlier windows (2.5 ms
@@ -147,7 +149,7 @@ probe devices by name):
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
 its children) and its wall time. Last run, fresh clone, 8 cores:
-@CI@. Budget: 200 CPU-minutes, no run over 30.
+11690 s of CPU (194 CPU-minutes) and 1823 s of wall time. Budget: 200 CPU-minutes, no run over 30.
 
 CPU time of each run (user time of `signoff sim ... --corner C`, with 7 to
 11 runs side by side on 8 cores, this commit's benches):
@@ -155,7 +157,7 @@ CPU time of each run (user time of `signoff sim ... --corner C`, with 7 to
 | bench | tt | ss_cold | ff_hot | runs in CI |
 |---|---|---|---|---|
 | chain (23.45 ms simulated) | 23.6 | 25.3 | 23.7 | 3 |
-| offset (9.1 ms at tt, 7.05 ms elsewhere) | 8.5 nominal, 9.3 a sample | 7.3 | 7.1 | 11 |
+| offset (9.1 ms at tt, 7.05 ms elsewhere) | 8.5 nominal, 9.3 a sample | 7.3 | 7.1 | 9 (tt and its 8 samples) |
 | ripple (7.05 ms, step 0.1 us) | 10.4 | - | - | 1 |
 | noise (seven AC runs from power-up) | 1.3 | 1.4 | 1.3 | 3 |
 | stab | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
