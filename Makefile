@@ -10,11 +10,13 @@ PEX := $(DRAWN:%=build/pex/%.spice)
 BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift plots clean
 
-all: rtl layout pex
+all: rtl layout pex model
 
 include rtl/Makefile.inc
+include model/Makefile.inc
+include flow/Makefile.inc
 
 rtl: $(COSIM_VVP)
 
@@ -41,6 +43,9 @@ sim: rtl layout pex
 unit:
 	tclsh tests/decks_test.tcl
 	tclsh tests/mergefingers_test.tcl
+	tclsh tests/flow_test.tcl
+	tclsh tests/model_test.tcl $(MODEL_VVP)
+	tclsh tests/drift_test.tcl $(MODEL_VVP)
 	@mkdir -p build/gen
 	tclsh tools/gen_idac.tcl > build/gen/cf_idac.spice
 	tclsh tools/junctions.tcl build/gen/cf_idac.spice
@@ -81,6 +86,16 @@ crossings: rtl layout
 	@for c in $(CROSSINGS); do for b in $(BLOCK_BENCHES) stab; do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b || exit 1; \
 	done; done
+
+# the model's lock drift over temperature with the code held, outside CI
+# (parameters from the model bench at tt and five temperatures; doc/records.md)
+drift: model
+	$(SIGNOFF) sim signoff/chopfront.toml model --corner tt --at temp=-20,0,27,50,85 --out build/drift
+	tclsh tools/drift.tcl $(MODEL_VVP) build/drift/spec/model/*/params.txt | tee build/drift/drift.md
+
+# the datasheet's curves (gnuplot) from a whole signoff run and the drift record
+plots: model
+	tclsh tools/plots.tcl build/signoff/chopfront build/drift doc/plots
 
 clean:
 	rm -rf build

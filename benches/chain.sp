@@ -25,7 +25,7 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 .csparam ctstop={tstop} ctend={tend}
 
 .control
-tran 0.5u $&ctend 0 0.2u
+tran 0.5u $&ctend 0 0.5u
 
 * calibration: time from reset, code, cal_fail
 meas tran trst when v(rsts)=0.6 rise=1

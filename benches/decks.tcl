@@ -195,3 +195,26 @@ echo "lag_deg = $&lag"
     }
     return $code
 }
+
+# The whole front end in the bench harness, with the calibration logic
+# (cf_logic.inc) or static logic levels (cf_static.inc); needs ::root,
+# ::stdcells and the signoff header and netlist.
+proc circuit {logic} {
+    global root stdcells
+    set text "\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include $stdcells\n"
+    append text [expand [file join $root benches cf_harness.inc] $root]
+    append text [expand [file join $root benches $logic] $root]
+    return $text
+}
+
+# AC circuit at a code: modulators held, supply ramped for a power-up
+# operating point, 1 V ac on the thermocouple
+proc static_circuit {title code} {
+    set text "* $title, code $code\n.param nclk=1"
+    for {set k 0} {$k < 6} {incr k} {
+        append text " b$k=[expr {($code >> $k) & 1}]"
+    }
+    append text "\nVDD vdd 0 dc $::vdd pwl(0 0 20u $::vdd)\nVTC tcp vcmi dc 0 ac 1\n"
+    append text [circuit cf_static.inc]
+    return $text
+}

@@ -1,4 +1,4 @@
-* lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM
+* lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM, output noise at 10 Hz
 .include cells/cf_lpf.spice
 VDD vdd 0 {vdd}
 * bias: PTAT current sunk out of IB (the cf_bias contract)
@@ -28,5 +28,14 @@ meas ac h_40k_db find hdb at=40k
 let att_40k_db = h_dc_db - h_40k_db
 echo "f3db_hz = $&f3db_hz"
 echo "att_40k_db = $&att_40k_db"
+* the LPF's own output noise at 10 Hz (resistors and op-amp), for the
+* datasheet beside the chopped noise estimate
+noise v(out) VD dec 20 1 1k
+setplot noise1
+* point 20 of dec 20 from 1 Hz is 10 Hz
+let lpf_noise_f = frequency[20]
+let lpf_onoise_nv = onoise_spectrum[20]*1e9
+echo "lpf_noise_f = $&lpf_noise_f"
+echo "lpf_onoise_nv = $&lpf_onoise_nv"
 .endc
 .end

@@ -26,25 +26,9 @@ set settle1 1e-3
 set ramp 50e-6
 set window 1e-3
 
-# common part of both decks
-proc circuit {logic} {
-    global root stdcells
-    set text "\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include $stdcells\n"
-    append text [expand [file join $root benches cf_harness.inc] $root]
-    append text [expand [file join $root benches $logic] $root]
-    return $text
-}
-
 # code by the trim search, then the chopped gain estimate at that code
 proc search_circuit {code} {
-    global vdd
-    set text "* offset trim search, code $code\n.param nclk=1"
-    for {set k 0} {$k < 6} {incr k} {
-        append text " b$k=[expr {($code >> $k) & 1}]"
-    }
-    append text "\nVDD vdd 0 dc $vdd pwl(0 0 20u $vdd)\nVTC tcp vcmi dc 0 ac 1\n"
-    append text [circuit cf_static.inc]
-    return $text
+    return [static_circuit "offset trim search" $code]
 }
 set code [search_code $dir search_circuit]
 set gain_control {

@@ -64,8 +64,8 @@ Findings R1 to R15
      - only a weak-inversion g keeps f0 still over temperature
      - medium
      - drift after calibration is the model's figure
-     - the model's lock-drift curve
-     - not built yet (signoff/pending: model)
+     - the model's lock-drift curve (make drift, doc/records.md)
+     - measured, open: with the code held after a calibration at 27 C the model puts f0 +4.4% off at -20 C and -7.3% at 85 C (parameters from transistor AC runs at tt, extracted core), so the lock row holds only near the calibration's temperature; f0 at code 32 falls from 20.88 to 18.55 kHz over the range although ITUNE is PTAT, so g2 and g3 are not weak-inversion devices. The cure (a constant-gm ITUNE reference, or a recalibration when the temperature moves) is not built
    * - R7
      - fs_gain_db read from a bench that did not print it
      - high
@@ -94,8 +94,8 @@ Findings R1 to R15
      - LPF resistors' noise and area uncounted
      - medium
      - rhigh <= 10 MOhm; LPF noise in the datasheet
-     - LPF .noise in the datasheet
-     - not built yet (datasheet)
+     - LPF .noise in the datasheet (lpf_ac)
+     - measured: 2592 nV/rtHz at OUT at 10 Hz (lpf_ac, tt, schematic), 32.2 nV/rtHz referred to the input by the chain's gain; in doc/datasheet.md beside the estimate
    * - R12
      - a negative gain voids the log
      - low

@@ -76,13 +76,13 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | figure | limit | tt | ss_cold (1.14 V, -20 C) | ff_hot (1.32 V, 85 C) | bench | netlist |
 |---|---|---|---|---|---|---|
 | chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.11 | 37.15 | 38.97 | chain | extracted |
-| gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.30 | 35.54 (bottom) | 38.83 | chain | extracted |
-| the three segments: full / top / bottom (dB) | - | 38.12 / 38.30 / 38.13 | 36.68 / 35.64 / 35.54 | 38.83 / 38.47 / 38.37 | chain | extracted |
+| gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.28 | 35.52 (bottom) | 38.82 | chain | extracted |
+| the three segments: full / top / bottom (dB) | - | 38.11 / 38.28 / 38.11 | 36.67 / 35.61 / 35.52 | 38.82 / 38.44 / 38.34 | chain | extracted |
 | calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain | extracted |
-| lock error, small-signal ring-down (%) | <= 2 | 0.23 | 0.22 | 0.07 | chain | extracted |
-| ring-down: Q, n2 swing (mV peak to peak) | - | 9.87, 34.6 | 9.80, 26.6 | 9.64, 34.7 | chain | extracted |
+| lock error, small-signal ring-down (%) | <= 2 | 0.26 | 0.18 | 0.11 | chain | extracted |
+| ring-down: Q, n2 swing (mV peak to peak) | - | 9.88, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
 | calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
-| supply power after calibration (uW) | <= 40 at tt | 36.45 | 30.76 | 47.11 (row at tt only) | chain | extracted |
+| supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.76 | 47.11 (row at tt only) | chain | extracted |
 | input offset, worst of 8 samples (uV) | <= 25 | 13.73 (sample 7) | - | - | offset, --samples 8 | extracted |
 | offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.69 (sample 4) | - | - | offset, --samples 8 | extracted |
 | input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.37 | 2.19 | 2.50 | offset | extracted |
@@ -91,9 +91,13 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
 | LPF loop phase margin (deg) | >= 45 | 73.9 | 78.9 | 68.9 | stab | extracted |
 | worst CMFB phase margin (deg) | >= 45 | 45.3 | 59.5 | **29.5** (missed) | stab | extracted |
+| model against transistors, chopped gain (dB) | <= 0.5 | 0.003 | 0.13 | 0.33 | model | extracted |
+| logic bench errors, unknown outputs after reset | 0, 0 | 0, 0 | - | - | logic | RTL and model |
+| worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | >= 0 | 7498.79 / 0.150 | - | - | flow | routed cf_cal |
+| routing violations | 0 | 0 | - | - | flow | routed cf_cal |
 
-The function rows at ss_cold hold by 0.04 dB: the bottom segment (-4 to
--5 mV) reads 35.54 dB there, the top 35.64. Part of that is the bench: at
+The function rows at ss_cold hold by 0.02 dB: the bottom segment (-4 to
+-5 mV) reads 35.52 dB there, the top 35.61. Part of that is the bench: at
 ss_cold the LPF's corner is 131 Hz (its lag 1.88 ms), so the up ramp turns
 at +6.5 mV before the +5 mV read has left the filter, and the chain's own
 gain at +-1 mV moved from 36.98 to 37.15 dB between ramps of 1 and
@@ -143,7 +147,39 @@ probe devices by name):
 | selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold: the bench's .op does not converge |
 | gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.0% and g3 6.3% (tt), 4.0% and 1.6% (ff_hot), 90% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.38% (tt), 1.8% / 3.4% (ss_cold) |
 | selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the current options |
-| lpf_ac | DC gain 2.203, corner 200 Hz; output offset -0.26 mV at input CM 0.70 V (op-amp CMRR) |
+| lpf_ac | DC gain 2.203, corner 200 Hz; output offset -0.26 mV at input CM 0.70 V (op-amp CMRR); output noise 2592 nV/rtHz at 10 Hz (32.2 referred to the input) |
+
+## Model, logic bench and flow
+
+The real-number model (`model/cf_model.sv`) reads like the block diagram:
+input modulator, the resonator as a second-order low-pass section whose f0,
+Q and peak gain follow the code, followers, demodulator, the LPF's biquad
+and the comparator with its offset. It runs with the real `cf_cal` in
+Icarus. Its parameters come from transistor AC runs at the same corner
+(`benches/model.tcl`), never from a typed table; the model row compares its
+chopped gain with the transistors' at the code its own calibration finds
+(`model/README.md`). The logic bench (`model/tb_logic.sv`) calibrates the
+model from f0 errors across the tuning range and checks the code, the time,
+cal_fail at both ends, code_load and a reset during calibration; the reset
+test (`model/tb_reset.sv`) drives the inputs as d_cosim does and counts
+unknown outputs. `flow/run.tcl` takes cf_cal through the kit's stock
+OpenROAD flow and times it at the slow and fast corners (`flow/README.md`).
+
+With the code held after a calibration, f0 falls by about 0.17% a kelvin
+(model with parameters from transistor AC runs at tt and five temperatures,
+`make drift`, `doc/records.md`): the lock stays within 2% for about -10 to
++12 K around the calibration's temperature. The datasheet
+(`doc/datasheet.md`) has the curves, made by `make plots` from a whole
+signoff run and that record.
+
+Planted faults, each a patch applied by `signoff run` to a copy:
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/opamp_miller_half.patch | half of the op-amp's Miller capacitor deleted | stab_lpf (41.3 deg at tt) |
+| tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (13.7 dB at tt) |
+| tests/faults/cal_tie_keeps.patch | a 2-2 vote tie keeps the bit | logic (errors = 1) |
+| tests/faults/chopin_gate_phase.patch | a switch gate drawn on the wrong phase bus | LVS of cf_chopin |
 
 ## CI
 
@@ -151,19 +187,29 @@ probe devices by name):
 its children) and its wall time. Last run, fresh clone, 8 cores:
 11690 s of CPU (194 CPU-minutes) and 1823 s of wall time. Budget: 200 CPU-minutes, no run over 30.
 
-CPU time of each run (user time of `signoff sim ... --corner C`, with 7 to
-11 runs side by side on 8 cores, this commit's benches):
+CPU time of each run in CPU-minutes (ngspice's analysis time, or user time
+of `signoff sim ... --corner C`, with up to 11 runs side by side on 8 cores):
 
 | bench | tt | ss_cold | ff_hot | runs in CI |
 |---|---|---|---|---|
-| chain (23.45 ms simulated) | 23.6 | 25.3 | 23.7 | 3 |
-| offset (9.1 ms at tt, 7.05 ms elsewhere) | 8.5 nominal, 9.3 a sample | 7.3 | 7.1 | 9 (tt and its 8 samples) |
-| ripple (7.05 ms, step 0.1 us) | 10.4 | - | - | 1 |
+| chain (23.45 ms simulated, step cap 0.5 us) | 19.3 | 21.2 | 19.7 | 3 |
+| offset (9.1 ms) | 8.8 nominal, 8.5 to 9.7 a sample | - | - | 9 (tt and its 8 samples) |
+| ripple (7.05 ms, step 0.1 us) | 10.8 | - | - | 1 |
 | noise (seven AC runs from power-up) | 1.3 | 1.4 | 1.3 | 3 |
 | stab | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
+| model (three AC runs, the model, 1.3 ms transient) | 1.9 | 2.0 | 2.0 | 3, and 3 more for the planted fault |
+| flow (one thread) | 1.5 | - | - | 1 |
+| logic (Icarus) | 0.4 | - | - | 1, and 1 more for the planted fault |
 
-That adds up to about 195 CPU-minutes with the build, the drawn cells'
-configurations and the unit tests.
+With the build, the drawn cells' configurations and the unit tests that
+comes to about 190 CPU-minutes. The model bench was first written with a
+second input level (-1 mV after +1 mV); a single +2 mV level from power-up
+reads the same gain at tt (38.104 against 38.082 dB, the first run's second
+level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset
+wait was tried (3.5 ms to the first window, 0.5 ms after each supply step,
+`offset --samples 8` at tt): sample 7 read 14.04 uV against 13.73 and dvos_uv 3.9 to
+4.3 uV against 0.5 to 0.7, because the windows after the steps had not
+settled (settle_uv 3.5 uV), so the offset bench keeps 4 ms and 1 ms.
 
 ## Commands
 
@@ -187,6 +233,8 @@ CI (`.ci/run`) installs what is missing and calls `make test`.
   `signoff help`). Its last line is the verdict: only `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means everything that failed is listed in
   `signoff/pending`.
+- The OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`)
+  with OpenROAD and Yosys, for `flow/run.tcl`.
 - ngspice 45 with d_cosim (Icarus through ivlng), Icarus Verilog, Magic
   (through `signoff extract`), KLayout with its Python module (`$PYTHON_EXE`),
   Tcl (`tclsh`), make, and the IHP SG13G2 kit under `$PDK_ROOT`.
@@ -201,8 +249,11 @@ bench read -5.011, -1.728 and -1.620 uV against gear's -4.985, -1.716 and
 offset bench reads -3.37 uV with trap at 1e-3 and read -3.53 uV with gear at
 1e-3 in an earlier run (doc/failures.md 29). Trap stopped once ("timestep too
 small" at the thermocouple node) where the input overdrove the amplifier at
-ss_cold; the chain bench caps its step at 0.2 us, with which it runs to the
-end at every corner, and the offset bench ramps each supply step over 50 us:
+ss_cold; the chain bench caps its step at 0.5 us, with which it runs to the
+end at every corner (a cap of 0.2 us took 1545 to 1661 s of CPU a corner
+against 1160 to 1274 s, and read fs_gain_db 35.545 dB at ss_cold against
+35.516, the lock 0.23, 0.22 and 0.07% against 0.26, 0.18 and 0.11%, and the
+gain within 0.003 dB), and the offset bench ramps each supply step over 50 us:
 all three corners and all eight samples ran to the end.
 xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
 rshunt gives the bodies of the extracted poly resistors a DC path.
@@ -221,8 +272,11 @@ schematic's 114), which doubled a run's time.
   of the specification's rows. `signoff/cf_chopin.toml`, `cf_chopout.toml`,
   `cf_selamp.toml`: the drawn cells (DRC, LVS, extraction, their own rows).
   `signoff/pending`: every open row and part.
-- `benches/`: plain ngspice decks and the two command benches
-  (`offset.tcl`, `powerup.tcl`); what each one does is in `doc/benches.md`.
+- `benches/`: plain ngspice decks and the command benches
+  (`offset.tcl`, `powerup.tcl`, `model.tcl`); what each one does is in `doc/benches.md`.
+- `model/`: the real-number model, its top with cf_cal, the logic bench and
+  the reset test (`model/README.md`). `flow/`: the OpenROAD flow of cf_cal
+  (`flow/README.md`).
 - `layout/`: KLayout Python of the drawn cells, `kitrules.py` (own
   measurement of LU.b and the wide-metal spacing rules, `make kitrules`).
 - `tools/`: netlist generators and `mergefingers.tcl`, with their tests in

@@ -44,8 +44,8 @@ with an error if the -5 mV read would end after the clock stops. Power is
 read over the down ramp's +-0.5 mV around zero. The ring-down: from 0.5 ms
 after the clock stops, the zeros of d(n2)/dt give the damped period over
 three cycles and Q from the decay, so f0 is read with n2 well under 50 mV
-(ring_pp_mv). Step capped at 0.2 us (trap stopped at ss_cold without it,
-doc/failures.md 25).
+(ring_pp_mv). Step capped at 0.5 us (trap stopped at ss_cold without a
+cap, doc/failures.md 25).
 
 ## `benches/chop_sw.sp`
 
@@ -103,7 +103,7 @@ real cf_bias, cf_idac, cf_refdiv.
 
 ## `benches/lpf_ac.sp`
 
-lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM
+lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM, output noise at 10 Hz
 
 Inputs around the followers' common mode 0.70 V, VOREF 0.55 V through the
 20 kOhm of its divider tap; OUT and FB joined as in cf_top.
@@ -247,6 +247,26 @@ gain, from an AC run at the loaded code. Also printed: lock_phase_deg (n2's
 phase at 20 kHz from -90 degrees), cmp_dc_mv (the DC between the
 comparator's inputs, fp - fn, at that run's operating point), settle_uv
 (the largest change between the halves of a window, input-referred).
+
+## `benches/model.tcl`
+
+model: the real-number model's chopped gain against the transistors' at this corner
+
+AC runs of the whole front end with the modulators held (from power-up, as
+powerup.tcl does) at codes 0, 63 and 32 give f0 (n2 90 degrees behind the
+thermocouple, phase taken against 200 Hz), Q (from the -3 dB points), the
+peak gain to n2 and the followers' gain; at code 32 also the LPF's DC gain,
+corner and Q, and the DC between the comparator's inputs. An .op of
+cf_refdiv with CAL high gives the test input. These go into params.txt in
+the run folder; `build/model/cf_system.vvp` (the model with cf_cal) then
+calibrates and prints its gain at +-2 mV. A transient of the transistors
+from power-up with that code loaded and +2 mV on the thermocouple averages
+the demodulator's output (dp - dn) from 0.8 to 1.3 ms; times the LPF's DC
+gain it is the transistors' chopped gain. Printed: gain_err_db (the
+difference in dB), both gains, the code, the model's cal_fail and f0 error,
+the AC figures, and settle_pct (the change between the window's halves, in
+per cent of the reading). A nominal offset of a few uV moves the 2 mV
+reading by under 0.5%, so one level serves.
 
 ## `benches/powerup.tcl`
 

@@ -163,8 +163,10 @@ extracted layout.
 25. **Trap stopped with "timestep too small"** at the thermocouple node tcp
     (offset sample 5 at tt, at a 10 us supply step; and the chain at ss_cold
     while the input overdrove the amplifier). *Fix:* the supply steps of the
-    offset bench are 50 us ramps, and the chain caps its step at 0.2 us;
-    see the README for the setting taken and its comparison with gear.
+    offset bench are 50 us ramps, and the chain caps its step (0.2 us
+    first, 0.5 us now, which runs every corner to the end in three quarters
+    of the CPU time); see the README for the setting taken and its
+    comparison with gear.
 26. **xmu = 0.4 (trap's damping) lowered the ring-down Q by about 10%**, a
     numerical loss that reads as a circuit one: not used.
 27. **Tcl regular expressions:** `\b` is a backspace in Tcl's ARE, not a word

@@ -1,0 +1,131 @@
+# chopfront datasheet
+
+chopfront is a chopper front end for a thermocouple channel on IHP SG13G2.
+It amplifies a differential input of up to ±5 mV by 38 dB into a
+single-ended output about a 0.55 V reference, for the next ADC. Its input
+offset after calibration is a few microvolts. The amplifier is a low-pass
+selective chopper ("A CMOS Chopper Amplifier", Enz, Vittoz and
+Krummenacher, IEEE JSSC, June 1987, sections III and IV): a gm-C resonator
+with Q = 10 sits between the input and output modulators, and a start-up
+calibration tunes its resonance to the 20 kHz chopping frequency with a
+6-bit current DAC. The calibration logic (`rtl/cf_cal.sv`) runs from the
+same 80 kHz clock and takes 5.6 ms from reset.
+
+## Pins
+
+| pin | type | direction | range |
+|---|---|---|---|
+| VDD, VSS | supply | in | 1.14 to 1.32 V |
+| INP, INN | analog | in | ±5 mV differential; the thermocouple's low lead returns to VCMI |
+| VCMI | analog | out | 0.30 V (VREF/2), the input's common-mode reference |
+| OUT | analog | out | VOREF + G·(INP − INN), G = 38 dB, into 10 pF |
+| VOREF | analog | out | 0.55 V (11/12 of VREF), 20 kOhm source; read OUT against it |
+| VOCM | analog | out | monitor only, 0.65 to 0.72 V |
+| VREF | analog | in | 0.600 V reference, 2.9 µA at tt |
+| IBIAS | analog | in | 1.00 µA × T/300.15 K, sourced into the pin |
+| CHI, CHQ, CAL, CMPCLK, D5..D0 | digital | in | from cf_cal, CMOS levels of VDD |
+| CMP | digital | out | comparator decision, to cf_cal |
+
+The logic `cf_cal` has clk (80 kHz), rst_n (asynchronous, active low), cmp,
+code_load and code_in[5:0] as inputs, and chop_i, chop_q, cal_en, cmp_clk,
+code[5:0], cal_done and cal_fail as outputs. code_load = 1 forces code_in
+and ends or skips the calibration; the load is stored on a clk edge, so hold
+it for one clock period at least. rst_n is not synchronised inside the
+block: release it away from clk's rising edge, or put a synchroniser in the
+digital core.
+
+## Conditions
+
+Unless a row says otherwise: the thermocouple as a source with 700 Ohm in the
+INP lead and 300 Ohm in the INN lead; VREF = 0.600 V through 1 kOhm; IBIAS
+PTAT from VDD; CLK 80 kHz; VDD ramped from zero in 20 µs and rst_n released
+50 µs later; 10 pF on OUT. The corners are tt (1.2 V, 27 C), ss_cold (slow
+devices and passives, 1.14 V, −20 C) and ff_hot (fast, 1.32 V, 85 C). "Extracted" means the drawn core
+(cf_chopin, cf_selamp, cf_chopout) from its layout with capacitance, the
+other blocks as schematics.
+
+## Results
+
+Runs: `signoff sim signoff/chopfront.toml BENCH --corner C` (and
+`--samples 8` for the mismatch rows) on the extracted core; the flow and
+logic rows from their own benches. Min and max are over the three corners.
+
+| figure | limit | min | typ (tt) | max | source |
+|---|---|---|---|---|---|
+| chopped gain, ±1 mV (dB) | 35.5 to 40.5 | 37.15 (ss_cold) | 38.11 | 38.97 (ff_hot) | chain, extracted |
+| gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.54 (ss_cold, −5..−4 mV) | 38.30 | 38.83 (ff_hot) | chain, extracted |
+| calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
+| resonance error after calibration (%) | ≤ 2 | 0.07 (ff_hot) | 0.23 | 0.23 | chain, extracted |
+| supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.1 (ff_hot) | chain, extracted |
+| input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.19 (ss_cold) | 3.37 | 3.37 | offset, extracted |
+| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 13.73 | - | offset --samples 8, extracted |
+| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.69 | - | offset --samples 8, extracted |
+| shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 2.63 | - | ripple, extracted |
+| input noise at 10 Hz, estimate (nV/√Hz) | ≤ 60 | 231.3 (tt) | 231.3 | 248.5 (ss_cold) | noise, extracted (missed) |
+| LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 32.2 | - | lpf_ac (schematic), 2592 nV/√Hz at OUT divided by the chain's gain at tt |
+| LPF loop phase margin (deg) | ≥ 45 | 68.9 (ff_hot) | 73.9 | 78.9 | stab, extracted |
+| worst CMFB phase margin (deg) | ≥ 45 | 29.5 (ff_hot) | 45.3 | 59.5 | stab, extracted (missed at ff_hot) |
+| model against transistors, chopped gain (dB) | ≤ 0.5 | 0.003 (tt) | 0.003 | 0.33 (ff_hot) | model, extracted |
+| calibration logic bench errors, unknown outputs after reset | 0, 0 | - | 0, 0 | - | logic |
+| setup / hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | - | 7498.79 / 0.150 | - | flow, routed cf_cal |
+| routing violations | 0 | - | 0 | - | flow |
+
+The noise row's estimate is that of the chopped amplifier alone. The LPF
+after the demodulator adds its resistors' and op-amp's noise in the
+baseband, unchopped: 32.2 nV/√Hz referred to the input at tt, which adds in
+power to the estimate (block bench lpf_ac at tt, `.noise` of cf_lpf at 10 Hz).
+
+The calibrated code is 32 at tt, 50 at ss_cold and 23 at ff_hot, with
+cal_fail low; over the eight mismatch samples at tt it spans 25 to 42.
+
+## Curves
+
+Made by `tools/plots.tcl` (`make plots`) from the values of a whole
+`signoff run` (its `spec/values.csv`, the chain's logs and the model
+bench's parameter files) and the drift record of `make drift`.
+
+![f0 against code](plots/f0_code.png)
+
+f0 against the tuning code at each corner: the points are the transistors'
+AC runs at codes 0, 32 and 63 (model bench, extracted core), the lines the
+model's law through them. 20 kHz lies inside the range at every corner, with
+13 codes to spare at the top at ss_cold and 23 at the bottom at ff_hot.
+
+![gain against input](plots/gain_input.png)
+
+Chopped gain against input: the slope of OUT over −5..−4, −1..+1 and
++4..+5 mV (solid) and over −5..+5 mV (dotted), from one input ramp after
+the calibration (chain bench, extracted core). At ss_cold the ends of the
+range sit 1.6 dB under the centre.
+
+![offset samples](plots/offset_samples.png)
+
+Input offset and its shift from 1.14 to 1.32 V over the eight mismatch
+samples at tt (offset bench, extracted core, each with the code its own
+calibration criterion gives).
+
+![lock drift](plots/lock_drift.png)
+
+f0 error with the code held after a calibration at each temperature (model
+with parameters from transistor AC runs at tt and five temperatures,
+extracted core; `doc/records.md`). The lock holds within 2% over about
+−10 to +12 K around the calibration's temperature, so a channel that sees
+larger changes must calibrate again (pulse rst_n) or load a code for its
+temperature.
+
+Layout of the drawn core (KLayout, from the GDS that `make layout` writes):
+
+| cf_selamp | cf_chopin | cf_chopout |
+|---|---|---|
+| ![cf_selamp](layout/cf_selamp.png) | ![cf_chopin](layout/cf_chopin.png) | ![cf_chopout](layout/cf_chopout.png) |
+
+## Not met, or not measured
+
+| item | best figure | note |
+|---|---|---|
+| input noise, 60 nV/√Hz | 231.3 nV/√Hz at tt | no transconductor family's hand budget closes at 40 µW in this kit (`doc/noise.md`, `doc/attempts/noise.md`) |
+| CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
+| lock over temperature with the code held | 2% within about ±10 K of the calibration | not a locked row; f0 falls 0.17% a kelvin (`doc/records.md`) |
+| output beyond ±5 mV of input | not measured | the chain bench ramps to +6.5 mV but prints only the segment gains; whether an over-range input can read as one in range is not known yet |
+
+Every open item is also listed in `signoff/pending`.
