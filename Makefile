@@ -7,10 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := cf_chopin cf_chopout cf_selamp
 GDS := $(DRAWN:%=build/gds/%.gds)
 PEX := $(DRAWN:%=build/pex/%.spice)
-BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim
+BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim overrange
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift noise_records plots clean
 
 all: rtl layout pex model
 
@@ -46,6 +46,7 @@ unit:
 	tclsh tests/flow_test.tcl
 	tclsh tests/model_test.tcl $(MODEL_VVP)
 	tclsh tests/drift_test.tcl $(MODEL_VVP)
+	tclsh tests/spectrum_test.tcl
 	@mkdir -p build/gen
 	tclsh tools/gen_idac.tcl > build/gen/cf_idac.spice
 	tclsh tools/junctions.tcl build/gen/cf_idac.spice
@@ -91,11 +92,20 @@ crossings: rtl layout
 # (parameters from the model bench at tt and five temperatures; doc/records.md)
 drift: model
 	$(SIGNOFF) sim signoff/chopfront.toml model --corner tt --at temp=-20,0,27,50,85 --out build/drift
-	tclsh tools/drift.tcl $(MODEL_VVP) build/drift/spec/model/*/params.txt | tee build/drift/drift.md
+	tclsh tools/drift.tcl $(MODEL_VVP) build/drift/spec/model/*/params.txt > build/drift/drift.md
+	cat build/drift/drift.md
 
-# the datasheet's curves (gnuplot) from a whole signoff run and the drift record
+# one-second noise records of the model at tt against the .noise estimate,
+# outside CI (doc/records.md); the sim exits 1 as the noise row is missed,
+# and noise_record.tcl fails on any figure the runs did not leave
+noise_records: model
+	-$(SIGNOFF) sim signoff/chopfront.toml model noise lpf_ac --corner tt --out build/records
+	tclsh tools/noise_record.tcl build/records build/records/noise > build/records/noise.md
+	cat build/records/noise.md
+
+# the datasheet's curves (gnuplot) from a whole signoff run and the two records
 plots: model
-	tclsh tools/plots.tcl build/signoff/chopfront build/drift doc/plots
+	tclsh tools/plots.tcl build/signoff/chopfront build/drift build/records/noise doc/plots
 
 clean:
 	rm -rf build

@@ -97,6 +97,7 @@ module cf_model (
     real fol_gain, lpf_gain, lpf_f0, lpf_q, vtest, cmp_offset, en_raw, temp_c;
     real k0;                 // DAC offset in LSB: ITUNE ~ (k0 + code)
     real alpha;              // f0 ~ ITUNE^alpha
+    bit  power_law;          // else f0 linear between codes 0, 32, 63
     real f0_scale = 1.0;     // test knob, multiplies f0 at every code
     // 50 ns is enough: the hold is exact for the signal, every clk edge falls
     // on a step, and the held noise is flat within 0.1% to 10 f0
@@ -198,15 +199,24 @@ module cf_model (
 
     task automatic fit_tuning;
         real target, lo, hi, mid;
-        if (!(f0_c0 < f0_c32) || !(f0_c32 < f0_c63))
+        if (!(f0_c0 < f0_c63))
             $fatal(1, "cf_model: f0 must rise with code (%g, %g, %g Hz at codes 0, 32, 63)",
                    f0_c0, f0_c32, f0_c63);
-        target = $ln(f0_c63 / f0_c32) / $ln(f0_c0 / f0_c32);
-        lo = 0.5;
-        hi = 1.0e5;
-        if ((shape(lo) - target) * (shape(hi) - target) > 0.0)
-            $fatal(1, "cf_model: no k0 in %g..%g LSB fits f0 at codes 0, 32, 63 (%g, %g, %g Hz)",
-                   lo, hi, f0_c0, f0_c32, f0_c63);
+        power_law = 1'b0;
+        if (f0_c0 < f0_c32 && f0_c32 < f0_c63) begin
+            target = $ln(f0_c63 / f0_c32) / $ln(f0_c0 / f0_c32);
+            lo = 0.5;
+            hi = 1.0e5;
+            power_law = (shape(lo) - target) * (shape(hi) - target) <= 0.0;
+        end
+        if (!power_law) begin
+            // a DAC or transconductor that breaks the law: follow the points
+            $display("cf_model: f0 at codes 0, 32, 63 (%g, %g, %g Hz) fits no power law; linear between them",
+                     f0_c0, f0_c32, f0_c63);
+            k0 = 0.0;
+            alpha = 0.0;
+            return;
+        end
         repeat (200) begin
             mid = $sqrt(lo * hi);
             if ((shape(lo) - target) * (shape(mid) - target) <= 0.0) hi = mid;
@@ -217,6 +227,7 @@ module cf_model (
     endtask
 
     function automatic real f0_at(input int c);
+        if (!power_law) return f0_scale * interp(f0_c0, f0_c32, f0_c63, c);
         return f0_scale * f0_c32 * $pow((k0 + c) / (k0 + 32.0), alpha);
     endfunction
 

@@ -13,6 +13,7 @@ module cf_system;
     localparam real CAL_LIMIT_MS    = 10.0;
     localparam int  SETTLE_PERIODS  = 200;        // 10 ms, 9 LPF time constants
     localparam int  AVERAGE_PERIODS = 20;
+    localparam real RECORD_SETTLE_MS = 10.0;
     localparam int  RESONATOR_PERIODS = 40;     // 2 ms, 12 resonator time constants
     localparam real F_CHOP          = 20.0e3;
     localparam real PI              = 3.14159265358979323846;
@@ -68,6 +69,50 @@ module cf_system;
         n2_rms = u_model.rms_n2();
     endtask
 
+    // the gain at +-vin, or OUT and the n2 rms at zero input
+    task automatic report_gain(input real vin_uv);
+        real v, out_pos, out_neg, gain, gain_formula, out_vin, n2_rms;
+        $display("vin_uv = %g", vin_uv);
+        v = vin_uv * 1.0e-6;
+        if (v != 0.0) begin
+            level(v, out_pos, n2_rms);
+            level(-v, out_neg, n2_rms);
+            gain = (out_pos - out_neg) / (2.0 * v);
+            gain_formula = 8.0 / (PI * PI) * u_model.gpk_at(code) * u_model.fol_gain
+                         * u_model.lpf_gain;
+            $display("out_pos_v = %.6f", out_pos);
+            $display("out_neg_v = %.6f", out_neg);
+            $display("gain = %.4f", gain);
+            if (gain > 0.0) $display("gain_db = %.4f", 20.0 * $log10(gain));
+            else            $display("gain_db = nan");
+            $display("gain_formula = %.4f", gain_formula);
+            $display("gain_err_pct = %.4f", 100.0 * (gain - gain_formula) / gain_formula);
+        end else begin
+            level(0.0, out_vin, n2_rms);
+            $display("out_v = %.6f", out_vin);
+            $display("n2_rms_v = %.6g", n2_rms);
+        end
+    endtask
+
+    // zero input after the LPF has settled: OUT averaged over each sample
+    // interval, one value a line, for the noise records
+    task automatic record_out(input string file, input real record_ms, input real sample_us);
+        int fd, count;
+        vin = 0.0;
+        #(RECORD_SETTLE_MS * 1.0e6);
+        fd = $fopen(file, "w");
+        if (fd == 0) $fatal(1, "cf_system: can't write %s", file);
+        count = $rtoi(record_ms * 1.0e3 / sample_us + 0.5);
+        for (int i = 0; i < count; i++) begin
+            u_model.average_clear();
+            #(sample_us * 1.0e3);
+            $fdisplay(fd, "%.9e", u_model.average_out());
+        end
+        $fclose(fd);
+        $display("record_samples = %0d", count);
+        $display("record_sample_us = %g", sample_us);
+    endtask
+
     initial begin
         real stop_ms;
         wait (u_model.ready);
@@ -80,9 +125,9 @@ module cf_system;
     end
 
     initial begin
-        real    code_arg, vin_uv, t_release, t_cal_ms, f0, v, out_pos, out_neg;
-        real    gain, gain_formula, out_vin, n2_rms;
+        real    code_arg, vin_uv, t_release, t_cal_ms, f0;
         bit     loaded;
+        string  record_file;
         wait (u_model.ready);
         vin_uv = plusarg_real("vin_uv", 1000.0);
         loaded = plusarg_given("code");
@@ -113,26 +158,10 @@ module cf_system;
         $display("f0_hz = %.2f", f0);
         $display("f0_err_pct = %.4f", 100.0 * (f0 - F_CHOP) / F_CHOP);
 
-        $display("vin_uv = %g", vin_uv);
-        v = vin_uv * 1.0e-6;
-        if (v != 0.0) begin
-            level(v, out_pos, n2_rms);
-            level(-v, out_neg, n2_rms);
-            gain = (out_pos - out_neg) / (2.0 * v);
-            gain_formula = 8.0 / (PI * PI) * u_model.gpk_at(code) * u_model.fol_gain
-                         * u_model.lpf_gain;
-            $display("out_pos_v = %.6f", out_pos);
-            $display("out_neg_v = %.6f", out_neg);
-            $display("gain = %.4f", gain);
-            if (gain > 0.0) $display("gain_db = %.4f", 20.0 * $log10(gain));
-            else            $display("gain_db = nan");
-            $display("gain_formula = %.4f", gain_formula);
-            $display("gain_err_pct = %.4f", 100.0 * (gain - gain_formula) / gain_formula);
-        end else begin
-            level(0.0, out_vin, n2_rms);
-            $display("out_v = %.6f", out_vin);
-            $display("n2_rms_v = %.6g", n2_rms);
-        end
+        if ($value$plusargs("record=%s", record_file))
+            record_out(record_file, plusarg_real("record_ms", 1000.0), plusarg_real("sample_us", 1000.0));
+        else
+            report_gain(vin_uv);
         if (u_model.unknown_inputs != 0)
             $fatal(1, "cf_system: model saw %0d unknown digital inputs", u_model.unknown_inputs);
         if (plusarg_real("stop_ms", 0.0) == 0.0) $finish;

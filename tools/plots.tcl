@@ -1,7 +1,8 @@
 # plots.tcl: the datasheet's curves from a signoff run and the drift record (gnuplot)
-#   tclsh tools/plots.tcl RUN DRIFT OUTDIR
+#   tclsh tools/plots.tcl RUN DRIFT NOISE OUTDIR
 # RUN is a signoff run folder (build/signoff/chopfront), DRIFT the drift
-# record's folder (build/drift); the model is build/model/cf_system.vvp.
+# record's folder (build/drift), NOISE the noise record's (build/records/noise);
+# the model is build/model/cf_system.vvp.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools drift.tcl]
@@ -11,13 +12,13 @@ proc die {message} {
     exit 1
 }
 
-if {$argc != 3} {
-    puts stderr "usage: tclsh tools/plots.tcl RUN DRIFT OUTDIR"
+if {$argc != 4} {
+    puts stderr "usage: tclsh tools/plots.tcl RUN DRIFT NOISE OUTDIR"
     exit 2
 }
-lassign $argv run drift out
+lassign $argv run drift noise out
 set vvp [file join $root build model cf_system.vvp]
-foreach path [list $run/spec/values.csv $vvp] {
+foreach path [list $run/spec/values.csv $vvp $noise/spectrum.txt] {
     if {![file readable $path]} { die "no $path" }
 }
 if {[auto_execok gnuplot] eq ""} { die "gnuplot is not installed" }
@@ -140,6 +141,10 @@ foreach tcal [lsort -unique -real [lmap r $rows {lindex $r 0}]] {
     lappend lines "'$d' with linespoints lw 2 pt 7 lc $index title 'calibrated at $tcal C'"
 }
 gnuplot lock_drift "set xlabel 'temperature (C), code held'\nset ylabel 'f0 error (%)'\nset key outside right\nplot 2 with lines dt 2 lc 0 title 'lock limit', -2 with lines dt 2 lc 0 notitle, [join $lines {, }]"
+
+# noise: the model's records against the .noise estimate and the LPF's own
+set spectrum [file join $noise spectrum.txt]
+gnuplot noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset yrange \[0:*\]\nset key below\nplot '$spectrum' using 1:2 with lines lw 2 title 'model, 4 records of 1 s', '' using 1:3 with lines dt 2 lw 2 title 'estimate (.noise x pi/(2 sqrt 2))', '' using 1:4 with lines dt 3 lw 2 title 'LPF alone', 60 with lines dt 1 lc 0 title 'limit 60'"
 
 foreach dat [glob -nocomplain [file join $out *.dat]] { file delete $dat }
 puts "plots written to $out"

@@ -170,14 +170,19 @@ With the code held after a calibration, f0 falls by about 0.17% a kelvin
 `make drift`, `doc/records.md`): the lock stays within 2% for about -10 to
 +12 K around the calibration's temperature. The datasheet
 (`doc/datasheet.md`) has the curves, made by `make plots` from a whole
-signoff run and that record.
+signoff run and the records.
+
+Beyond the input range the output folds back: +20 mV reads as about
++3.2 mV and +50 mV as +1.9 mV (overrange bench, tt, extracted core;
+`doc/datasheet.md`), so an over-range or open thermocouple must be caught
+by another test in the digital core.
 
 Planted faults, each a patch applied by `signoff run` to a copy:
 
 | patch | slip | caught by |
 |---|---|---|
 | tests/faults/opamp_miller_half.patch | half of the op-amp's Miller capacitor deleted | stab_lpf (41.3 deg at tt) |
-| tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (13.7 dB at tt) |
+| tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (15.9 / 4.1 / 13.2 dB at tt / ss_cold / ff_hot) |
 | tests/faults/cal_tie_keeps.patch | a 2-2 vote tie keeps the bit | logic (errors = 1) |
 | tests/faults/chopin_gate_phase.patch | a switch gate drawn on the wrong phase bus | LVS of cf_chopin |
 
@@ -202,7 +207,7 @@ of `signoff sim ... --corner C`, with up to 11 runs side by side on 8 cores):
 | logic (Icarus) | 0.4 | - | - | 1, and 1 more for the planted fault |
 
 With the build, the drawn cells' configurations and the unit tests that
-comes to about 190 CPU-minutes. The model bench was first written with a
+comes to about 171 CPU-minutes. The model bench was first written with a
 second input level (-1 mV after +1 mV); a single +2 mV level from power-up
 reads the same gain at tt (38.104 against 38.082 dB, the first run's second
 level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset
@@ -226,6 +231,12 @@ scripts, runs `signoff run` on each configuration in `signoff/`, prints
     make test
 
 CI (`.ci/run`) installs what is missing and calls `make test`.
+
+Outside CI: `make blocks` (the design-review block benches and the
+over-range bench at tt), `make crossings`, `make drift` and `make
+noise_records` (the model's records, `doc/records.md`), and `make plots`
+(the datasheet's curves from a whole `signoff run` and those records; needs
+gnuplot).
 
 ## Tools this project needs
 

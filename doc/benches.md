@@ -268,6 +268,17 @@ the AC figures, and settle_pct (the change between the window's halves, in
 per cent of the reading). A nominal offset of a few uV moves the 2 mV
 reading by under 0.5%, so one level serves.
 
+## `benches/overrange.sp`
+
+overrange: OUT for inputs beyond +-5 mV, after calibration from power-up
+
+The chain's harness and logic; after the calibration (5.7 ms) the
+thermocouple steps through +5, +7, +10, +20, +50, -5, -7, -10, -20 and
+-50 mV, 2.5 ms each with 50 us ramps. Printed for each level: OUT - VOREF
+averaged over its last 0.5 ms (out_p5_mv and so on) and the followers'
+peak differential swing (n2_pk_p5_mv). About 29 CPU-minutes at tt; a block
+bench (`make blocks`), read by no row.
+
 ## `benches/powerup.tcl`
 
 powerup: run an AC deck from the operating point of a power-up transient of the same circuit

@@ -53,10 +53,10 @@ logic rows from their own benches. Min and max are over the three corners.
 | figure | limit | min | typ (tt) | max | source |
 |---|---|---|---|---|---|
 | chopped gain, ±1 mV (dB) | 35.5 to 40.5 | 37.15 (ss_cold) | 38.11 | 38.97 (ff_hot) | chain, extracted |
-| gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.54 (ss_cold, −5..−4 mV) | 38.30 | 38.83 (ff_hot) | chain, extracted |
+| gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.52 (ss_cold, −5..−4 mV) | 38.28 | 38.82 (ff_hot) | chain, extracted |
 | calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
-| resonance error after calibration (%) | ≤ 2 | 0.07 (ff_hot) | 0.23 | 0.23 | chain, extracted |
-| supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.1 (ff_hot) | chain, extracted |
+| resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
+| supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.1 (ff_hot, not a limit there) | chain, extracted |
 | input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.19 (ss_cold) | 3.37 | 3.37 | offset, extracted |
 | input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 13.73 | - | offset --samples 8, extracted |
 | offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.69 | - | offset --samples 8, extracted |
@@ -82,7 +82,8 @@ cal_fail low; over the eight mismatch samples at tt it spans 25 to 42.
 
 Made by `tools/plots.tcl` (`make plots`) from the values of a whole
 `signoff run` (its `spec/values.csv`, the chain's logs and the model
-bench's parameter files) and the drift record of `make drift`.
+bench's parameter files) and the records of `make drift` and `make
+noise_records`.
 
 ![f0 against code](plots/f0_code.png)
 
@@ -113,11 +114,40 @@ extracted core; `doc/records.md`). The lock holds within 2% over about
 larger changes must calibrate again (pulse rst_n) or load a code for its
 temperature.
 
+![noise](plots/noise.png)
+
+Input noise: the model's four one-second records at zero input (raw
+amplifier noise from the noise bench, white; `doc/records.md`), the row's
+estimate, and the LPF's own baseband noise (lpf_ac), all at tt. The records
+agree with the estimate within 5% over 5 to 15 Hz; both miss the 60 nV/√Hz
+limit by a factor of four.
+
 Layout of the drawn core (KLayout, from the GDS that `make layout` writes):
 
 | cf_selamp | cf_chopin | cf_chopout |
 |---|---|---|
 | ![cf_selamp](layout/cf_selamp.png) | ![cf_chopin](layout/cf_chopin.png) | ![cf_chopout](layout/cf_chopout.png) |
+
+## Beyond ±5 mV of input
+
+Above about 7 mV of input the resonator saturates and OUT folds back
+towards VOREF, so **an input far over range reads as one in range**: +20 mV
+gives the OUT of about +3.2 mV and +50 mV that of about +1.9 mV. The
+channel cannot tell an open or over-range thermocouple from a valid one by
+OUT alone; the digital core needs another test (for instance a
+burn-out current or a range check of its own).
+
+| input (mV) | +5 | +7 | +10 | +20 | +50 |
+|---|---|---|---|---|---|
+| OUT − VOREF (mV) | 372 | 506 | 416 | 261 | 153 |
+| followers' peak, differential (mV) | 292 | 393 | 419 | 441 | 471 |
+
+Negative inputs mirror these within 10 mV. Run: `signoff sim
+signoff/chopfront.toml overrange --corner tt` (block bench
+`benches/overrange.sp`, extracted core): calibration from power-up, then
+each level for 2.5 ms and OUT averaged over its last 0.5 ms. The LPF has
+not fully settled in 2.5 ms (it reads 372 mV at +5 mV where the gain gives
+404 mV), which does not change the fold-back.
 
 ## Not met, or not measured
 
@@ -126,6 +156,5 @@ Layout of the drawn core (KLayout, from the GDS that `make layout` writes):
 | input noise, 60 nV/√Hz | 231.3 nV/√Hz at tt | no transconductor family's hand budget closes at 40 µW in this kit (`doc/noise.md`, `doc/attempts/noise.md`) |
 | CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
 | lock over temperature with the code held | 2% within about ±10 K of the calibration | not a locked row; f0 falls 0.17% a kelvin (`doc/records.md`) |
-| output beyond ±5 mV of input | not measured | the chain bench ramps to +6.5 mV but prints only the segment gains; whether an over-range input can read as one in range is not known yet |
 
 Every open item is also listed in `signoff/pending`.

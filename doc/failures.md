@@ -200,3 +200,16 @@ extracted layout.
     file to ngspice through a link with a lowercase name in the run folder
     (as signoff does for its own decks), and both warnings now fail a run
     (tests/decks_test.tcl).
+32. **An input far over range reads as one in range** (overrange bench,
+    tt, extracted core): above about 7 mV the resonator saturates and OUT
+    folds back, +20 mV reading as +3.2 mV and +50 mV as +1.9 mV. *Cause:*
+    the chopped gain needs the resonator's sine at n2; a saturated n2 is a
+    square whose fundamental stops growing while the followers' swing
+    limits. *Fix:* none in the block; the datasheet tells the user that an
+    over-range or open thermocouple must be caught by another test.
+33. **The planted DAC fault stopped the model instead of failing its row**
+    (CI, fault idac_bit5_on_d4): with f0 equal at codes 0 and 32 no power
+    law fits, the model ended with $fatal, and signoff counts a row with no
+    value as not caught. *Fix:* where no power law fits, the model's f0
+    follows the three points linearly (it still stops if f0 does not rise
+    from code 0 to 63); the fault now reads 4.1 to 15.9 dB of model error.

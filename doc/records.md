@@ -35,8 +35,38 @@ chopped gain is 28.29 dB against 38.17 dB at that temperature's own code
 (`cf_system +code=32` and `+code=42` on the 85 C parameters). The model's f0 comes from the transistors' AC
 runs at each temperature; its tuning law is fitted to codes 0, 32 and 63.
 
+## Noise records
+
+`make noise_records` runs the model, noise and lpf_ac benches at tt
+(extracted core), then `tools/noise_record.tcl` gives the model the
+amplifier's raw input noise from the noise bench (208.2 nV/√Hz at 20 kHz,
+white), lets it calibrate and settle, and records OUT at zero input for one
+second, four times with seeds 1 to 4, each value OUT averaged over 1 ms.
+The density is the mean power of the four Hann-windowed spectra
+(`tools/spectrum.tcl`), referred to the input by the model's chopped gain
+(80.37).
+
+| frequency (Hz) | OUT (µV/√Hz) | input-referred (nV/√Hz) |
+|---|---|---|
+| 1 | 14.5 | 181 |
+| 2 | 19.6 | 245 |
+| 5 | 17.1 | 213 |
+| 10 | 17.2 | 214 |
+| 20 | 22.7 | 282 |
+| 50 | 17.2 | 214 |
+| 100 | 7.9 | 98 |
+
+Over 5 to 15 Hz the records read 241.9 nV/√Hz against the row's estimate
+of 231.3 (the raw .noise figure times π/(2√2)), 4.6% apart, within the
+scatter of four records (single bins scatter by ±30%). Above 50 Hz the
+LPF's corner and the 1 ms averaging roll the density off. The LPF's own
+noise, not in the model, adds 32.2 nV/√Hz (lpf_ac) in power. The lowest bin
+of a one-second record is 1 Hz; the 0.1 Hz end needs a ten-second record
+(about 36 CPU-minutes of the model), which was not run.
+
 ## Not recorded yet
 
-The one-second noise records (output spectrum from 0.1 to 100 Hz against the
-10 Hz estimate) and the gain over the whole input range in 21 steps are not
-made; they are on `signoff/pending` (model_records).
+The gain over the whole input range in 21 steps is not recorded: the model
+has no large-signal path, so it would print 21 equal gains. The
+transistors' gain over the range is in the datasheet (the chain's segments
+and the over-range bench). It is on `signoff/pending` (model_records).

@@ -12,7 +12,7 @@ in seconds, and carries the logic bench.
 |---|---|
 | input modulator | u = ±(cal_en ? vtest : vin) on chop_i, plus the amplifier's white noise, σ = en_raw·√(1/(2·dt)) a step |
 | resonator (n2) | H(s) = A0·ω0²/(s² + (ω0/Q)·s + ω0²), A0 = gpk/Q: at resonance \|H\| = gpk and n2 lags by 90° |
-| tuning | f0(code) = f0_scale·f0_c32·((k0 + code)/(k0 + 32))^α: ITUNE ∝ k0 + code and g ∝ ITUNE^α (α = 1 in weak inversion); k0 and α pass the law through the three f0 points exactly (bisection on k0); Q and gpk linear in code between codes 0, 32 and 63 |
+| tuning | f0(code) = f0_scale·f0_c32·((k0 + code)/(k0 + 32))^α: ITUNE ∝ k0 + code and g ∝ ITUNE^α (α = 1 in weak inversion); k0 and α pass the law through the three f0 points exactly (bisection on k0); where no such law fits (f0 not rising at each step, as with a miswired DAC bit) f0 is linear between the three points; Q and gpk linear in code between codes 0, 32 and 63 |
 | followers | fol_gain·n2 |
 | demodulator | ±fol_gain·n2 on chop_q (in phase with n2 at lock: non-inverting) |
 | LPF (OUT) | lpf_gain·ωl²/(s² + (ωl/Ql)·s + ωl²), against the output reference |
