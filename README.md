@@ -290,9 +290,12 @@ schematic's 114), which doubled a run's time.
   (`flow/README.md`).
 - `layout/`: KLayout Python of the drawn cells, `kitrules.py` (own
   measurement of LU.b and the wide-metal spacing rules, `make kitrules`).
-- `tools/`: netlist generators and `mergefingers.tcl`, with their tests in
-  `tests/`.
-- `doc/design_review.rst` (review findings and what covers them),
+- `tools/`: netlist generators, `mergefingers.tcl`, the records' scripts
+  (`drift.tcl`, `noise_record.tcl`, `spectrum.tcl`) and `plots.tcl`, with
+  their tests in `tests/`.
+- `doc/datasheet.md` (the datasheet, its curves in `doc/plots/`),
+  `doc/records.md` (the model's records),
+  `doc/design_review.rst` (review findings and what covers them),
   `doc/failures.md` (design failures met, cause and fix), `doc/noise.md` (the
   noise decision), `doc/attempts/` (recorded attempts on rows still missed),
   `doc/crossings.md` (`make crossings`), `doc/layout/` (layout pictures).
