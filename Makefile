@@ -9,8 +9,9 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 PEX := $(DRAWN:%=build/pex/%.spice)
 BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim overrange
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
+CROSSING_BENCHES := selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift noise_records plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift noise_records transfer plots clean
 
 all: rtl layout pex model
 
@@ -47,6 +48,7 @@ unit:
 	tclsh tests/model_test.tcl $(MODEL_VVP)
 	tclsh tests/drift_test.tcl $(MODEL_VVP)
 	tclsh tests/spectrum_test.tcl
+	tclsh tests/transfer_test.tcl
 	@mkdir -p build/gen
 	tclsh tools/gen_idac.tcl > build/gen/cf_idac.spice
 	tclsh tools/junctions.tcl build/gen/cf_idac.spice
@@ -84,9 +86,9 @@ blocks: rtl
 
 # the crossings of the specification's ranges, outside CI (doc/crossings.md)
 crossings: rtl layout
-	@for c in $(CROSSINGS); do for b in $(BLOCK_BENCHES) stab; do \
-	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b || exit 1; \
-	done; done
+	@status=0; for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b || status=1; \
+	done; done; exit $$status
 
 # the model's lock drift over temperature with the code held, outside CI
 # (parameters from the model bench at tt and five temperatures; doc/records.md)
@@ -95,17 +97,29 @@ drift: model
 	tclsh tools/drift.tcl $(MODEL_VVP) build/drift/spec/model/*/params.txt > build/drift/drift.md
 	cat build/drift/drift.md
 
-# one-second noise records of the model at tt against the .noise estimate,
+# noise records of the model at tt (RECORD_S seconds each) against the .noise estimate,
 # outside CI (doc/records.md); the sim exits 1 as the noise row is missed,
 # and noise_record.tcl fails on any figure the runs did not leave
+RECORD_S ?= 1
 noise_records: model
 	-$(SIGNOFF) sim signoff/chopfront.toml model noise lpf_ac --corner tt --out build/records
-	tclsh tools/noise_record.tcl build/records build/records/noise > build/records/noise.md
+	tclsh tools/noise_record.tcl build/records build/records/noise $(RECORD_S) > build/records/noise.md
 	cat build/records/noise.md
 
-# the datasheet's curves (gnuplot) from a whole signoff run and the two records
+# OUT at 21 inputs from -5 to +5 mV at three corners on the transistors
+# (extracted core), outside CI (doc/records.md)
+TRANSFER_CORNERS ?= tt ss_cold ff_hot
+transfer: rtl layout pex
+	@for c in $(TRANSFER_CORNERS); do \
+	  $(SIGNOFF) sim signoff/chopfront.toml transfer --corner $$c --out build/transfer/$$c > build/transfer-$$c.log 2>&1 & \
+	done; wait
+	@for c in $(TRANSFER_CORNERS); do echo "== $$c"; \
+	  grep -E '^(lpf_lag_ms|vin_mv|step_at_mv|large_at_mv|step_worst_db) ' build/transfer/$$c/spec/transfer/$$c/run.log || exit 1; \
+	done
+
+# the datasheet's curves (gnuplot) from a whole signoff run and the records
 plots: model
-	tclsh tools/plots.tcl build/signoff/chopfront build/drift build/records/noise doc/plots
+	tclsh tools/plots.tcl build/signoff/chopfront build/drift build/records/noise build/transfer doc/plots
 
 clean:
 	rm -rf build

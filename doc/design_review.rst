@@ -53,7 +53,7 @@ Findings R1 to R15
      - high
      - folded cascode, separate VCM1 and VCM2
      - selamp_op: smallest VDS - VDSsat at full scale
-     - open: -55.5 mV at ff_hot (schematic); at tt and ss_cold the bench's operating point does not converge with the current options (signoff/pending: crossings)
+     - open: 16.9 mV at tt, -55.5 mV at ff_hot, -90.8 mV at ss_cold, -47 to -91 mV at the crossings (schematic; tt and ss_cold with gear at 1e-4, doc/crossings.md) (signoff/pending: crossings)
    * - R5
      - tuning range: ss_cold needs x1.3, the code pins at 63 with cal_done high
      - high
@@ -144,8 +144,8 @@ Later cases C1 to C6 (C1 to C4 also came as cases 1 to 4 of a second review)
      - fs_gain_db over -5..+5 mV passes with OUT clipped from 2 mV up
      - high
      - held as a method fault: fs_gain_db is the gain farthest from 38 dB of -5..+5, -5..-4 and +4..+5 mV, all from one calibration
-     - rows function_tt, function
-     - fixed: chain prints fs_full_db, fs_top_db, fs_bottom_db
+     - rows function_tt, function; make transfer (20 steps of 0.5 mV, doc/records.md)
+     - fixed: chain prints fs_full_db, fs_top_db, fs_bottom_db; no step clips (36.67 to 38.98 dB at the three corners)
    * - C3
      - the SAR locks the large-signal resonance; the ring-down from the test swing hides it
      - high

@@ -41,6 +41,14 @@ check "sine power" {expr {abs($power / 0.5e-6 - 1) < 0.02}} 1
 check "sine bin" {lindex $peak 0} 10.0
 check "offset removed" {expr {[lindex $d 0 1] < 1e-6}} 1
 
+# bands: power means of the bins inside each band, edges inclusive below
+set rows {{0.1 1.0} {0.2 3.0} {0.3 2.0} {1.0 4.0}}
+set b [bands $rows {0.1 0.3 0.3 2}]
+check "band bins" {list [lindex $b 0 3] [lindex $b 1 3]} {2 2}
+check "band power mean" {expr {abs([lindex $b 0 2] - sqrt(5.0)) < 1e-12}} 1
+check "second band" {expr {abs([lindex $b 1 2] - sqrt(10.0)) < 1e-12}} 1
+check "empty band" {bands $rows {2 3}} "error: no bin in 2 to 3 Hz"
+
 # bad inputs
 set tmp [file join $root build test_spectrum]
 file mkdir $tmp

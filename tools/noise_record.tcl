@@ -1,5 +1,5 @@
-# noise_record.tcl: one-second noise records of the model at zero input, against the .noise estimate
-#   tclsh tools/noise_record.tcl RUN RECORDS
+# noise_record.tcl: noise records of the model at zero input, against the .noise estimate
+#   tclsh tools/noise_record.tcl RUN RECORDS ?SECONDS?
 # RUN holds model, noise and lpf_ac runs at tt (spec/model/tt, spec/noise/tt, spec/lpf_ac/tt)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -20,16 +20,18 @@ proc figure {file name} {
     return $value
 }
 
-if {$argc != 2} {
-    puts stderr "usage: tclsh tools/noise_record.tcl RUN RECORDS"
+if {$argc < 2 || $argc > 3} {
+    puts stderr "usage: tclsh tools/noise_record.tcl RUN RECORDS ?SECONDS?"
     exit 2
 }
-lassign $argv run out
+lassign $argv run out seconds
+if {$seconds eq ""} { set seconds 1 }
+if {![string is integer -strict $seconds] || $seconds < 1} { die "record length $seconds is not a whole number of seconds" }
 set vvp [file join $root build model cf_system.vvp]
 set params [file join $run spec model tt params.txt]
 set noise_log [file join $run spec noise tt command.log]
 set seeds {1 2 3 4}
-set record_ms 1000
+set record_ms [expr {1000 * $seconds}]
 set sample_us 1000
 foreach path [list $vvp $params] {
     if {![file readable $path]} { die "no $path" }
@@ -72,7 +74,7 @@ foreach seed $seeds {
 
 # density at OUT, referred to the input by the model's gain
 set dt [expr {$sample_us * 1e-6}]
-set rows [density $records $dt 1 100]
+set rows [density $records $dt 1 [expr {100 * $seconds}]]
 set f [open [file join $out spectrum.txt] w]
 puts $f "# frequency (Hz), record input-referred (nV/rtHz), estimate (nV/rtHz), LPF input-referred (nV/rtHz)"
 foreach row $rows {
@@ -80,15 +82,21 @@ foreach row $rows {
     puts $f [format "%g %.3f %.3f %.3f" $fr [expr {$d / $gain * 1e9}] $en_nv [expr {$lpf_out_nv / $gain}]]
 }
 close $f
-puts "| frequency (Hz) | OUT (uV/rtHz) | input-referred (nV/rtHz) |"
-puts "|---|---|---|"
+# power means over bands of half a decade, from the lowest bin
+set edges {}
+foreach {lo hi} {0.1 0.3 0.3 1 1 3 3 10 10 30 30 100.01} {
+    if {$lo >= 1.0 / $seconds * (1 - 1e-9)} { lappend edges $lo $hi }
+}
+puts "| band (Hz) | bins | OUT (uV/rtHz) | input-referred (nV/rtHz) |"
+puts "|---|---|---|---|"
+foreach b [bands $rows $edges] {
+    lassign $b lo hi d count
+    puts [format "| %g to %g | %d | %.2f | %.1f |" $lo [expr {$hi > 100 ? 100 : $hi}] $count [expr {$d * 1e6}] [expr {$d / $gain * 1e9}]]
+}
 set band 0.0
 set count 0
 foreach row $rows {
     lassign $row fr d
-    if {$fr in {1.0 2.0 5.0 10.0 20.0 50.0 100.0}} {
-        puts [format "| %g | %.3f | %.1f |" $fr [expr {$d * 1e6}] [expr {$d / $gain * 1e9}]]
-    }
     if {$fr >= 5 && $fr <= 15} {
         set band [expr {$band + $d * $d}]
         incr count

@@ -1,8 +1,9 @@
-# plots.tcl: the datasheet's curves from a signoff run and the drift record (gnuplot)
-#   tclsh tools/plots.tcl RUN DRIFT NOISE OUTDIR
+# plots.tcl: the datasheet's curves from a signoff run and the records (gnuplot)
+#   tclsh tools/plots.tcl RUN DRIFT NOISE TRANSFER OUTDIR
 # RUN is a signoff run folder (build/signoff/chopfront), DRIFT the drift
-# record's folder (build/drift), NOISE the noise record's (build/records/noise);
-# the model is build/model/cf_system.vvp.
+# record's folder (build/drift), NOISE the noise record's (build/records/noise),
+# TRANSFER the transfer record's (build/transfer); the model is
+# build/model/cf_system.vvp.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools drift.tcl]
@@ -12,11 +13,11 @@ proc die {message} {
     exit 1
 }
 
-if {$argc != 4} {
-    puts stderr "usage: tclsh tools/plots.tcl RUN DRIFT NOISE OUTDIR"
+if {$argc != 5} {
+    puts stderr "usage: tclsh tools/plots.tcl RUN DRIFT NOISE TRANSFER OUTDIR"
     exit 2
 }
-lassign $argv run drift noise out
+lassign $argv run drift noise transfer out
 set vvp [file join $root build model cf_system.vvp]
 foreach path [list $run/spec/values.csv $vvp $noise/spectrum.txt] {
     if {![file readable $path]} { die "no $path" }
@@ -120,8 +121,21 @@ foreach corner $corners {
     if {![regexp -line {^fs_full_db = (\S+)\s*$} $text -> full]} { die "$log: no fs_full_db" }
     set dseg [write_data gain_$corner $seg]
     set dfull [write_data gain_full_$corner [list [list -5 $full] [list 5 $full]]]
+    set tlog [file join $transfer $corner spec transfer $corner run.log]
+    if {![file readable $tlog]} { die "no $tlog" }
+    set f [open $tlog]
+    set steps {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^step_at_mv = (\S+) step_gain_db = (\S+)\s*$} $line -> at db]} {
+            if {![string is double -strict $at] || ![string is double -strict $db]} { die "$tlog: unreadable line $line" }
+            lappend steps [list $at $db]
+        }
+    }
+    close $f
+    if {[llength $steps] != 20} { die "$tlog: [llength $steps] steps, not 20" }
+    set dstep [write_data steps_$corner $steps]
     incr index
-    lappend lines "'$dseg' with lines lw 3 lc $index title '$corner, segments'" "'$dfull' with lines dt 3 lc $index title '$corner, -5..+5 mV'"
+    lappend lines "'$dseg' with lines lw 3 lc $index title '$corner, chain segments'" "'$dfull' with lines dt 3 lc $index title '$corner, chain -5..+5 mV'" "'$dstep' with points pt 7 lc $index title '$corner, 0.5 mV steps'"
 }
 gnuplot gain_input "set xlabel 'input (mV)'\nset ylabel 'gain (dB)'\nset yrange \[35:41\]\nset key outside right\nplot 35.5 with lines dt 2 lc 0 title 'limits', 40.5 with lines dt 2 lc 0 notitle, [join $lines {, }]"
 
@@ -144,7 +158,15 @@ gnuplot lock_drift "set xlabel 'temperature (C), code held'\nset ylabel 'f0 erro
 
 # noise: the model's records against the .noise estimate and the LPF's own
 set spectrum [file join $noise spectrum.txt]
-gnuplot noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset yrange \[0:*\]\nset key below\nplot '$spectrum' using 1:2 with lines lw 2 title 'model, 4 records of 1 s', '' using 1:3 with lines dt 2 lw 2 title 'estimate (.noise x pi/(2 sqrt 2))', '' using 1:4 with lines dt 3 lw 2 title 'LPF alone', 60 with lines dt 1 lc 0 title 'limit 60'"
+set f [open $spectrum]
+set fmin ""
+foreach line [split [read $f] \n] {
+    if {[regexp {^(\S+) } $line -> fr] && [string is double -strict $fr]} { set fmin $fr; break }
+}
+close $f
+if {$fmin eq "" || !($fmin > 0)} { die "$spectrum: no first frequency" }
+set seconds [expr {round(1.0 / $fmin)}]
+gnuplot noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset yrange \[0:*\]\nset key below\nplot '$spectrum' using 1:2 with lines lw 2 title 'model, 4 records of $seconds s', '' using 1:3 with lines dt 2 lw 2 title 'estimate (.noise x pi/(2 sqrt 2))', '' using 1:4 with lines dt 3 lw 2 title 'LPF alone', 60 with lines dt 1 lc 0 title 'limit 60'"
 
 foreach dat [glob -nocomplain [file join $out *.dat]] { file delete $dat }
 puts "plots written to $out"

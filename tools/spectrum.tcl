@@ -56,3 +56,23 @@ proc density {records dt kmin kmax} {
     }
     return $result
 }
+
+# density in bands: for each pair {lo hi} of edges, the power mean of the
+# bins with lo <= f < hi, as {lo hi density bins}; a band with no bin is an error
+proc bands {rows edges} {
+    set result {}
+    foreach {lo hi} $edges {
+        set power 0.0
+        set count 0
+        foreach row $rows {
+            lassign $row fr d
+            if {$fr >= $lo * (1 - 1e-9) && $fr < $hi * (1 - 1e-9)} {
+                set power [expr {$power + $d * $d}]
+                incr count
+            }
+        }
+        if {$count == 0} { error "no bin in $lo to $hi Hz" }
+        lappend result [list $lo $hi [expr {sqrt($power / $count)}] $count]
+    }
+    return $result
+}

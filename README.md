@@ -102,9 +102,12 @@ ss_cold the LPF's corner is 131 Hz (its lag 1.88 ms), so the up ramp turns
 at +6.5 mV before the +5 mV read has left the filter, and the chain's own
 gain at +-1 mV moved from 36.98 to 37.15 dB between ramps of 1 and
 1.25 mV/ms. An earlier run with slower ramps (0.75 mV/ms up, 1 down, code
-49) read fs_gain_db = 36.21 dB at ss_cold. The large-signal headroom of
-cf_selamp at ss_cold is open (doc/crossings.md, selamp_op), so the margin
-is thin either way.
+49) read fs_gain_db = 36.21 dB at ss_cold. The transfer record (`make
+transfer`, extracted core, reads 8.4 ms or more after any change of slope;
+`doc/records.md`) reads 36.88 dB over -5..-4 mV and 36.67 to 37.10 dB for
+every 0.5 mV step at ss_cold, so the settled margin is about 1.4 dB and
+most of the 0.02 dB is the chain bench's ramp. The large-signal headroom
+of cf_selamp at ss_cold is open (doc/crossings.md, selamp_op).
 
 The offset bench loads the code found by a trim search on the calibration's
 own criterion (n2 lags the input by 90 degrees at 20 kHz, AC with the
@@ -146,7 +149,7 @@ probe devices by name):
 |---|---|
 | selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold: the bench's .op does not converge |
 | gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.0% and g3 6.3% (tt), 4.0% and 1.6% (ff_hot), 90% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.38% (tt), 1.8% / 3.4% (ss_cold) |
-| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the current options |
+| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the configuration's trap at reltol 1e-3; with gear at 1e-4 (`make crossings`, doc/crossings.md) 16.9 mV at tt (code 31) and -90.8 mV at ss_cold (code 48) |
 | lpf_ac | DC gain 2.203, corner 200 Hz; output offset -0.26 mV at input CM 0.70 V (op-amp CMRR); output noise 2592 nV/rtHz at 10 Hz (32.2 referred to the input) |
 
 ## Model, logic bench and flow
@@ -171,6 +174,11 @@ With the code held after a calibration, f0 falls by about 0.17% a kelvin
 +12 K around the calibration's temperature. The datasheet
 (`doc/datasheet.md`) has the curves, made by `make plots` from a whole
 signoff run and the records.
+
+Over the input range the step gain (0.5 mV steps, `make transfer`,
+extracted core) spans 38.09 to 38.22 dB at tt, 36.67 to 37.10 dB at
+ss_cold and 38.05 to 38.98 dB at ff_hot, expanding slightly towards the
+ends at tt and ss_cold and compressing at ff_hot (`doc/records.md`).
 
 Beyond the input range the output folds back: +20 mV reads as about
 +3.2 mV and +50 mV as +1.9 mV (overrange bench, tt, extracted core;
@@ -233,10 +241,11 @@ scripts, runs `signoff run` on each configuration in `signoff/`, prints
 CI (`.ci/run`) installs what is missing and calls `make test`.
 
 Outside CI: `make blocks` (the design-review block benches and the
-over-range bench at tt), `make crossings`, `make drift` and `make
-noise_records` (the model's records, `doc/records.md`), and `make plots`
-(the datasheet's curves from a whole `signoff run` and those records; needs
-gnuplot).
+over-range bench at tt), `make crossings`, `make drift`, `make
+noise_records RECORD_S=10` (the model's records) and `make transfer` (OUT at
+21 inputs over the range on the transistors), all in `doc/records.md`, and
+`make plots` (the datasheet's curves from a whole `signoff run` and those
+records; needs gnuplot).
 
 ## Tools this project needs
 

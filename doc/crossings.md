@@ -5,7 +5,10 @@ together. The specification's ranges also allow the crossings below, so each
 block's shortest bench was run once at each of them, outside CI, from
 `sweeps/crossings.toml`:
 
-    signoff sim sweeps/crossings.toml BENCH --corner C --samples 0
+    make crossings
+
+(`signoff sim sweeps/crossings.toml BENCH --corner C --samples 0` for each
+bench and crossing; 18.5 CPU-minutes in all, one core.)
 
 | corner | MOS | VDD | temperature | res, cap, hbt |
 |---|---|---|---|---|
@@ -16,16 +19,15 @@ block's shortest bench was run once at each of them, outside CI, from
 
 Every figure below comes from the schematic (transistor netlists with
 junction areas and estimated wire loads, no extraction), with no mismatch.
-A figure in parentheses comes from a scratch copy of a bench or of the
-configuration, run only to find the cause of a failure, and the note under
-the table or the failure below says what the copy changed. Limits are the
-locked rows where a bench maps to one, otherwise the block's design target.
+Limits are the locked rows where a bench maps to one, otherwise the
+block's design target.
 
-These runs were made once, on the cells as they stood with the CMFB
-degeneration at 5.1 MOhm (attempt 4 of doc/attempts/stab_cmfb.md), which
-the design later dropped for 1.7 MOhm (doc/failures.md item 22). They were
-not repeated on the present cells, and their failures stand in
-`signoff/pending` (crossings) until they are.
+The tables are the run on the present cells (CMFB degeneration 1.7 MOhm,
+VOREF from cf_refdiv). A first run, on the cells with the degeneration at
+5.1 MOhm (attempt 4 of doc/attempts/stab_cmfb.md), found items 1 to 10
+below; its figures from scratch copies of benches (operating points by a
+1 ms transient, gm_dc with its common mode held) were not repeated. What
+still fails stands in `signoff/pending` (crossings).
 
 ## Results
 
@@ -34,37 +36,41 @@ code 63 with 3 LSB to spare at each end, Q near 10.
 
 | figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|
-| f0 at code 0 / 32 / 63 (kHz) | no value (13.12 / 17.69 / 20.47) | 17.26 / 21.57 / 25.84 | no value (19.07 / 25.86 / 32.00) | 11.38 / 14.88 / **17.97** |
-| Q at code 0 / 32 / 63 | (9.68 / 9.71 / **2.41**) | **7.40** / 9.39 / 9.60 | (9.93 / 10.03 / 10.16) | 8.96 / 9.28 / 9.32 |
-| 20 kHz from each end (LSB) | (59 / 4.0, resonator fails above code 56) | 20.1 / 42.9 | (4.5 / 58.5) | **82.4 / -19.4** (out of range) |
-| peak gain n2/in at code 32 | (46.2) | 48.7 | (39.9) | 57.3 |
-| follower gain | (0.979) | 0.961 | (0.966) | 0.976 |
+| f0 at code 0 / 32 / 63 (kHz) | no value | 16.28 / 21.43 / 25.82 | no value | 11.21 / 14.85 / **17.97** |
+| Q at code 0 / 32 / 63 | no value | 9.31 / 9.50 / 9.61 | no value | 9.20 / 9.28 / 9.32 |
+| 20 kHz from each end (LSB, linear between the three codes) | - | 23.1 / 39.9 | - | **83.2 / -20.2** (out of range) |
+| peak gain n2/in at code 32 | - | 49.3 | - | 57.4 |
+| follower gain | - | 0.961 | - | 0.976 |
 
-The bench as written stops at ss_cold and ss_fastpass: no operating point is
-found at codes 32 and 63. The figures in parentheses come from a copy that
-finds each operating point with a 1 ms transient from zero (`optran 0 0 0 1u
-1m 0` after each `reset`); at tt that copy gives the bench's own figures
-(f0 14.98 / 20.18 / 24.91 kHz). The same copy swept over codes 0 to 63 in
-steps of 8 shows the resonator at ss_cold holding Q 9.67 at code 48 (f0
-19.86 kHz), 9.08 at code 56 (20.81 kHz) and falling apart at 63, and Q at
-ff_hot_lowv near the lock code (21) of about 9.1.
+The bench stops at ss_cold and ss_fastpass: no operating point is found
+(item 7). The headroom bench below finds the lock code at both (48 and 4),
+so the range covers 20 kHz there.
 
 **cf_selamp g2 and g3, bench gm_dc.** Target: g within 5% over +-0.35 V
-differential.
+differential. The bench forces VCM1 and VCM2 off their common mode (item 8),
+so its errors overstate the cells'.
 
 | figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|
-| g2 at 0 V (uS) | 5.95 | 7.37 | 7.11 | 5.17 |
-| g2 error over +-0.35 V / +-0.175 V (%) | **90.3** / 1.8 | **16.0** / **15.0** | **91.1** / 3.6 | **21.9** / 2.5 |
-| g3 error over +-0.35 V / +-0.175 V (%) | **91.7** / 3.5 | **18.8** / **16.1** | **92.3** / 4.1 | **16.8** / 1.8 |
-| VCM1 while forced (V; 0.50 unloaded) | (0.357) | (0.706) | (0.381) | (0.755) |
-| g2 / g3 error over +-0.35 V, CM held (%) | (**86.0** / **89.3**) | (0.3 / 1.8) | (**90.9** / **92.5**) | (1.3 / 1.4) |
+| g2 at 0 V (uS) | 5.95 | 7.36 | 7.11 | 5.17 |
+| g2 error over +-0.35 V / +-0.175 V (%) | **90.3** / 1.8 | **24.7** / **18.5** | **91.1** / 3.6 | **23.2** / 2.5 |
+| g3 error over +-0.35 V / +-0.175 V (%) | **91.7** / 3.4 | **29.0** / **18.8** | **92.3** / 4.1 | **18.1** / 1.8 |
 
-The forcing sources return the common-mode current of n1 and n2 (0.41 to
-0.96 uA at these corners, 0.04 uA at tt) into the rppd divider's VCM1 and
-VCM2 taps, so the bench measures the transconductors 130 to 260 mV away from
-their common mode. The last row comes from a copy that references the
-forcing sources to VCM1 and VCM2 through a unity-gain bench buffer.
+**cf_selamp headroom, bench selamp_op.** The deck finds the code where f0
+is nearest 20 kHz, then applies +-5 mV chopped at 20 kHz. Target: smallest
+VDS - VDSsat >= 50 mV. The tt and ff_hot columns: tt from a scratch copy of
+`sweeps/crossings.toml` with the tt corner added (gear, reltol 1e-4), ff_hot
+from `signoff sim signoff/chopfront.toml selamp_op --corner ff_hot
+--schematic`; with that configuration's trap at reltol 1e-3 the operating
+point fails at tt and ss_cold.
+
+| figure | tt | ff_hot | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|---|---|
+| code | 31 | 21 | 48 | 23 | 4 | 63 (rail) |
+| smallest VDS - VDSsat (mV) | **16.9** | **-55.5** | **-90.8** | **-85.1** | **-47.1** | **-55.5** |
+| device | XNC2P | XNB1N | XNC2P | XPC1N | XNC2P | XNB1N |
+| n1 / n2 CM (V; VCM1 0.498, VCM2 0.448) | 0.496 / 0.452 | 0.556 / 0.497 | 0.421 / 0.386 | 0.553 / 0.494 | 0.495 / 0.460 | 0.512 / 0.443 |
+| n2 peak differential (V) | 0.308 | 0.336 | 0.263 | 0.318 | 0.339 | 0.120 |
 
 **cf_opamp, bench opamp_dc.** Limits: gain >= 60 dB, phase margin >= 45 deg.
 
@@ -104,9 +110,9 @@ decisions, positive dead time.
 
 | figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|
-| sacomp_tr decisions right at CM 0.65 / 0.50 / 0.80 V | no value (1 / 1 / 1) | 1 / 1 / 1 | no value (1 / 1 / 1) | 1 / 1 / 1 |
-| sacomp_tr worst decision time (ns) | (1.17) | 0.68 | (1.17) | 0.57 |
-| sacomp_tr charge a decision (pC) | (0.081) | 0.443 | (0.081) | 0.516 |
+| sacomp_tr decisions right at CM 0.65 / 0.50 / 0.80 V | no value (item 10) | 1 / 1 / 1 | no value (item 10) | 1 / 1 / 1 |
+| sacomp_tr worst decision time (ns) | - | 0.68 | - | 0.57 |
+| sacomp_tr charge a decision (pC) | - | 0.443 | - | 0.516 |
 | clkdrv_tr dead time I rise / fall (ns) | 0.30 / 0.29 | 0.19 / 0.18 | 0.30 / 0.29 | 0.15 / 0.15 |
 | clkdrv_tr dead time Q rise / fall (ns) | 0.44 / 0.44 | 0.27 / 0.27 | 0.44 / 0.44 | 0.22 / 0.22 |
 | clkdrv_tr CALB and PQ hold during calibration | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
@@ -116,119 +122,87 @@ benches/powerup.tcl). Limits: phase margins >= 45 deg; noise <= 60 nV/rtHz.
 
 | figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|
-| worst CMFB phase margin, codes 0 and 63 (deg) | 88.5 | 58.2 | 70.6 | 77.1 |
-| CMFB1 crossover at code 0 / 63 (kHz) | 415 / 39 | 653 / 725 | 609 / 657 | 480 / 515 |
+| worst CMFB phase margin, codes 0 and 63 (deg) | **39.0** | **14.9** | **24.6** | **28.8** |
+| CMFB1 crossover at code 0 / 63 (kHz) | 559 / 577 | 864 / 935 | 791 / 826 | 639 / 680 |
 | LPF loop phase margin (deg) | 78.9 | 68.8 | 70.1 | 77.7 |
-| code found by the search | 49 | 21 | 4 | 63 (rail) |
-| input noise estimate (nV/rtHz) | **248.0** | **232.3** | **187.0** | **299.6** |
-| gain to the followers at 20 kHz | 39.3 | 48.1 | 48.3 | 18.4 |
+| code found by the search | 48 | 22 | 4 | 63 (rail) |
+| input noise estimate (nV/rtHz) | **246.8** | **234.8** | **187.0** | **299.6** |
+| gain to the followers at 20 kHz | 39.5 | 49.1 | 48.3 | 18.4 |
 
 The noise figure is an estimate from .noise of the unchopped amplifier at
 20 kHz times pi/(2 sqrt 2), at the code that the calibration's criterion
-finds (`powerup.tcl ... -search`).
-
-**cf_selamp headroom, bench selamp_op** (not a bench of
-`sweeps/crossings.toml`; run at the crossings from a scratch configuration
-with the same corners and without rshunt, and at tt, ss_cold and ff_hot
-from `signoff/chopfront.toml` with `--schematic`). The deck
-finds the code where f0 is nearest 20 kHz, then applies +-5 mV chopped at
-20 kHz. Target: smallest VDS - VDSsat >= 50 mV.
-
-| figure | tt | ss_cold | ff_hot | ff_hot_lowv | ss_fastpass | ff_slowpass |
-|---|---|---|---|---|---|---|
-| code | 31 | 49 | 21 | 21 | 4 | 63 (rail) |
-| smallest VDS - VDSsat (mV) | **22.5** | **-467.5** | **-55.5** | **-107.2** | **-34.6** | **-55.5** |
-| device | XNC2P | XNC2P | XNB1N | XPC1N | XNC2P | XNB1N |
-| n1 / n2 CM (V; VCM1 0.498, VCM2 0.448) | 0.495 / 0.459 | 0.301 / 0.288 | 0.626 / 0.554 | 0.623 / 0.554 | 0.492 / 0.474 | 0.532 / 0.436 |
-| n2 peak differential (V) | 0.308 | 0.178 | 0.338 | 0.265 | 0.335 | 0.120 |
+finds (`powerup.tcl ... -search`). The CMFB margins here are the schematic's
+(estimated wire loads); on the extracted core at the locked corners CI reads
+45.3 (tt), 59.5 (ss_cold) and 29.5 deg (ff_hot).
 
 ## Failures
 
 1. **The tuning range misses 20 kHz at ff_slowpass** (selamp_ac). f0 at
-   code 63 is 17.97 kHz, so calibration will rail at 63 and lock about 10%
-   low, against the 2% row (selamp_op confirms the search rails). At code
-   32, g is 19% below tt (5.27 against 6.47 uS, rppd wcs and 85 C) and C is
-   10% above it (27.0 against 24.6 pF, cap_cmim wcs). The DAC span (IOUT
-   74 to 137 units, f0 x1.66) has to grow, or its centre must move up,
-   until the range covers the spread of rppd against cap_cmim at every
-   temperature with 3 LSB to spare.
-2. **The resonator fails above code 56 at ss_cold** (selamp_ac copy: Q 2.41
-   at code 63; stab: CMFB1 crossover 38 kHz at code 63 against 415 kHz at
-   code 0), and at the lock code 49 the full-scale run puts XNC2P 467 mV
-   into triode with n2 compressed to 0.178 V peak (0.26 V expected from the
-   small-signal gain). See 3 and 4 for the two causes. The chain's gain and
-   function rows at ss_cold are therefore at risk with the present cell;
-   the chain bench was not run here.
-3. **CMFB1 and CMFB2 hold the common mode only at tt.** The n1 and n2
-   common modes sit 160 to 200 mV low at ss_cold and 105 to 130 mV high at
-   ff_hot and ff_hot_lowv (selamp_op). The gain cells sink 2.0 ITUNE (n1)
-   and 2.2 ITUNE (n2) from the tops, of which XPT* supply only 0.8 ITUNE,
-   and the lock code moves ITUNE against the PTAT IB domain (-26% at code
-   4, +30% at code 63, against code 31 at tt). The CMFB must supply the
-   difference, 0.4 to 1 uA at code 32 (the current gm_dc forces into VCM1)
-   and more at the lock codes, but the 5.1 MOhm rhigh degeneration (XRCA to
-   XRCD, 1.7 MOhm before) leaves it about 3 to 6 uA/V at each top, hence
-   100 to 200 mV of CM error. The stab bench shows 58 deg or more of
-   CMFB margin at every crossing, so part of the degeneration can go back
-   (or the CM capacitors grow) to raise the loop's DC gain; tracking tops
-   closer to the gain cells' 2.0/2.2 ITUNE would shrink the error too, kept
-   below the latch limit noted in doc/failures.md (item 1).
-4. **The V-to-I converters lose their tails at ss** (gm_dc copy with the CM
-   held). g2 holds within 2.5% to +-0.24 V and g3 within 4% to +-0.22 V,
-   and both collapse past +-0.26 V (0.84 and 0.65 uS at 0.35 V): at 0.32 V
-   XP2TA is 40 mV into triode, with s2a at 1.01 V under a 1.14 V supply.
-   The quiet tail units (W/L 2/16, VSDsat about 0.2 V) need about 50 mV
-   more headroom at the top of each side. Lower VCM1 and VCM2 (with a lower
-   VNC so the NMOS cascodes keep theirs) or tail units with a lower VSDsat,
-   checked against the noise budget, would give it.
-5. **Headroom misses 50 mV at every corner** (selamp_op): 22.5 mV at tt
-   (XNC2P), and below zero elsewhere. At ff_hot the n1 sinks XNB1P/N are
-   54 mV into triode already at the operating point: the boosters hold f1
-   at their own VGS, 0.09 V at ff and 85 C against 0.17 V at tt. At
-   ff_hot_lowv the high common mode leaves XPC1P/N 5 mV at the operating
-   point and 107 mV into triode at full scale. Items 3 and 4 come first,
-   then a booster reference that does not follow VT down.
-6. **Q falls to 7.40 at code 0 at ff_hot_lowv** (selamp_ac), 9.1 near the
-   lock code. The n1 and n2 common modes sit 105 to 125 mV high there and
-   squeeze the PMOS cascodes (item 5), most likely lowering the node
-   resistance against g4, which is smallest at low codes. It follows from
-   item 3.
+   code 63 is 17.97 kHz, so calibration rails at 63 and locks about 10%
+   low, against the 2% row (selamp_op and the noise search rail too). At
+   code 32, g is 19% below tt (5.26 against 6.47 uS, rppd wcs and 85 C)
+   and C is 10% above it (27.0 against 24.6 pF, cap_cmim wcs). The DAC span
+   (IOUT 74 to 137 units, f0 x1.66) has to grow, or its centre must move
+   up, until the range covers the spread of rppd against cap_cmim at every
+   temperature with 3 LSB to spare. Open.
+2. **The resonator at ss_cold.** First run: Q 2.41 at code 63 and CMFB1's
+   crossover 38 kHz at code 63; XNC2P 467 mV into triode at the lock code
+   with n2 compressed to 0.178 V. Present cells: CMFB1's crossover is
+   577 kHz at code 63, n2 swings 0.263 V at full scale and XNC2P is 91 mV
+   into triode (item 5); the chain meets its gain and function rows at
+   ss_cold in CI. Q at code 63 is not measured (item 7).
+3. **CMFB1 and CMFB2 hold the common mode only near tt.** n1 / n2 sit 77 /
+   62 mV low at ss_cold and 55 / 46 mV high at ff_hot_lowv (selamp_op), a
+   half of the first run's 160 to 200 and 105 to 130 mV, since the
+   degeneration went from 5.1 back to 1.7 MOhm; the price is item 11. The
+   gain cells sink 2.0 ITUNE (n1) and 2.2 ITUNE (n2) from the tops, of which
+   XPT* supply 0.8 ITUNE, and the lock code moves ITUNE against the PTAT IB
+   domain, so the CMFB carries the difference. Open.
+4. **The V-to-I converters lose their tails at ss** (first run, gm_dc copy
+   with the CM held: g2 within 2.5% to +-0.24 V, both collapsing past
+   +-0.26 V, XP2TA 40 mV into triode with s2a at 1.01 V under 1.14 V). The
+   present run's gm_dc reads 90 to 92% at +-0.35 V at ss (at the wrong CM,
+   item 8); the copy was not repeated. The quiet tail units (W/L 2/16,
+   VSDsat about 0.2 V) need about 50 mV more headroom. Open.
+5. **Headroom misses 50 mV at every corner** (selamp_op): 16.9 mV at tt
+   (XNC2P) and -47 to -91 mV elsewhere (XNC2P at ss, XNB1N and XPC1N at
+   ff). At ff the n1 sinks' boosters hold f1 at their own VGS, which
+   follows VT down; at ff_hot_lowv the high common mode squeezes XPC1N.
+   Items 3 and 4 come first, then a booster reference that does not follow
+   VT. Open.
+6. **Q fell to 7.40 at code 0 at ff_hot_lowv** (first run). Present cells:
+   9.31. Closed with the lower degeneration.
 7. **selamp_ac gives no value at ss_cold and ss_fastpass**: no operating
-   point at codes 32 and 63 (gmin stepping, source stepping and ngspice's
-   default 10 us transient operating point all fail). The bench needs its
-   operating points from a longer transient (optran with a 1 ms run, as
-   the copy and selamp_op now do, or benches/powerup.tcl).
-8. **gm_dc measures at the wrong common mode at every crossing**: its
-   forcing sources load VCM1 and VCM2 (see its table). The bench should
-   reference them to a copy of VCM1 and VCM2 that carries no current. The
-   ff figures it prints (16 to 22%) are this fault; held at the right CM
-   the ff corners pass.
+   point (gmin stepping, source stepping and ngspice's default transient
+   operating point all fail). The bench needs its operating points from a
+   longer transient, as selamp_op and benches/powerup.tcl do. Open.
+8. **gm_dc measures at the wrong common mode**: its forcing sources load
+   VCM1 and VCM2. The bench should reference them to a copy of VCM1 and
+   VCM2 that carries no current; in the first run, held at the right CM,
+   the ff corners passed. Open.
 9. **The noise row misses at every crossing** (187.0 to 299.6 nV/rtHz, an
-   estimate), as it does at the locked corners. At ff_slowpass the code
-   rails at 63 (item 1), so that figure is read off resonance.
-10. **sacomp_tr stops at ss_cold and ss_fastpass with `rshunt=1e12`** in
-    `[spice] options` ("timestep too small" at t = 20.75 us, node
-    xckb.net1, the bench's clock buffer). The same bench at the same
-    corners without rshunt decides right at all three common modes (the
-    figures in parentheses, from a first pass of `sweeps/crossings.toml`
-    without that option). The locked ss_cold of `signoff/chopfront.toml`
-    fails the same way (`make blocks` runs tt only). This is a convergence
-    failure, not the comparator's. A smaller maximum step in the bench, or
-    rshunt only where extracted cells are simulated, are the first things
-    to try; neither was tried here.
+   estimate), as at the locked corners. At ff_slowpass the code rails at
+   63 (item 1), so that figure is read off resonance.
+10. **sacomp_tr stops at ss_cold and ss_fastpass with `rshunt=1e12`**
+    ("timestep too small" at t = 20.75 us, node xckb.net1, the bench's
+    clock buffer). In the first run the same bench without rshunt decided
+    right at all three common modes (decision 1.17 ns). A convergence
+    failure of the bench, not of the comparator; a smaller maximum step or
+    rshunt only where extracted cells are simulated were not tried. Open.
+11. **CMFB phase margin below 45 deg at every crossing** (stab, schematic):
+    39.0, 14.9, 24.6 and 28.8 deg, worst in CMFB2 at code 0, where the
+    first run read 58 to 89 deg with 5.1 MOhm of degeneration. The same
+    trade as the locked row stab_cmfb (doc/attempts/stab_cmfb.md). Open.
 
-The op-amp, the low-pass filter, both modulators, the comparator (at ss
-without rshunt, item 10), the clock driver and every feedback loop meet
-their limits at all four crossings.
+The op-amp, the low-pass filter, both modulators, the clock driver, the
+comparator at ff, and the LPF loop meet their limits at all four crossings.
 chop_sw's Ron at ss (1.958 kOhm) leaves 2% to the 2 kOhm limit, and the
 low-pass corner moves from 131 to 338 Hz, which is the rhigh and MIM spread
 itself.
 
 ## What was not run
 
-The whole chain (chain, fullscale) was not run at the crossings, so the
-lock and gain rows there are inferred from the block figures above. No
-mismatch samples were run. No cell and no bench of the tables above was
-changed for these runs; the scratch copies named above live outside the
-project, and benches/selamp_op.sp is the regenerated deck with its trim
-search.
+The whole chain was not run at the crossings, so the lock and gain rows
+there are inferred from the block figures above. No mismatch samples were
+run. No cell and no bench was changed for these runs; selamp_op joined
+`sweeps/crossings.toml` for them.

@@ -213,3 +213,11 @@ extracted layout.
     value as not caught. *Fix:* where no power law fits, the model's f0
     follows the three points linearly (it still stops if f0 does not rise
     from code 0 to 63); the fault now reads 4.1 to 15.9 dB of model error.
+34. **The transfer bench stopped at ss_cold** (its first form: one rising
+    ramp from -8.5 mV): "timestep too small" at node tcp at 16.6 ms with
+    trap and at 15.6 ms with gear, both while the input was beyond -7.5 mV,
+    where the resonator saturates (item 32); tt and ff_hot ran to the end.
+    *Fix:* the bench never goes over range: reads 0 to +5 mV on a ramp from
+    -4.5 mV and 0 to -5 mV on one falling from +6.2 mV, with the lag taken
+    on the falling ramp; on an ideal chain with ss_cold's LPF every step
+    reads within 0.05 dB (tests/transfer_test.tcl).

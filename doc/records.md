@@ -37,36 +37,131 @@ runs at each temperature; its tuning law is fitted to codes 0, 32 and 63.
 
 ## Noise records
 
-`make noise_records` runs the model, noise and lpf_ac benches at tt
-(extracted core), then `tools/noise_record.tcl` gives the model the
+`make noise_records RECORD_S=10` runs the model, noise and lpf_ac benches
+at tt (extracted core), then `tools/noise_record.tcl` gives the model the
 amplifier's raw input noise from the noise bench (208.2 nV/√Hz at 20 kHz,
-white), lets it calibrate and settle, and records OUT at zero input for one
-second, four times with seeds 1 to 4, each value OUT averaged over 1 ms.
+white), lets it calibrate and settle, and records OUT at zero input for ten
+seconds, four times with seeds 1 to 4, each value OUT averaged over 1 ms.
 The density is the mean power of the four Hann-windowed spectra
-(`tools/spectrum.tcl`), referred to the input by the model's chopped gain
-(80.37).
+(`tools/spectrum.tcl`, bins of 0.1 Hz), referred to the input by the
+model's chopped gain (80.37), and averaged in power over bands of half a
+decade. The run took 44 minutes on four cores (169 CPU-minutes).
 
-| frequency (Hz) | OUT (µV/√Hz) | input-referred (nV/√Hz) |
-|---|---|---|
-| 1 | 14.5 | 181 |
-| 2 | 19.6 | 245 |
-| 5 | 17.1 | 213 |
-| 10 | 17.2 | 214 |
-| 20 | 22.7 | 282 |
-| 50 | 17.2 | 214 |
-| 100 | 7.9 | 98 |
+| band (Hz) | bins | OUT (µV/√Hz) | input-referred (nV/√Hz) |
+|---|---|---|---|
+| 0.1 to 0.3 | 2 | 19.42 | 241.6 |
+| 0.3 to 1 | 7 | 18.78 | 233.6 |
+| 1 to 3 | 20 | 18.33 | 228.0 |
+| 3 to 10 | 70 | 19.16 | 238.4 |
+| 10 to 30 | 200 | 18.25 | 227.1 |
+| 30 to 100 | 701 | 17.95 | 223.3 |
 
-Over 5 to 15 Hz the records read 241.9 nV/√Hz against the row's estimate
-of 231.3 (the raw .noise figure times π/(2√2)), 4.6% apart, within the
-scatter of four records (single bins scatter by ±30%). Above 50 Hz the
-LPF's corner and the 1 ms averaging roll the density off. The LPF's own
-noise, not in the model, adds 32.2 nV/√Hz (lpf_ac) in power. The lowest bin
-of a one-second record is 1 Hz; the 0.1 Hz end needs a ten-second record
-(about 36 CPU-minutes of the model), which was not run.
+Over 5 to 15 Hz the records read 240.9 nV/√Hz against the row's estimate
+of 231.3 (the raw .noise figure times π/(2√2)), 4% apart; the bands from
+0.1 to 100 Hz lie within 223 to 242, so the chopped output is white down to
+0.1 Hz in the model. That is the model's assumption, not a finding: its
+noise source is white and has no 1/f part, so the record says that the
+chopping and demodulation add no low-frequency noise of their own, not that
+the transistors' residual 1/f is absent (the .noise estimate is taken at
+20 kHz, where the chopper puts the signal). The two lowest bands average 8 and
+28 bins (two and seven a record), so they scatter by roughly ±18% and ±10%
+in density, more where Hann's neighbouring bins are correlated. The LPF's own noise,
+not in the model, adds 32.2 nV/√Hz (lpf_ac) in power. An earlier run with
+one-second records (`make noise_records`, bins of 1 Hz from 1 Hz) read
+241.9 nV/√Hz over 5 to 15 Hz.
 
-## Not recorded yet
+## Gain over the input range in 21 steps
 
-The gain over the whole input range in 21 steps is not recorded: the model
-has no large-signal path, so it would print 21 equal gains. The
-transistors' gain over the range is in the datasheet (the chain's segments
-and the over-range bench). It is on `signoff/pending` (model_records).
+`make transfer` runs `benches/transfer.sp` on the transistors (extracted
+core) at tt, ss_cold and ff_hot, one corner a core: calibration from
+power-up, then OUT at the 21 inputs -5, -4.5, ..., +5 mV, read 0 to +5 mV
+on a ramp rising at 0.5 mV/ms from -4.5 mV and 0 to -5 mV on one falling at
+0.5 mV/ms from +6.2 mV. Each read is four chopping periods centred on the
+time the input passes the level plus the LPF's lag (taken on the falling
+ramp), less OUT at zero on the same ramp, and comes 8.4 ms or more after any
+change of slope, so the LPF's transient has died down; the input never goes
+over range. On an ideal chain with the LPF of tt and of ss_cold every step
+reads within 0.01 and 0.05 dB of its known answer (`tests/transfer_test.tcl`).
+The model is linear (no compression or clipping), so this record is made on
+the transistors; the model's chopped gain is one figure a corner (row model).
+
+Step gain, the slope over each 0.5 mV step (dB):
+
+| step (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -5.00 to -4.50 | 38.12 | 36.67 | 38.05 |
+| -4.50 to -4.00 | 38.18 | 37.08 | 38.48 |
+| -4.00 to -3.50 | 38.18 | 37.09 | 38.71 |
+| -3.50 to -3.00 | 38.17 | 37.04 | 38.84 |
+| -3.00 to -2.50 | 38.15 | 36.98 | 38.90 |
+| -2.50 to -2.00 | 38.13 | 36.94 | 38.94 |
+| -2.00 to -1.50 | 38.11 | 36.90 | 38.95 |
+| -1.50 to -1.00 | 38.10 | 36.87 | 38.96 |
+| -1.00 to -0.50 | 38.09 | 36.86 | 38.96 |
+| -0.50 to +0.00 | 38.09 | 36.85 | 38.96 |
+| +0.00 to +0.50 | 38.09 | 36.83 | 38.96 |
+| +0.50 to +1.00 | 38.09 | 36.85 | 38.97 |
+| +1.00 to +1.50 | 38.10 | 36.87 | 38.97 |
+| +1.50 to +2.00 | 38.12 | 36.90 | 38.98 |
+| +2.00 to +2.50 | 38.14 | 36.94 | 38.98 |
+| +2.50 to +3.00 | 38.17 | 36.99 | 38.95 |
+| +3.00 to +3.50 | 38.20 | 37.05 | 38.89 |
+| +3.50 to +4.00 | 38.22 | 37.10 | 38.77 |
+| +4.00 to +4.50 | 38.22 | 37.09 | 38.56 |
+| +4.50 to +5.00 | 38.16 | 36.69 | 38.15 |
+
+Large-signal gain, (OUT(v) - OUT(0))/v (dB), and OUT - VOREF at the ends:
+
+| input (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -5.0 | 38.13 | 36.93 | 38.78 |
+| -4.5 | 38.13 | 36.96 | 38.86 |
+| -4.0 | 38.13 | 36.94 | 38.90 |
+| -3.5 | 38.12 | 36.92 | 38.93 |
+| -3.0 | 38.11 | 36.90 | 38.95 |
+| -2.5 | 38.10 | 36.88 | 38.95 |
+| -2.0 | 38.09 | 36.87 | 38.96 |
+| -1.5 | 38.09 | 36.86 | 38.96 |
+| -1.0 | 38.09 | 36.85 | 38.96 |
+| -0.5 | 38.09 | 36.85 | 38.96 |
+| +0.5 | 38.09 | 36.83 | 38.96 |
+| +1.0 | 38.09 | 36.84 | 38.97 |
+| +1.5 | 38.09 | 36.85 | 38.97 |
+| +2.0 | 38.10 | 36.87 | 38.97 |
+| +2.5 | 38.11 | 36.88 | 38.97 |
+| +3.0 | 38.12 | 36.90 | 38.97 |
+| +3.5 | 38.13 | 36.92 | 38.96 |
+| +4.0 | 38.14 | 36.94 | 38.93 |
+| +4.5 | 38.15 | 36.96 | 38.89 |
+| +5.0 | 38.15 | 36.93 | 38.82 |
+| OUT - VOREF at -5 / +5 mV (mV) | -403.2 / +404.1 | -351.1 / +351.2 | -434.4 / +436.6 |
+
+CPU: 51, 53 and 49 minutes (tt, ss_cold, ff_hot; ngspice's analysis time).
+LPF lag: 1.26, 1.85 and 0.80 ms.
+
+At tt the chain expands slightly towards the ends: the step gain rises
+from 38.09 dB at the centre to 38.22 dB near ±4 mV and falls back to
+38.12 to 38.16 dB in the last step. At ff_hot it compresses: 38.96 dB at
+the centre, 38.05 and 38.15 dB in the last steps; the -5..+5 mV gain is
+38.80 dB. At ss_cold the gain is lowest, 36.83 to 37.10 dB, and the last
+steps read 36.67 and 36.69 dB. Every step at every corner lies within the
+function rows' 35.5 to 40.5 dB.
+
+The chain bench, which CI runs, reads its segments on faster ramps with
+reads 3.2 to 9.2 ms after a change of slope; at ss_cold, where the LPF's
+lag is 1.85 ms, its transient is not over. There the chain bench reads
+35.52 dB over -5..-4 mV (its fs_gain_db) and 37.15 dB over ±1 mV, where
+this record reads 36.88 dB (secant of the -4 and -5 mV reads) and 36.84 dB.
+At tt and ff_hot the chain's gain_db agrees with this record within
+0.02 dB, and its fs_gain_db (38.28 and 38.82 dB) with this record's
+farthest from 38 dB of the same three spans (38.19 and 38.80 dB) within
+0.1 dB. So the function row's margin at ss_cold in CI (0.02 dB) is the
+chain bench's, and the settled margin is about 1.4 dB.
+
+An earlier form of this bench, one ramp rising from -8.5 mV, stopped at
+ss_cold (doc/failures.md item 34). At tt it read the same steps within
+0.01 dB. At ff_hot its first steps, 4 to 6 ms after the input came back
+from beyond -7 mV, read up to 0.24 dB lower (37.81 against 38.05 dB over
+-5 to -4.5 mV, 0.03 dB lower by -3 to -2.5 mV): the chain takes some milliseconds
+to recover its gain after an over-range input. That recovery was not
+measured further.
