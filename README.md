@@ -198,7 +198,7 @@ Planted faults, each a patch applied by `signoff run` to a copy:
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
 its children) and its wall time. Last run, fresh clone, 8 cores:
-11690 s of CPU (194 CPU-minutes) and 1823 s of wall time. Budget: 200 CPU-minutes, no run over 30.
+11031 s of CPU (183 CPU-minutes) and 2063 s of wall time. Budget: 200 CPU-minutes, no run over 30.
 
 CPU time of each run in CPU-minutes (ngspice's analysis time, or user time
 of `signoff sim ... --corner C`, with up to 11 runs side by side on 8 cores):
@@ -214,8 +214,8 @@ of `signoff sim ... --corner C`, with up to 11 runs side by side on 8 cores):
 | flow (one thread) | 1.5 | - | - | 1 |
 | logic (Icarus) | 0.4 | - | - | 1, and 1 more for the planted fault |
 
-With the build, the drawn cells' configurations and the unit tests that
-comes to about 171 CPU-minutes. The model bench was first written with a
+With the build, the drawn cells' configurations and the unit tests these
+add up to about 171 CPU-minutes; the whole run measured 183. The model bench was first written with a
 second input level (-1 mV after +1 mV); a single +2 mV level from power-up
 reads the same gain at tt (38.104 against 38.082 dB, the first run's second
 level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset

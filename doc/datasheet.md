@@ -54,6 +54,7 @@ logic rows from their own benches. Min and max are over the three corners.
 |---|---|---|---|---|---|
 | chopped gain, ±1 mV (dB) | 35.5 to 40.5 | 37.15 (ss_cold) | 38.11 | 38.97 (ff_hot) | chain, extracted |
 | gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.52 (ss_cold, −5..−4 mV) | 38.28 | 38.82 (ff_hot) | chain, extracted |
+| gain of each 0.5 mV step over −5..+5 mV, settled (dB) | 35.5 to 40.5 (not a row) | 36.67 (ss_cold, −5..−4.5 mV) | 38.09 to 38.22 | 38.98 (ff_hot) | `make transfer`, extracted |
 | calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
 | resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
 | supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.1 (ff_hot, not a limit there) | chain, extracted |
@@ -82,8 +83,8 @@ cal_fail low; over the eight mismatch samples at tt it spans 25 to 42.
 
 Made by `tools/plots.tcl` (`make plots`) from the values of a whole
 `signoff run` (its `spec/values.csv`, the chain's logs and the model
-bench's parameter files) and the records of `make drift` and `make
-noise_records`.
+bench's parameter files) and the records of `make drift`, `make
+noise_records RECORD_S=10` and `make transfer`.
 
 ![f0 against code](plots/f0_code.png)
 
@@ -96,8 +97,12 @@ model's law through them. 20 kHz lies inside the range at every corner, with
 
 Chopped gain against input: the slope of OUT over −5..−4, −1..+1 and
 +4..+5 mV (solid) and over −5..+5 mV (dotted), from one input ramp after
-the calibration (chain bench, extracted core). At ss_cold the ends of the
-range sit 1.6 dB under the centre.
+the calibration (chain bench, extracted core), and the slope of each
+0.5 mV step with the LPF settled (points; transfer bench, extracted core,
+`doc/records.md`). At ss_cold the chain bench's end segments sit 1.6 dB
+under its centre, but its reads there come before the slow LPF (131 Hz)
+has settled after the ramp turns; settled, the steps at ss_cold span 36.67
+to 37.10 dB.
 
 ![offset samples](plots/offset_samples.png)
 
@@ -116,11 +121,13 @@ temperature.
 
 ![noise](plots/noise.png)
 
-Input noise: the model's four one-second records at zero input (raw
-amplifier noise from the noise bench, white; `doc/records.md`), the row's
-estimate, and the LPF's own baseband noise (lpf_ac), all at tt. The records
-agree with the estimate within 5% over 5 to 15 Hz; both miss the 60 nV/√Hz
-limit by a factor of four.
+Input noise from 0.1 to 100 Hz: the model's four ten-second records at
+zero input (raw amplifier noise from the noise bench, white;
+`doc/records.md`), the row's estimate, and the LPF's own baseband noise
+(lpf_ac), all at tt. The records agree with the estimate within 5% over 5
+to 15 Hz and lie between 223 and 242 nV/√Hz in every half-decade band from
+0.1 Hz; the model has no 1/f source, so the flat low end is its assumption.
+Both miss the 60 nV/√Hz limit by a factor of four.
 
 Layout of the drawn core (KLayout, from the GDS that `make layout` writes):
 
@@ -148,6 +155,11 @@ signoff/chopfront.toml overrange --corner tt` (block bench
 each level for 2.5 ms and OUT averaged over its last 0.5 ms. The LPF has
 not fully settled in 2.5 ms (it reads 372 mV at +5 mV where the gain gives
 404 mV), which does not change the fold-back.
+
+After an input beyond about −7 mV the gain takes some milliseconds to
+return: at ff_hot, 4 to 6 ms after a ramp came back from −8.5 mV, the
+0.5 mV steps near −5 mV read up to 0.24 dB low (an earlier form of the
+transfer bench, `doc/records.md`); this was not measured further.
 
 ## Not met, or not measured
 
