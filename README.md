@@ -149,7 +149,7 @@ probe devices by name):
 |---|---|
 | selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold: the bench's .op does not converge |
 | gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.0% and g3 6.3% (tt), 4.0% and 1.6% (ff_hot), 90% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.38% (tt), 1.8% / 3.4% (ss_cold) |
-| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the configuration's trap at reltol 1e-3; with gear at 1e-4 (`make crossings`, doc/crossings.md) 16.9 mV at tt (code 31) and -90.8 mV at ss_cold (code 48) |
+| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the configuration's trap at reltol 1e-3; with gear at 1e-4 (doc/crossings.md: ss_cold from `make crossings`, tt from a scratch copy of its configuration with a tt corner) 16.9 mV at tt (code 31) and -90.8 mV at ss_cold (code 48) |
 | lpf_ac | DC gain 2.203, corner 200 Hz; output offset -0.26 mV at input CM 0.70 V (op-amp CMRR); output noise 2592 nV/rtHz at 10 Hz (32.2 referred to the input) |
 
 ## Model, logic bench and flow
@@ -241,11 +241,11 @@ scripts, runs `signoff run` on each configuration in `signoff/`, prints
 CI (`.ci/run`) installs what is missing and calls `make test`.
 
 Outside CI: `make blocks` (the design-review block benches and the
-over-range bench at tt), `make crossings`, `make drift`, `make
-noise_records RECORD_S=10` (the model's records) and `make transfer` (OUT at
-21 inputs over the range on the transistors), all in `doc/records.md`, and
-`make plots` (the datasheet's curves from a whole `signoff run` and those
-records; needs gnuplot).
+over-range bench at tt), `make crossings` (`doc/crossings.md`), the records
+`make drift`, `make noise_records RECORD_S=10` (the model's) and `make
+transfer` (OUT at 21 inputs over the range on the transistors), all three in
+`doc/records.md`, and `make plots` (the datasheet's curves from a whole
+`signoff run` and those records; needs gnuplot).
 
 ## Tools this project needs
 

@@ -8,7 +8,9 @@ block's shortest bench was run once at each of them, outside CI, from
     make crossings
 
 (`signoff sim sweeps/crossings.toml BENCH --corner C --samples 0` for each
-bench and crossing; 18.5 CPU-minutes in all, one core.)
+bench and crossing; 18.5 CPU-minutes on one core for all but selamp_op,
+which joined the configuration afterwards and was run by the same command
+at the four crossings.)
 
 | corner | MOS | VDD | temperature | res, cap, hbt |
 |---|---|---|---|---|
