@@ -197,8 +197,12 @@ Planted faults, each a patch applied by `signoff run` to a copy:
 ## CI
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
-its children) and its wall time. Last run, fresh clone, 8 cores:
-11031 s of CPU (183 CPU-minutes) and 2063 s of wall time. Budget: 200 CPU-minutes, no run over 30.
+its children) and its wall time. The last two runs, of the same code on
+fresh clones with 8 cores: 11031 s of CPU (183 CPU-minutes) and 2063 s of
+wall time, then 12130 s (202 CPU-minutes) and 2185 s. The second's
+simulations took 6 to 8% longer in wall time as well, so the host's speed
+moves the whole figure by that much. Budget: 200 CPU-minutes, no run over
+30; the second run misses it by 2 (`signoff/pending`, ci_time).
 
 CPU time of each run in CPU-minutes (ngspice's analysis time, or user time
 of `signoff sim ... --corner C`, with up to 11 runs side by side on 8 cores):
