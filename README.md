@@ -197,8 +197,8 @@ Planted faults, each a patch applied by `signoff run` to a copy:
 ## CI
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
-its children) and its wall time. The last two runs, of the same code on
-fresh clones with 8 cores: 11031 s of CPU (183 CPU-minutes) and 2063 s of
+its children) and its wall time. Two runs of the same code on fresh
+clones with 8 cores: 11031 s of CPU (183 CPU-minutes) and 2063 s of
 wall time, then 12130 s (202 CPU-minutes) and 2185 s. The second's
 simulations took 6 to 8% longer in wall time as well, so the host's speed
 moves the whole figure by that much. Budget: 200 CPU-minutes, no run over
