@@ -1,24 +1,24 @@
 * transfer: OUT at 21 inputs from -5 to +5 mV after calibration from power-up, read on a slow rising and falling ramp
 
 * input: down to vlo at 2.5 mV/ms, hold 1 ms, slope raised in four 0.5 ms
-* steps to r, r (mV/ms) up to vtop, then -rf through -5 mV; reads 0 to +5
+* steps to r, r (mV/ms) up to vtop, then -r through -5 mV; reads 0 to +5
 * on the rise, 0 to -5 on the fall, each 8.4 ms or more after the last
 * change of slope (5 LPF lags at ss_cold); never over range (an earlier
 * ramp from -8.5 mV stopped at ss_cold, doc/failures.md)
-.param t0=5.7m r=0.5 rf=0.5 vlo=-4.5 vtop=6.2
+.param t0=5.7m r=0.5 vlo=-4.5 vtop=6.2
 .param th={t0 - vlo/2.5*1m}
 .param ts={th + 1m}
 .param tr1={ts + 2m}
 .param vr1={vlo + 1.25*r}
 .param ttop={tr1 + (vtop - vr1)/r*1m}
 * clock runs until the -5 mV read is out of the LPF (lag 1.9 ms at ss_cold)
-.param tstop={ttop + (vtop + 5)/rf*1m + 2.2m}
+.param tstop={ttop + (vtop + 5)/r*1m + 2.2m}
 .param nclk={floor(tstop/12.5u)}
 
 VTC tcp vcmi pwl(0 0 {t0} 0 {th} {vlo*1m} {ts} {vlo*1m}
 + {ts + 0.5m} {(vlo + 0.0625*r)*1m} {ts + 1m} {(vlo + 0.1875*r)*1m}
 + {ts + 1.5m} {(vlo + 0.375*r)*1m} {tr1} {vr1*1m} {ttop} {vtop*1m}
-+ {tstop} {(vtop - (tstop - ttop)/1m*rf)*1m})
++ {tstop} {(vtop - (tstop - ttop)/1m*r)*1m})
 VLOAD cload_a 0 0
 VCI0 cin0_a 0 0
 VCI1 cin1_a 0 0
@@ -31,7 +31,7 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 .include benches/cf_logic.inc
 
 .save v(out) v(voref)
-.csparam ctr1={tr1} cvr1={vr1} cttop={ttop} cvtop={vtop} cr={r} crf={rf} ctstop={tstop}
+.csparam ctr1={tr1} cvr1={vr1} cttop={ttop} cvtop={vtop} cr={r} ctstop={tstop}
 
 .control
 tran 0.5u $&ctstop 0 0.5u
@@ -48,7 +48,7 @@ if tz lt 0
   echo "transfer: OUT does not cross VOREF on the falling ramp"
   quit 1
 end
-let lag = tz - (cttop + cvtop/crf*1e-3)
+let lag = tz - (cttop + cvtop/cr*1e-3)
 let lag_ms = lag*1e3
 echo "lpf_lag_ms = $&lag_ms"
 echo "vin_mv = 0 out_mv = 0"
@@ -57,7 +57,7 @@ while dir gt -2
   if dir gt 0
     let tx0 = ctr1 - cvr1/cr*1e-3 + lag
   else
-    let tx0 = cttop + cvtop/crf*1e-3 + lag
+    let tx0 = cttop + cvtop/cr*1e-3 + lag
   end
   let a = tx0 - 25u
   let b = tx0 + 25u
@@ -68,7 +68,7 @@ while dir gt -2
     if dir gt 0
       let tv = ctr1 + (v - cvr1)/cr*1e-3 + lag
     else
-      let tv = cttop + (cvtop - v)/crf*1e-3 + lag
+      let tv = cttop + (cvtop - v)/cr*1e-3 + lag
     end
     let a = tv - 25u
     let b = tv + 25u

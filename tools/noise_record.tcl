@@ -93,19 +93,12 @@ foreach b [bands $rows $edges] {
     lassign $b lo hi d count
     puts [format "| %g to %g | %d | %.2f | %.1f |" $lo [expr {$hi > 100 ? 100 : $hi}] $count [expr {$d * 1e6}] [expr {$d / $gain * 1e9}]]
 }
-set band 0.0
-set count 0
-foreach row $rows {
-    lassign $row fr d
-    if {$fr >= 5 && $fr <= 15} {
-        set band [expr {$band + $d * $d}]
-        incr count
-    }
-}
+# the 5 to 15 Hz band against the estimate at 10 Hz
+set band [lindex [bands $rows {5 15.01}] 0 2]
 puts ""
 puts "records = [llength $seeds] of $record_ms ms, samples of $sample_us us (OUT averaged over each)"
 puts "model_gain = $gain"
 puts "en_raw_nv = $en_raw"
 puts "estimate_en_nv = $en_nv"
 puts "lpf_input_nv = [expr {$lpf_out_nv / $gain}]"
-puts "record_en_nv = [expr {sqrt($band / $count) / $gain * 1e9}]"
+puts "record_en_nv = [expr {$band / $gain * 1e9}]"

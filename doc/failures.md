@@ -221,3 +221,13 @@ extracted layout.
     -4.5 mV and 0 to -5 mV on one falling from +6.2 mV, with the lag taken
     on the falling ramp; on an ideal chain with ss_cold's LPF every step
     reads within 0.05 dB (tests/transfer_test.tcl).
+35. **The chain bench reads its end segments before the LPF has settled at
+    ss_cold** (found with the transfer record, extracted core): it reads
+    35.52 dB over -5..-4 mV and 37.15 dB over ±1 mV, where the settled
+    record reads 36.88 and 36.84 dB. *Cause:* its reads come 3.2 to 9.2 ms
+    after a change of slope of up to 2.5 mV/ms, and at ss_cold the LPF
+    (131 Hz, lag 1.85 ms) is still ringing out from it; at tt and ff_hot
+    the two agree within 0.1 dB. *Fix:* none in CI yet: reads as late as
+    the transfer bench's cost about 50 CPU-minutes a corner, beyond the CI
+    budget, so the row keeps the chain bench's pessimistic figure and
+    `doc/records.md` gives the settled one.
