@@ -20,7 +20,7 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 .include benches/cf_logic.inc
 
 .save v(out) v(voref) v(xtop.fp) v(xtop.fn) v(cal_done) v(cal_fail)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefs) v(rsts)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefs) v(rstb)
 .csparam pvdd={vdd} pvref={vref} ct0={t0} ct1={t1} cr1={r1} cr2={r2} cemax={emax}
 .csparam ctstop={tstop} ctend={tend}
 
@@ -28,7 +28,7 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 tran 0.5u $&ctend 0 0.5u
 
 * calibration: time from reset, code, cal_fail
-meas tran trst when v(rsts)=0.6 rise=1
+meas tran trst when v(rstb)=0.6 rise=1
 meas tran tdone when v(cal_done)=0.6 rise=1
 let t_cal_ms = (tdone - trst)*1e3
 meas tran vd0 find v(d0) at=$&ct0

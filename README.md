@@ -97,17 +97,19 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | routing violations | 0 | 0 | - | - | flow | routed cf_cal |
 
 The function rows at ss_cold hold by 0.02 dB: the bottom segment (-4 to
--5 mV) reads 35.52 dB there, the top 35.61. Part of that is the bench: at
-ss_cold the LPF's corner is 131 Hz (its lag 1.88 ms), so the up ramp turns
-at +6.5 mV before the +5 mV read has left the filter, and the chain's own
-gain at +-1 mV moved from 36.98 to 37.15 dB between ramps of 1 and
-1.25 mV/ms. An earlier run with slower ramps (0.75 mV/ms up, 1 down, code
-49) read fs_gain_db = 36.21 dB at ss_cold. The transfer record (`make
-transfer`, extracted core, reads 8.4 ms or more after any change of slope;
-`doc/records.md`) reads 36.88 dB over -5..-4 mV and 36.67 to 37.10 dB for
-every 0.5 mV step at ss_cold, so the settled margin is about 1.4 dB and
-most of the 0.02 dB is the chain bench's ramp. The large-signal headroom
-of cf_selamp at ss_cold is open (doc/crossings.md, selamp_op).
+-5 mV) reads 35.52 dB there, the top 35.61. The transfer record (`make
+transfer`, extracted core, 0.5 mV/ms, reads 8.4 ms or more after any change
+of slope; `doc/records.md`) reads 36.88 dB over -5..-4 mV and 36.67 to
+37.10 dB for every 0.5 mV step at ss_cold. The ends depend on the ramp: an
+earlier chain run with slower ramps (0.75 mV/ms up, 1 down, code 49) read
+fs_gain_db = 36.21 dB at ss_cold. The LPF's settling (131 Hz at ss_cold)
+explains the chain's +-1 mV reading (37.15 dB against 36.84 settled) but
+not the ends: a linear model built from the chain's own step response at
+ss_cold gives 36.59 and 36.87 dB for the top and bottom segments on the
+chain's ramp (doc/failures.md 35). A large-signal effect in the core with a
+time constant of milliseconds at ss_cold, not identified yet, costs the ends
+about 1 dB on the chain's 1.25 mV/ms ramp; the large-signal headroom of
+cf_selamp at ss_cold is open (doc/crossings.md, selamp_op).
 
 The offset bench loads the code found by a trim search on the calibration's
 own criterion (n2 lags the input by 90 degrees at 20 kHz, AC with the

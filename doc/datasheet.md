@@ -100,9 +100,11 @@ Chopped gain against input: the slope of OUT over −5..−4, −1..+1 and
 the calibration (chain bench, extracted core), and the slope of each
 0.5 mV step with the LPF settled (points; transfer bench, extracted core,
 `doc/records.md`). At ss_cold the chain bench's end segments sit 1.6 dB
-under its centre, but its reads there come before the slow LPF (131 Hz)
-has settled after the ramp turns; settled, the steps at ss_cold span 36.67
-to 37.10 dB.
+under its centre; on the transfer bench's slower ramp, settled, the steps
+at ss_cold span 36.67 to 37.10 dB. The LPF's settling explains the chain's
+centre reading there, not its ends: a large-signal effect in the core with
+a time constant of milliseconds lowers them on the chain's faster ramp
+(doc/failures.md 35).
 
 ![offset samples](plots/offset_samples.png)
 

@@ -221,13 +221,60 @@ extracted layout.
     -4.5 mV and 0 to -5 mV on one falling from +6.2 mV, with the lag taken
     on the falling ramp; on an ideal chain with ss_cold's LPF every step
     reads within 0.05 dB (tests/transfer_test.tcl).
-35. **The chain bench reads its end segments before the LPF has settled at
-    ss_cold** (found with the transfer record, extracted core): it reads
-    35.52 dB over -5..-4 mV and 37.15 dB over ±1 mV, where the settled
-    record reads 36.88 and 36.84 dB. *Cause:* its reads come 3.2 to 9.2 ms
-    after a change of slope of up to 2.5 mV/ms, and at ss_cold the LPF
-    (131 Hz, lag 1.85 ms) is still ringing out from it; at tt and ff_hot
-    the two agree within 0.1 dB. *Fix:* none in CI yet: reads as late as
-    the transfer bench's cost about 50 CPU-minutes a corner, beyond the CI
-    budget, so the row keeps the chain bench's pessimistic figure and
-    `doc/records.md` gives the settled one.
+35. **The chain bench reads its end segments low at ss_cold** (found with
+    the transfer record, extracted core): it reads 35.52 dB over -5..-4 mV,
+    35.61 over +4..+5 and 37.15 dB over ±1 mV, where the settled record
+    reads 36.88, 36.67 to 37.10 and 36.84 dB. *Cause, in part:* its reads
+    come 3.2 to 9.2 ms after a change of slope, and at ss_cold the LPF
+    (131 Hz, lag 1.88 ms) is still settling; a linear model built from the
+    chain's own response at ss_cold (a scratch copy of the chain deck with
+    the input stepped to +2 mV at 5.7 ms, and one with it held at zero,
+    17.7 ms each; the step settles to 139.5 mV, 36.87 dB, with 2.7%
+    overshoot) gives 37.14 dB over ±1 mV, so the LPF explains the ±1 mV
+    reading. It does not explain the ends: the same model gives 36.59 dB
+    (top) and 36.87 dB (bottom); the chain's reads at ±5 mV are 5.5 and
+    8.6 mV short of it at OUT. On the transfer bench's slower ramp (0.5
+    mV/ms) they are not. So a large-signal effect in the core with a time
+    constant of milliseconds lowers the ends on the chain's 1.25 mV/ms
+    ramp; not identified yet (the headroom at full scale at ss_cold is
+    -90.8 mV, doc/crossings.md). *Fix:* none yet; the function row at
+    ss_cold is met by 0.02 dB on this bench.
+36. **CI's CPU time at the edge of its budget**: 172 to 202 CPU-minutes
+    over four runs of the same code against 200. *Cause, from counting time
+    points* (1.5 ms of the offset deck at tt with its code loaded, one run
+    at a time): about 80 accepted points a 12.5 us clock period, of which
+    about 48 at the chopping edge (cf_clkdrv and the switches), 14 at the
+    clock's falling edge, which the logic does not use (the pulse source's
+    breakpoints and the kit inverter), and 12 between edges; and 46 of the
+    338 PSP devices were the harness's kit cells (the clock inverter, the
+    reset buffer and ten buffers), eight of them holding static pins.
+    *Fix:* the clock goes straight to its bridge, low for 100 ns before each
+    rising edge; the static pins are behavioural sources that follow VDD;
+    reset goes to its bridge; CHI and CHQ keep their kit buffers, after
+    XTOP. On the same 1.5 ms (static pins then as fixed levels): 60.2 s of
+    CPU against 71.5 s (38866 Newton iterations against 40486). The chain's
+    figures at the three corners and the offset at tt read the same within
+    0.001 dB and 0.003 uV; the
+    mismatch samples are a new draw (the harness's kit cells had drawn
+    before the core's devices). *Tried and dropped:* the clock from a
+    digital oscillator (d_osc) saved 23% of the points, but d_cosim then
+    took clock events at time points that ngspice rejected afterwards
+    ("XSPICE time is behind vtime", "time reversal" in the Icarus shim);
+    the static pins as fixed levels (same figures, but a logic output's
+    level follows its supply, which the offset's supply steps need); the
+    clock inverter kept with the shorter pulse: the chain stopped at ss_cold ("timestep too
+    small" at node tcp, 11.06 ms, just after the ramp turns at +6.5 mV).
+37. **The ripple figure is not converged in the time step** (ripple bench,
+    tt, extracted core, 20 mV at 1 MHz on VDD). With the earlier harness it
+    read 2.63 uV at the bench's step cap of 0.1 us and 13.58 uV at 0.05 us;
+    with the present clock and static pins 5.85 uV at 0.1 us, 12.24 uV at
+    0.05 us and 7.40 uV at 0.025 us (1.74 uV at 1 us). At 0.1 us it also
+    moves with the ripple's phase against the clock: 0.37 to 6.08 uV over
+    four phases 90 degrees apart (present clock), 1.13 to 2.93 uV over
+    three (earlier harness). A clock period holds 12.5 ripple periods, so
+    the chopping edges meet the ripple at one of two phases 180 degrees
+    apart, and the figure is the small difference of two windows that each
+    carry the numerical error of those edges. *Fix:* none yet. The stretch
+    row is not shown met (signoff/pending, ripple); finding it needs a step
+    or method that converges (gear, a smaller reltol) and the worst phase,
+    beyond the CI budget at the present cost.

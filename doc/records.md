@@ -147,16 +147,18 @@ the centre, 38.05 and 38.15 dB in the last steps; the -5..+5 mV gain is
 steps read 36.67 and 36.69 dB. Every step at every corner lies within the
 function rows' 35.5 to 40.5 dB.
 
-The chain bench, which CI runs, reads its segments on faster ramps with
-reads 3.2 to 9.2 ms after a change of slope; at ss_cold, where the LPF's
-lag is 1.85 ms, its transient is not over. There the chain bench reads
-35.52 dB over -5..-4 mV (its fs_gain_db) and 37.15 dB over ±1 mV, where
-this record reads 36.88 dB (secant of the -4 and -5 mV reads) and 36.84 dB.
+The chain bench, which CI runs, reads its segments on faster ramps (1.25
+mV/ms) with reads 3.2 to 9.2 ms after a change of slope. At ss_cold it
+reads 35.52 dB over -5..-4 mV (its fs_gain_db) and 37.15 dB over ±1 mV,
+where this record reads 36.88 dB (secant of the -4 and -5 mV reads) and
+36.84 dB. The LPF's settling (lag 1.85 ms there) accounts for the ±1 mV
+difference; the ends' come from a large-signal effect in the core that
+depends on the ramp's rate (doc/failures.md 35).
 At tt and ff_hot the chain's gain_db agrees with this record within
 0.02 dB, and its fs_gain_db (38.28 and 38.82 dB) with this record's
 farthest from 38 dB of the same three spans (38.19 and 38.80 dB) within
-0.1 dB. So the function row's margin at ss_cold in CI (0.02 dB) is the
-chain bench's, and the settled margin is about 1.4 dB.
+0.1 dB. So the function row's margin at ss_cold in CI (0.02 dB) is that
+of the chain's faster ramp; on this record's ramp it is about 1.4 dB.
 
 An earlier form of this bench, one ramp rising from -8.5 mV, stopped at
 ss_cold (doc/failures.md item 34). At tt it read the same steps within
