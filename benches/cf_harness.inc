@@ -15,8 +15,11 @@ RTN vcmi inn 300
 VCLK clkb 0 pulse({vdd} 0 12.4u 5n 5n 95n 12.5u {nclk})
 VRST rstb 0 pwl(0 0 70u 0 70.005u {vdd})
 
-* the static pins (CAL, CMPCLK, D5..D0) follow the bridges' levels times
-* VDD/vdd, as a logic output's high level follows its supply
+* kit buffers drive the chopping phases into cf_clkdrv; the static pins
+* (CAL, CMPCLK, D5..D0) follow the bridges' levels times VDD/vdd, as a
+* logic output's high level follows its supply
+XBCHI chi b_chi vdd 0 sg13g2_buf_1
+XBCHQ chq b_chq vdd 0 sg13g2_buf_1
 BCAL cal 0 V = v(b_cal)*v(vdd)/{vdd}
 BCMP cmpclk 0 V = v(b_cmpclk)*v(vdd)/{vdd}
 BD0 d0 0 V = v(b_c0)*v(vdd)/{vdd}
@@ -31,9 +34,4 @@ BD5 d5 0 V = v(b_c5)*v(vdd)/{vdd}
 .include cells/cf_top.spice
 XTOP vdd 0 inp inn vcmi out vocm voref vref ibias chi chq cal cmpclk
 + d5 d4 d3 d2 d1 d0 cmp cf_top
-
-* kit buffers drive the chopping phases into cf_clkdrv (after XTOP, so that
-* the bench's kit cells do not shift the core's mismatch draws)
-XBCHI chi b_chi vdd 0 sg13g2_buf_1
-XBCHQ chq b_chq vdd 0 sg13g2_buf_1
 CLOAD out 0 10p

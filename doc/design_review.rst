@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding of the plan's reviews (R1 to R15, the later cases
 C1 to C6, B1 to B5 on the revised budgets, D1 to D5 on a worked noise
-budget): the failing case in short, its severity, the fix or the reason for
+budget, and E1, E2 found in the runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -89,7 +89,7 @@ Findings R1 to R15
      - medium
      - counted in the lock budget with the latch offset
      - comparator-input DC over the samples; a chain run with 25 mV in series
-     - closed: on a copy with 25 mV in series at the comparator's + input (chain tt, extracted core) the calibration gave code 33 against 32 and f0 20.11 against 19.95 kHz (lock 0.55% against 0.23%); the offset bench prints cmp_dc_mv, the DC between the comparator's inputs at the operating point (modulators held), for every sample (README): over the 8 samples at tt it reads -21.9 to 14.7 mV (CI run, extracted core), so sample 2 lies above the 20 mV that the budget allows at 3 sigma together with the latch offset; by the 25 mV run it moves the lock by about 0.3%, well inside the 2% row
+     - closed: on a copy with 25 mV in series at the comparator's + input (chain tt, extracted core) the calibration gave code 33 against 32 and f0 20.11 against 19.95 kHz (lock 0.55% against 0.23%); the offset bench prints cmp_dc_mv, the DC between the comparator's inputs at the operating point (modulators held), for every sample (README): over the 8 samples at tt it reads -17.8 to 22.1 mV (offset --samples 8, extracted core; -21.9 to 14.7 mV on the draw before the harness change of doc/failures.md 36), so sample 6 lies above the 20 mV that the budget allows at 3 sigma together with the latch offset; by the 25 mV run it moves the lock by about 0.3%, well inside the 2% row
    * - R11
      - LPF resistors' noise and area uncounted
      - medium
@@ -167,7 +167,7 @@ Later cases C1 to C6 (C1 to C4 also came as cases 1 to 4 of a second review)
    * - C6
      - CI over its CPU budget with the offset rows outside it
      - high
-     - trap at reltol 1e-3, finger-merged extraction, trim-searched offset code, shorter windows
+     - trap at reltol 1e-3, finger-merged extraction, trim-searched offset code, shorter windows; the harness's clock and static pins (doc/failures.md 36)
      - .ci/run prints CPU time
      - see README (CI)
 
@@ -258,3 +258,29 @@ Worked noise budget, D1 to D5
      - the built DAC spans x1.68 at tt (14.87 to 24.96 kHz) with the corners' codes inside
      - f0 at codes 0 and 63; chain codes
      - the mismatch samples' codes come from the offset bench's search (README)
+
+Own findings from the runs, E1 and E2
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - E1
+     - the ripple figure moves with the time step (2.63 to 13.58 uV) and with the ripple's phase against the clock (0.37 to 6.08 uV): the stretch row read as met for the wrong reason
+     - medium
+     - none yet: a converged step or method and the worst phase cost more than the CI budget holds (doc/failures.md 37)
+     - ripple tt at step caps of 1, 0.1, 0.05 and 0.025 us, and at four phases
+     - open (signoff/pending: ripple)
+   * - E2
+     - at ss_cold the chain's end segments read about 1 dB under the settled record on the chain's 1.25 mV/ms ramp, beyond what the LPF's settling gives
+     - medium
+     - none yet; cause not identified (doc/failures.md 35)
+     - chain ss_cold; transfer ss_cold; a linear model from the chain's own step response at ss_cold
+     - open; the function row is met by 0.02 dB with trap, and missed with gear at reltol 1e-3 (35.44 dB; doc/failures.md 38)

@@ -83,11 +83,11 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | ring-down: Q, n2 swing (mV peak to peak) | - | 9.88, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
 | calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
 | supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.76 | 47.11 (row at tt only) | chain | extracted |
-| input offset, worst of 8 samples (uV) | <= 25 | 13.73 (sample 7) | - | - | offset, --samples 8 | extracted |
-| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.69 (sample 4) | - | - | offset, --samples 8 | extracted |
+| input offset, worst of 8 samples (uV) | <= 25 | 9.56 (sample 2) | - | - | offset, --samples 8 | extracted |
+| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.63 (sample 5) | - | - | offset, --samples 8 | extracted |
 | input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.37 | 2.19 | 2.50 | offset | extracted |
-| offset shift, no mismatch (uV) | <= 30 | 0.55 | 1.40 | 0.51 | offset | extracted |
-| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | 2.63 | - | - | ripple | extracted |
+| offset shift, no mismatch (uV) | <= 30 | 0.55 | 1.38 | 0.51 | offset | extracted |
+| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | **5.85** (not converged in the step: 12.24 at 0.05 us, 7.40 at 0.025 us; open) | - | - | ripple | extracted |
 | input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
 | LPF loop phase margin (deg) | >= 45 | 73.9 | 78.9 | 68.9 | stab | extracted |
 | worst CMFB phase margin (deg) | >= 45 | 45.3 | 59.5 | **29.5** (missed) | stab | extracted |
@@ -118,11 +118,11 @@ averages OUT - VOREF over 20 chopping periods (1 ms) and refers it to the
 input by an AC gain estimate of the same run, then steps the supply (1 ms
 settling) to the other ends. At tt with no mismatch the search gives code
 32 and the calibration of the chain bench code 32.
-Settling: with the supply held, the worst sample's output (sample 7, code
-42) moved by 0.37 uV (input-referred) between the 4-5 ms window and 6.5-7 ms
+Settling: with the supply held, the worst sample's output of an earlier
+draw (sample 7, code 42) moved by 0.37 uV (input-referred) between the 4-5 ms window and 6.5-7 ms
 (a 7 ms record of the same deck). The bench prints settle_uv, the largest
 difference between a window's two halves, input-referred: 1.60 uV at tt,
-2.11 at ss_cold, 0.26 at ff_hot (offset runs above, no mismatch), all of it
+2.10 at ss_cold, 0.26 at ff_hot (offset runs above, no mismatch), all of it
 in the windows that follow a supply step (1 ms after the ramp), so dvos_uv
 is good to about 2 uV of its 30; the first window, which gives vos_uv, moved
 0.03, 0.37 and 0.04 uV between its halves.
@@ -133,16 +133,18 @@ the modulators held, which acts as latch offset in the calibration):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| code | 37 | 38 | 35 | 32 | 31 | 31 | 42 | 25 |
-| vos (uV) | -4.44 | -5.88 | -11.52 | -3.52 | 0.47 | -10.64 | -13.73 | -10.42 |
-| dvos (uV) | 0.56 | 0.54 | 0.57 | 0.69 | 0.55 | 0.66 | 0.68 | 0.51 |
-| settle_uv | 1.57 | 1.62 | 1.69 | 1.61 | 1.61 | 1.59 | 1.60 | 1.74 |
-| cmp_dc (mV) | 12.38 | -21.88 | 0.87 | 8.74 | 2.82 | -1.84 | 14.73 | 12.18 |
+| code | 37 | 41 | 32 | 35 | 34 | 34 | 20 | 37 |
+| vos (uV) | -1.64 | -9.56 | 5.38 | 8.52 | -0.56 | 4.12 | -2.68 | -6.86 |
+| dvos (uV) | 0.54 | 0.56 | 0.34 | 0.49 | 0.63 | 0.59 | 0.57 | 0.45 |
+| settle_uv | 1.56 | 1.60 | 1.52 | 1.50 | 1.57 | 1.64 | 1.64 | 1.56 |
+| cmp_dc (mV) | 8.67 | -17.84 | 0.23 | -15.05 | -8.29 | 22.11 | -4.06 | 18.69 |
 
-The same run took 5032 s of CPU for its nine runs (eight samples and the
-nominal), about 9.3 CPU-minutes a run. With the earlier windows (2.5 ms
-before the first, 2 ms after each step) sample 7 read 16.99 uV: the first
-window had not settled.
+These eight are a new draw of the same seed: the bench's kit cells take
+their mismatch draws before the core's devices, and the harness change of
+doc/failures.md 36 removed ten of them (the earlier draw: worst offset
+13.73 uV, sample 7; worst shift 0.69 uV; cmp_dc -21.9 to 14.7 mV). With the earlier windows (2.5 ms before
+the first, 2 ms after each step) sample 7 of the earlier draw read 16.99
+uV: the first window had not settled.
 
 Block figures (`make blocks`, schematic; `--schematic`, as these benches
 probe devices by name):
@@ -226,7 +228,7 @@ second input level (-1 mV after +1 mV); a single +2 mV level from power-up
 reads the same gain at tt (38.104 against 38.082 dB, the first run's second
 level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset
 wait was tried (3.5 ms to the first window, 0.5 ms after each supply step,
-`offset --samples 8` at tt): sample 7 read 14.04 uV against 13.73 and dvos_uv 3.9 to
+`offset --samples 8` at tt, earlier draw): sample 7 read 14.04 uV against 13.73 and dvos_uv 3.9 to
 4.3 uV against 0.5 to 0.7, because the windows after the steps had not
 settled (settle_uv 3.5 uV), so the offset bench keeps 4 ms and 1 ms.
 
@@ -280,7 +282,11 @@ end at every corner (a cap of 0.2 us took 1545 to 1661 s of CPU a corner
 against 1160 to 1274 s, and read fs_gain_db 35.545 dB at ss_cold against
 35.516, the lock 0.23, 0.22 and 0.07% against 0.26, 0.18 and 0.11%, and the
 gain within 0.003 dB), and the offset bench ramps each supply step over 50 us:
-all three corners and all eight samples ran to the end.
+all three corners and all eight samples ran to the end. That the chain runs
+to the end at ss_cold is not robust: two other forms of the harness stopped
+there (doc/failures.md 38); gear at reltol 1e-3 runs them but reads
+fs_gain_db 35.44 dB at ss_cold against trap's 35.52, so the function row's
+margin there is inside the two methods' difference.
 xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
 rshunt gives the bodies of the extracted poly resistors a DC path.
 

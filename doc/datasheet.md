@@ -59,9 +59,9 @@ logic rows from their own benches. Min and max are over the three corners.
 | resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
 | supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.1 (ff_hot, not a limit there) | chain, extracted |
 | input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.19 (ss_cold) | 3.37 | 3.37 | offset, extracted |
-| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 13.73 | - | offset --samples 8, extracted |
-| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.69 | - | offset --samples 8, extracted |
-| shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 2.63 | - | ripple, extracted |
+| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.56 | - | offset --samples 8, extracted |
+| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.63 | - | offset --samples 8, extracted |
+| shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 5.85, not converged in the time step (open) | - | ripple, extracted |
 | input noise at 10 Hz, estimate (nV/√Hz) | ≤ 60 | 231.3 (tt) | 231.3 | 248.5 (ss_cold) | noise, extracted (missed) |
 | LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 32.2 | - | lpf_ac (schematic), 2592 nV/√Hz at OUT divided by the chain's gain at tt |
 | LPF loop phase margin (deg) | ≥ 45 | 68.9 (ff_hot) | 73.9 | 78.9 | stab, extracted |
@@ -156,7 +156,8 @@ signoff/chopfront.toml overrange --corner tt` (block bench
 `benches/overrange.sp`, extracted core): calibration from power-up, then
 each level for 2.5 ms and OUT averaged over its last 0.5 ms. The LPF has
 not fully settled in 2.5 ms (it reads 372 mV at +5 mV where the gain gives
-404 mV), which does not change the fold-back.
+404 mV), which does not change the fold-back. This run used the bench
+harness as it was before doc/failures.md 36 and was not rerun since.
 
 After an input beyond about −7 mV the gain takes some milliseconds to
 return: at ff_hot, 4 to 6 ms after a ramp came back from −8.5 mV, the

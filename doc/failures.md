@@ -250,13 +250,13 @@ extracted layout.
     reset buffer and ten buffers), eight of them holding static pins.
     *Fix:* the clock goes straight to its bridge, low for 100 ns before each
     rising edge; the static pins are behavioural sources that follow VDD;
-    reset goes to its bridge; CHI and CHQ keep their kit buffers, after
-    XTOP. On the same 1.5 ms (static pins then as fixed levels): 60.2 s of
+    reset goes to its bridge; CHI and CHQ keep their kit buffers. On the
+    same 1.5 ms (static pins then as fixed levels): 60.2 s of
     CPU against 71.5 s (38866 Newton iterations against 40486). The chain's
     figures at the three corners and the offset at tt read the same within
     0.001 dB and 0.003 uV; the
-    mismatch samples are a new draw (the harness's kit cells had drawn
-    before the core's devices). *Tried and dropped:* the clock from a
+    mismatch samples are a new draw (the harness's kit cells draw before
+    the core's devices, and ten of them are gone). *Tried and dropped:* the clock from a
     digital oscillator (d_osc) saved 23% of the points, but d_cosim then
     took clock events at time points that ngspice rejected afterwards
     ("XSPICE time is behind vtime", "time reversal" in the Icarus shim);
@@ -278,3 +278,18 @@ extracted layout.
     row is not shown met (signoff/pending, ripple); finding it needs a step
     or method that converges (gear, a smaller reltol) and the worst phase,
     beyond the CI budget at the present cost.
+38. **The chain bench stops at ss_cold with trap in some forms of the
+    harness** ("timestep too small" at node tcp, 10.83 ms in one CI run and
+    11.06 ms in a trial, both near the top of the up ramp, +6.4 mV, where the
+    resonator is overdriven at ss_cold). Of five forms of the harness that
+    differ only in the clock's and the static pins' drivers and the order
+    of two kit buffers, three ran to the end at ss_cold and two stopped:
+    the 0.5 us step cap makes this run end, not every run. *Tried:* gear at
+    reltol 1e-3 on the chain bench runs all three corners, but reads
+    fs_gain_db 35.44 dB at ss_cold against trap's 35.52 (gain 37.14
+    against 37.15 dB, lock 0.35% against 0.26% at tt): the function row's
+    margin at ss_cold lies inside the two methods' difference, and gear
+    misses the row. *Fix:* none yet; the harness in the benches is one of
+    the three forms that run (a run is deterministic, so CI repeats it).
+    Open: a chain bench that does not overdrive the input at ss_cold, or a
+    method that is robust and agrees with trap.

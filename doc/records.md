@@ -76,7 +76,10 @@ one-second records (`make noise_records`, bins of 1 Hz from 1 Hz) read
 core) at tt, ss_cold and ff_hot, one corner a core: calibration from
 power-up, then OUT at the 21 inputs -5, -4.5, ..., +5 mV, read 0 to +5 mV
 on a ramp rising at 0.5 mV/ms from -4.5 mV and 0 to -5 mV on one falling at
-0.5 mV/ms from +6.2 mV. Each read is four chopping periods centred on the
+0.5 mV/ms from +6.2 mV. This record was made with the bench harness as it
+was before doc/failures.md 36 (the clock through a kit inverter, kit
+buffers on the static pins), not rerun since; the chain bench reads the
+same figures with either harness within 0.001 dB. Each read is four chopping periods centred on the
 time the input passes the level plus the LPF's lag (taken on the falling
 ramp), less OUT at zero on the same ramp, and comes 8.4 ms or more after any
 change of slope, so the LPF's transient has died down; the input never goes
