@@ -79,10 +79,10 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.28 | 35.52 (bottom) | 38.82 | chain | extracted |
 | the three segments: full / top / bottom (dB) | - | 38.11 / 38.28 / 38.11 | 36.67 / 35.61 / 35.52 | 38.82 / 38.44 / 38.34 | chain | extracted |
 | calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain | extracted |
-| lock error, small-signal ring-down (%) | <= 2 | 0.26 | 0.18 | 0.11 | chain | extracted |
-| ring-down: Q, n2 swing (mV peak to peak) | - | 9.88, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
+| lock error, small-signal ring-down (%) | <= 2 | 0.26 | 0.19 | 0.10 | chain | extracted |
+| ring-down: Q, n2 swing (mV peak to peak) | - | 9.87, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
 | calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
-| supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.76 | 47.11 (row at tt only) | chain | extracted |
+| supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.75 | 47.03 (row at tt only) | chain | extracted |
 | input offset, worst of 8 samples (uV) | <= 25 | 9.56 (sample 2) | - | - | offset, --samples 8 | extracted |
 | offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.63 (sample 5) | - | - | offset, --samples 8 | extracted |
 | input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.37 | 2.19 | 2.50 | offset | extracted |
@@ -91,7 +91,7 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
 | LPF loop phase margin (deg) | >= 45 | 73.9 | 78.9 | 68.9 | stab | extracted |
 | worst CMFB phase margin (deg) | >= 45 | 45.3 | 59.5 | **29.5** (missed) | stab | extracted |
-| model against transistors, chopped gain (dB) | <= 0.5 | 0.003 | 0.13 | 0.33 | model | extracted |
+| model against transistors, chopped gain (dB) | <= 0.5 | 0.002 | 0.13 | 0.34 | model | extracted |
 | logic bench errors, unknown outputs after reset | 0, 0 | 0, 0 | - | - | logic | RTL and model |
 | worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | >= 0 | 7498.79 / 0.150 | - | - | flow | routed cf_cal |
 | routing violations | 0 | 0 | - | - | flow | routed cf_cal |
@@ -201,29 +201,31 @@ Planted faults, each a patch applied by `signoff run` to a copy:
 ## CI
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
-its children) and its wall time. Two runs of the same code on fresh
-clones with 8 cores: 11031 s of CPU (183 CPU-minutes) and 2063 s of
-wall time, then 12130 s (202 CPU-minutes) and 2185 s. The second's
-simulations took 6 to 8% longer in wall time as well, so the host's speed
-moves the whole figure by that much. Budget: 200 CPU-minutes, no run over
-30; the second run misses it by 2 (`signoff/pending`, ci_time).
+its children) and its wall time. The last run of this code on a fresh clone
+with 8 cores: 6840 s of CPU (114 CPU-minutes) and 1280 s of wall time.
+Budget: 200 CPU-minutes, no run over 30. Before the harness change of
+doc/failures.md 36, four runs of one code took 172 to 202 CPU-minutes, the
+host's speed moving the figure by up to 8%.
 
-CPU time of each run in CPU-minutes (ngspice's analysis time, or user time
-of `signoff sim ... --corner C`, with up to 11 runs side by side on 8 cores):
+CPU time of each run in CPU-minutes (ngspice's analysis time in that CI run;
+the rows marked "earlier" are user time of `signoff sim ... --corner C` from
+a run before the harness change, with up to 11 runs side by side):
 
 | bench | tt | ss_cold | ff_hot | runs in CI |
 |---|---|---|---|---|
-| chain (23.45 ms simulated, step cap 0.5 us) | 19.3 | 21.2 | 19.7 | 3 |
-| offset (9.1 ms) | 8.8 nominal, 8.5 to 9.7 a sample | - | - | 9 (tt and its 8 samples) |
-| ripple (7.05 ms, step 0.1 us) | 10.8 | - | - | 1 |
-| noise (seven AC runs from power-up) | 1.3 | 1.4 | 1.3 | 3 |
-| stab | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
-| model (three AC runs, the model, 1.3 ms transient) | 1.9 | 2.0 | 2.0 | 3, and 3 more for the planted fault |
-| flow (one thread) | 1.5 | - | - | 1 |
-| logic (Icarus) | 0.4 | - | - | 1, and 1 more for the planted fault |
+| chain (23.45 ms simulated, step cap 0.5 us) | 12.8 | 12.6 | 12.9 | 3 |
+| offset (9.1 ms) | 4.8 nominal, 4.7 to 5.1 a sample | - | - | 9 (tt and its 8 samples) |
+| ripple (7.05 ms, step 0.1 us) | 6.6 | - | - | 1 |
+| model: its 1.3 ms transient alone | 0.7 | 0.7 | 0.7 | 3, and 3 more for the planted fault |
+| noise (seven AC runs from power-up), earlier | 1.3 | 1.4 | 1.3 | 3 |
+| stab, earlier | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
+| model (three AC runs, the model, the transient), earlier | 1.9 | 2.0 | 2.0 | 3, and 3 more for the planted fault |
+| flow (one thread), earlier | 1.5 | - | - | 1 |
+| logic (Icarus), earlier | 0.4 | - | - | 1, and 1 more for the planted fault |
 
-With the build, the drawn cells' configurations and the unit tests these
-add up to about 171 CPU-minutes; the whole run measured 183. The model bench was first written with a
+The transients add up to 93 CPU-minutes of the 114; the rest is the
+build, the drawn cells' configurations, the AC benches, the flow and the
+unit tests. The model bench was first written with a
 second input level (-1 mV after +1 mV); a single +2 mV level from power-up
 reads the same gain at tt (38.104 against 38.082 dB, the first run's second
 level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset
@@ -278,7 +280,7 @@ offset bench reads -3.37 uV with trap at 1e-3 and read -3.53 uV with gear at
 1e-3 in an earlier run (doc/failures.md 29). Trap stopped once ("timestep too
 small" at the thermocouple node) where the input overdrove the amplifier at
 ss_cold; the chain bench caps its step at 0.5 us, with which it runs to the
-end at every corner (a cap of 0.2 us took 1545 to 1661 s of CPU a corner
+end at every corner (with the earlier harness, a cap of 0.2 us took 1545 to 1661 s of CPU a corner
 against 1160 to 1274 s, and read fs_gain_db 35.545 dB at ss_cold against
 35.516, the lock 0.23, 0.22 and 0.07% against 0.26, 0.18 and 0.11%, and the
 gain within 0.003 dB), and the offset bench ramps each supply step over 50 us:

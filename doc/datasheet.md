@@ -56,8 +56,8 @@ logic rows from their own benches. Min and max are over the three corners.
 | gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.52 (ss_cold, −5..−4 mV) | 38.28 | 38.82 (ff_hot) | chain, extracted |
 | gain of each 0.5 mV step over −5..+5 mV, settled (dB) | 35.5 to 40.5 (not a row) | 36.67 (ss_cold, −5..−4.5 mV) | 38.09 to 38.22 | 38.98 (ff_hot) | `make transfer`, extracted |
 | calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
-| resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
-| supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.1 (ff_hot, not a limit there) | chain, extracted |
+| resonance error after calibration (%) | ≤ 2 | 0.10 (ff_hot) | 0.26 | 0.26 | chain, extracted |
+| supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.0 (ff_hot, not a limit there) | chain, extracted |
 | input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.19 (ss_cold) | 3.37 | 3.37 | offset, extracted |
 | input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.56 | - | offset --samples 8, extracted |
 | offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.63 | - | offset --samples 8, extracted |
@@ -66,7 +66,7 @@ logic rows from their own benches. Min and max are over the three corners.
 | LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 32.2 | - | lpf_ac (schematic), 2592 nV/√Hz at OUT divided by the chain's gain at tt |
 | LPF loop phase margin (deg) | ≥ 45 | 68.9 (ff_hot) | 73.9 | 78.9 | stab, extracted |
 | worst CMFB phase margin (deg) | ≥ 45 | 29.5 (ff_hot) | 45.3 | 59.5 | stab, extracted (missed at ff_hot) |
-| model against transistors, chopped gain (dB) | ≤ 0.5 | 0.003 (tt) | 0.003 | 0.33 (ff_hot) | model, extracted |
+| model against transistors, chopped gain (dB) | ≤ 0.5 | 0.002 (tt) | 0.002 | 0.34 (ff_hot) | model, extracted |
 | calibration logic bench errors, unknown outputs after reset | 0, 0 | - | 0, 0 | - | logic |
 | setup / hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | - | 7498.79 / 0.150 | - | flow, routed cf_cal |
 | routing violations | 0 | - | 0 | - | flow |
@@ -170,6 +170,8 @@ transfer bench, `doc/records.md`); this was not measured further.
 |---|---|---|
 | input noise, 60 nV/√Hz | 231.3 nV/√Hz at tt | no transconductor family's hand budget closes at 40 µW in this kit (`doc/noise.md`, `doc/attempts/noise.md`) |
 | CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
+| ripple shift, 5 µV (stretch) | not determined: 5.85 µV at the bench's 0.1 µs step, 7.40 to 13.58 µV at finer steps | the figure moves with the time step and the ripple's phase against the clock (`doc/failures.md` 37) |
+| full-scale gain at ss_cold, 35.5 dB | met with trap (35.52 dB), missed with gear (35.44 dB) | the margin lies inside the two methods' difference (`doc/failures.md` 35, 38) |
 | lock over temperature with the code held | 2% within about ±10 K of the calibration | not a locked row; f0 falls 0.17% a kelvin (`doc/records.md`) |
 
 Every open item is also listed in `signoff/pending`.

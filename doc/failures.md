@@ -252,7 +252,8 @@ extracted layout.
     rising edge; the static pins are behavioural sources that follow VDD;
     reset goes to its bridge; CHI and CHQ keep their kit buffers. On the
     same 1.5 ms (static pins then as fixed levels): 60.2 s of
-    CPU against 71.5 s (38866 Newton iterations against 40486). The chain's
+    CPU against 71.5 s (38866 Newton iterations against 40486); a whole CI
+    run then took 114 CPU-minutes (README, CI). The chain's
     figures at the three corners and the offset at tt read the same within
     0.001 dB and 0.003 uV; the
     mismatch samples are a new draw (the harness's kit cells draw before
