@@ -15,9 +15,9 @@ RTN vcmi inn 300
 VCLK clkb 0 pulse({vdd} 0 12.4u 5n 5n 95n 12.5u {nclk})
 VRST rstb 0 pwl(0 0 70u 0 70.005u {vdd})
 
-* kit buffers drive the chopping phases into cf_clkdrv; the static pins
-* (CAL, CMPCLK, D5..D0) follow the bridges' levels times VDD/vdd, as a
-* logic output's high level follows its supply
+* kit buffers drive the chopping phases into cf_clkdrv; CAL, CMPCLK and
+* D5..D0 are the bridges' levels times VDD/vdd, as a logic output's high
+* level follows its supply
 XBCHI chi b_chi vdd 0 sg13g2_buf_1
 XBCHQ chq b_chq vdd 0 sg13g2_buf_1
 BCAL cal 0 V = v(b_cal)*v(vdd)/{vdd}

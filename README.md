@@ -286,9 +286,11 @@ against 1160 to 1274 s, and read fs_gain_db 35.545 dB at ss_cold against
 gain within 0.003 dB), and the offset bench ramps each supply step over 50 us:
 all three corners and all eight samples ran to the end. That the chain runs
 to the end at ss_cold is not robust: two other forms of the harness stopped
-there (doc/failures.md 38); gear at reltol 1e-3 runs them but reads
-fs_gain_db 35.44 dB at ss_cold against trap's 35.52, so the function row's
-margin there is inside the two methods' difference.
+there (doc/failures.md 38); gear at reltol 1e-3 ran one of them at every
+corner (`signoff sim signoff/chopfront.toml chain`, extracted core, on a
+copy with `.option method=gear`) but read fs_gain_db 35.44 dB at ss_cold
+against trap's 35.52, so the function row's margin there is inside the two
+methods' difference.
 xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
 rshunt gives the bodies of the extracted poly resistors a DC path.
 

@@ -214,8 +214,8 @@ The 80 kHz clock goes from a pulse source straight to its bridge, with a
 rising edge every 12.5 us; it is low for only 100 ns before each rising
 edge, since cf_cal uses rising edges alone and an idle falling edge cost
 about 14 time points a period. CHI and CHQ reach cf_clkdrv through kit
-buffers on VDD. The static pins (CAL, CMPCLK, D5..D0) are
-behavioural sources at the bridge's level times VDD/vdd: a logic output's
+buffers on VDD. CAL, CMPCLK and D5..D0, which hold still after the
+calibration, are behavioural sources at the bridge's level times VDD/vdd: a logic output's
 level that follows its supply, without eight kit buffers' devices to
 evaluate at every time point. Reset goes to its bridge directly
 (doc/failures.md 36).

@@ -170,8 +170,8 @@ transfer bench, `doc/records.md`); this was not measured further.
 |---|---|---|
 | input noise, 60 nV/√Hz | 231.3 nV/√Hz at tt | no transconductor family's hand budget closes at 40 µW in this kit (`doc/noise.md`, `doc/attempts/noise.md`) |
 | CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
-| ripple shift, 5 µV (stretch) | not determined: 5.85 µV at the bench's 0.1 µs step, 7.40 to 13.58 µV at finer steps | the figure moves with the time step and the ripple's phase against the clock (`doc/failures.md` 37) |
-| full-scale gain at ss_cold, 35.5 dB | met with trap (35.52 dB), missed with gear (35.44 dB) | the margin lies inside the two methods' difference (`doc/failures.md` 35, 38) |
+| ripple shift, 5 µV (stretch) | not determined: 5.85 µV at the bench's 0.1 µs step, 7.40 to 13.58 µV at finer steps (ripple, tt, extracted) | the figure moves with the time step and the ripple's phase against the clock (`doc/failures.md` 37) |
+| full-scale gain at ss_cold, 35.5 dB | met with trap (35.52 dB), missed with gear (35.44 dB) (chain, ss_cold, extracted) | the margin lies inside the two methods' difference (`doc/failures.md` 35, 38) |
 | lock over temperature with the code held | 2% within about ±10 K of the calibration | not a locked row; f0 falls 0.17% a kelvin (`doc/records.md`) |
 
 Every open item is also listed in `signoff/pending`.

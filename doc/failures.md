@@ -227,7 +227,8 @@ extracted layout.
     reads 36.88, 36.67 to 37.10 and 36.84 dB. *Cause, in part:* its reads
     come 3.2 to 9.2 ms after a change of slope, and at ss_cold the LPF
     (131 Hz, lag 1.88 ms) is still settling; a linear model built from the
-    chain's own response at ss_cold (a scratch copy of the chain deck with
+    chain's own response at ss_cold (a scratch copy of the chain deck,
+    extracted core, with
     the input stepped to +2 mV at 5.7 ms, and one with it held at zero,
     17.7 ms each; the step settles to 139.5 mV, 36.87 dB, with 2.7%
     overshoot) gives 37.14 dB over ±1 mV, so the LPF explains the ±1 mV
@@ -241,56 +242,64 @@ extracted layout.
     ss_cold is met by 0.02 dB on this bench.
 36. **CI's CPU time at the edge of its budget**: 172 to 202 CPU-minutes
     over four runs of the same code against 200. *Cause, from counting time
-    points* (1.5 ms of the offset deck at tt with its code loaded, one run
-    at a time): about 80 accepted points a 12.5 us clock period, of which
-    about 48 at the chopping edge (cf_clkdrv and the switches), 14 at the
-    clock's falling edge, which the logic does not use (the pulse source's
-    breakpoints and the kit inverter), and 12 between edges; and 46 of the
-    338 PSP devices were the harness's kit cells (the clock inverter, the
-    reset buffer and ten buffers), eight of them holding static pins.
-    *Fix:* the clock goes straight to its bridge, low for 100 ns before each
-    rising edge; the static pins are behavioural sources that follow VDD;
-    reset goes to its bridge; CHI and CHQ keep their kit buffers. On the
-    same 1.5 ms (static pins then as fixed levels): 60.2 s of
-    CPU against 71.5 s (38866 Newton iterations against 40486); a whole CI
-    run then took 114 CPU-minutes (README, CI). The chain's
-    figures at the three corners and the offset at tt read the same within
-    0.001 dB and 0.003 uV; the
-    mismatch samples are a new draw (the harness's kit cells draw before
-    the core's devices, and ten of them are gone). *Tried and dropped:* the clock from a
-    digital oscillator (d_osc) saved 23% of the points, but d_cosim then
-    took clock events at time points that ngspice rejected afterwards
-    ("XSPICE time is behind vtime", "time reversal" in the Icarus shim);
-    the static pins as fixed levels (same figures, but a logic output's
-    level follows its supply, which the offset's supply steps need); the
-    clock inverter kept with the shorter pulse: the chain stopped at ss_cold ("timestep too
-    small" at node tcp, 11.06 ms, just after the ramp turns at +6.5 mV).
+    points* (1.5 ms of the offset deck at tt, extracted core, code loaded,
+    one run at a time): about 80 accepted points a 12.5 us clock period, of
+    which about 48 at the chopping edge (cf_clkdrv and the switches), 14 at
+    the clock's falling edge, which the logic does not use (the pulse
+    source's breakpoints and the kit inverter), and 12 between edges; and
+    46 of the 338 PSP devices were the harness's kit cells (the clock
+    inverter, the reset buffer and ten buffers), eight of them on CAL,
+    CMPCLK and D5..D0, which hold still after the calibration. *Fix:* the
+    clock goes straight to its bridge, low for 100 ns before each rising
+    edge; CAL, CMPCLK and D5..D0 are behavioural sources at the bridge's
+    level times VDD/vdd; reset goes to its bridge; CHI and CHQ keep their
+    kit buffers. On the same 1.5 ms (those pins then as fixed levels):
+    60.2 s of CPU against 71.5 s (38866 Newton iterations against 40486);
+    two CI runs then took 114 and 110 CPU-minutes (README, CI). The chain
+    (extracted core) reads the same gains within 0.001 dB at the three
+    corners, the lock within 0.01% and the power within 0.08 uW (the
+    removed buffers' leakage no longer counts in I(VDD)); the offset at tt
+    reads the same within 0.003 uV; the mismatch samples are a new draw
+    (the harness's kit cells draw before the core's devices, and ten of
+    them are gone). *Tried and dropped:* the clock from a digital
+    oscillator (d_osc) saved 23% of the points, but d_cosim then took
+    clock events at time points that ngspice rejected afterwards ("XSPICE
+    time is behind vtime", "time reversal" in the Icarus shim); those pins
+    as fixed levels (the same figures, but a logic output's level follows
+    its supply, which the offset's supply steps need); the clock inverter
+    kept with the shorter pulse: the chain stopped at ss_cold (item 38).
 37. **The ripple figure is not converged in the time step** (ripple bench,
     tt, extracted core, 20 mV at 1 MHz on VDD). With the earlier harness it
     read 2.63 uV at the bench's step cap of 0.1 us and 13.58 uV at 0.05 us;
-    with the present clock and static pins 5.85 uV at 0.1 us, 12.24 uV at
-    0.05 us and 7.40 uV at 0.025 us (1.74 uV at 1 us). At 0.1 us it also
-    moves with the ripple's phase against the clock: 0.37 to 6.08 uV over
-    four phases 90 degrees apart (present clock), 1.13 to 2.93 uV over
-    three (earlier harness). A clock period holds 12.5 ripple periods, so
-    the chopping edges meet the ripple at one of two phases 180 degrees
-    apart, and the figure is the small difference of two windows that each
-    carry the numerical error of those edges. *Fix:* none yet. The stretch
-    row is not shown met (signoff/pending, ripple); finding it needs a step
-    or method that converges (gear, a smaller reltol) and the worst phase,
-    beyond the CI budget at the present cost.
+    with the present harness 5.85 uV at 0.1 us, 12.24 uV at 0.05 us and
+    7.40 uV at 0.025 us; 1.74 uV at 1 us with CAL, CMPCLK and D5..D0 as
+    fixed levels (item 36). At 0.1 us it also moves with the ripple's phase
+    against the clock: 0.37 to 6.08 uV over four phases 90 degrees apart
+    (present clock, those pins as fixed levels; 0 degrees reads 5.85 uV
+    either way), 1.13 to 2.93 uV over three (earlier harness). A clock
+    period holds 12.5 ripple periods, so the chopping edges meet the ripple
+    at one of two phases 180 degrees apart, and the figure is the small
+    difference of two windows that each carry the numerical error of those
+    edges. *Fix:* none yet. The stretch row is not shown met
+    (signoff/pending, ripple); finding it needs a step or method that
+    converges (gear, a smaller reltol) and the worst phase, beyond the CI
+    budget at the present cost.
 38. **The chain bench stops at ss_cold with trap in some forms of the
-    harness** ("timestep too small" at node tcp, 10.83 ms in one CI run and
-    11.06 ms in a trial, both near the top of the up ramp, +6.4 mV, where the
+    harness** (extracted core; "timestep too small" at node tcp, 10.83 ms
+    in one CI run and 11.06 ms in a `signoff sim ... chain --corner
+    ss_cold` trial, both near the top of the up ramp, +6.4 mV, where the
     resonator is overdriven at ss_cold). Of five forms of the harness that
-    differ only in the clock's and the static pins' drivers and the order
-    of two kit buffers, three ran to the end at ss_cold and two stopped:
-    the 0.5 us step cap makes this run end, not every run. *Tried:* gear at
-    reltol 1e-3 on the chain bench runs all three corners, but reads
-    fs_gain_db 35.44 dB at ss_cold against trap's 35.52 (gain 37.14
-    against 37.15 dB, lock 0.35% against 0.26% at tt): the function row's
-    margin at ss_cold lies inside the two methods' difference, and gear
-    misses the row. *Fix:* none yet; the harness in the benches is one of
-    the three forms that run (a run is deterministic, so CI repeats it).
-    Open: a chain bench that does not overdrive the input at ss_cold, or a
-    method that is robust and agrees with trap.
+    differ only in the drivers of the clock and the other logic pins and
+    the order of two kit buffers, three ran to the end at ss_cold and two
+    stopped: the 0.5 us step cap makes this run end, not every run.
+    *Tried:* gear at reltol 1e-3 on the chain bench (`signoff sim ...
+    chain` at the three corners, on a form that had stopped with trap)
+    runs all three, but reads fs_gain_db 35.44 dB at ss_cold against
+    trap's 35.52 (gain 37.14 against 37.15 dB, lock 0.35% against 0.26% at
+    tt): the function row's margin at ss_cold lies inside the two methods'
+    difference, and gear misses the row. *Fix:* none yet; the harness in
+    the benches is one of the three forms that run (a run is
+    deterministic, so CI repeats it), which keeps the bench running but
+    mends nothing. The mend belongs in the core: headroom at ss_cold for
+    the ramp's +6.5 mV (selamp_op reads -90.8 mV at full scale there,
+    doc/crossings.md), or a method that is robust and agrees with trap.
