@@ -26,13 +26,16 @@ Xdac vdd 0 iref d5 d4 d3 d2 d1 d0 itune cf_idac
 Rtp vcmi inp 700
 Rtn vcmi inn 300
 Xdut vdd 0 inp inn outp outn vocm vcm1 vcm2 ibsel itune cf_selamp
-* forcing sources on the resonator nets
+* forcing sources on the resonator nets, on copies of VCM1 and VCM2: the
+* CMFB current they carry would otherwise move the divider's common mode
+Ecm1 cm1 0 vcm1 0 1
+Ecm2 cm2 0 vcm2 0 1
 Vd1 dd1 0 0
 Vd2 dd2 0 0
-E1p f1p vcm1 dd1 0 0.5
-E1n f1n vcm1 dd1 0 -0.5
-E2p f2p vcm2 dd2 0 0.5
-E2n f2n vcm2 dd2 0 -0.5
+E1p f1p cm1 dd1 0 0.5
+E1n f1n cm1 dd1 0 -0.5
+E2p f2p cm2 dd2 0 0.5
+E2n f2n cm2 dd2 0 -0.5
 Vm1p f1p xdut.n1p 0
 Vm1n f1n xdut.n1n 0
 Vm2p f2p xdut.n2p 0

@@ -20,9 +20,11 @@ set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 source [file join $root benches decks.tcl]
 
-# timing (s): settling before each 20-period window, windows of 1 ms
+# timing (s): settling before each 20-period window, windows of 1 ms; the
+# ripple's two runs settle alike, so their difference needs less
 set settle0 4e-3
 set settle1 1e-3
+set settle_ripple 2e-3
 set ramp 50e-6
 set window 1e-3
 
@@ -54,10 +56,37 @@ if {$gain <= 0} {
     exit 1
 }
 
+# the code's levels for code_load
+set bitlevels {}
+for {set k 0} {$k < 6} {incr k} {
+    append bitlevels "VCI$k cin${k}_a 0 [expr {(($code >> $k) & 1) * $vdd}]\n"
+}
+
+# One transient with the code loaded; returns each window's mean of OUT -
+# VOREF and the means of its two halves (NAME_early, NAME_late)
+proc transient {name supply windows tend tmax accuracy} {
+    global dir mode code bitlevels vdd
+    set tran "* offset $mode, code $code loaded\n.param nclk=[expr {int($tend / 12.5e-6) + 4}]\n$supply\n"
+    append tran "VTC tcp vcmi 0\nVLOAD cload_a 0 $vdd\n$bitlevels"
+    append tran [circuit cf_logic.inc]
+    append tran $accuracy
+    append tran ".save v(out) v(voref)\n.control\ntran 0.5u $tend 0 $tmax\nlet vo = v(out) - v(voref)\n"
+    set names {}
+    foreach {window span} $windows {
+        lassign $span a b
+        set m [expr {($a + $b) / 2}]
+        append tran "meas tran $window avg vo from=$a to=$b\n"
+        append tran "meas tran ${window}a avg vo from=$a to=$m\n"
+        append tran "meas tran ${window}b avg vo from=$m to=$b\n"
+        append tran "echo \"$window = \$&$window\"\necho \"${window}_early = \$&${window}a\"\necho \"${window}_late = \$&${window}b\"\n"
+        lappend names $window ${window}_early ${window}_late
+    }
+    append tran "rusage all\n.endc\n.end\n"
+    return [run_deck $dir $name $tran $names]
+}
+
 # supply schedule and windows: the corner's own supply first, then whichever
 # of 1.14 V and 1.32 V it is not, the code held throughout
-set t0 [expr {$settle0}]
-set w0 [list $t0 [expr {$t0 + $window}]]
 if {$mode eq "offset"} {
     set levels [list $vdd]
     foreach level {1.14 1.32} {
@@ -78,46 +107,28 @@ if {$mode eq "offset"} {
         set t [expr {$t + $window}]
         set previous $level
     }
-    set tend $t
-    set supply "VDD vdd 0 pwl($pwl)"
-    set tmax 1u
+    set runs [list tran [transient tran "VDD vdd 0 pwl($pwl)" $windows $t 1u ""]]
 } else {
-    set t1 [expr {[lindex $w0 1] + $settle1}]
-    set w1 [list $t1 [expr {$t1 + $window}]]
-    set tend [lindex $w1 1]
-    set supply "VDD vdd vrip pwl(0 0 20u $vdd)\nVRIP vrip 0 sin(0 20m 1meg [lindex $w0 1])"
-    set windows [list w0 $w0 w1 $w1]
-    set tmax 0.1u
+    # the same window without and with the ripple, each settled from
+    # power-up. The rippled run needs reltol 1e-5: the shift is the ripple
+    # rectified in the LPF's op-amp, about 15 uV at OUT, and at 1e-3 or 1e-4
+    # the integration error of the 1 MHz is larger and moves with the step.
+    set tend [expr {$settle_ripple + $window}]
+    set windows [list w0 [list $settle_ripple $tend]]
+    set quiet [transient quiet "VDD vdd 0 pwl(0 0 20u $vdd)" $windows $tend 1u ""]
+    set supply "VDD vdd vrip pwl(0 0 20u $vdd)\nVRIP vrip 0 sin(0 20m 1meg)"
+    set rippled [transient ripple $supply $windows $tend 0.05u ".option method=gear reltol=1e-5\n"]
+    set runs [list quiet $quiet ripple $rippled]
 }
-
-# transient deck
-set bitlevels {}
-for {set k 0} {$k < 6} {incr k} {
-    append bitlevels "VCI$k cin${k}_a 0 [expr {(($code >> $k) & 1) * $vdd}]\n"
-}
-set tran "* offset $mode, code $code loaded\n.param nclk=[expr {int($tend / 12.5e-6) + 4}]\n$supply\n"
-append tran "VTC tcp vcmi 0\nVLOAD cload_a 0 $vdd\n$bitlevels"
-append tran [circuit cf_logic.inc]
-append tran ".save v(out) v(voref)\n.control\ntran 0.5u $tend 0 $tmax\nlet vo = v(out) - v(voref)\n"
-set names {}
-foreach {name span} $windows {
-    lassign $span a b
-    set m [expr {($a + $b) / 2}]
-    append tran "meas tran $name avg vo from=$a to=$b\n"
-    append tran "meas tran ${name}a avg vo from=$a to=$m\n"
-    append tran "meas tran ${name}b avg vo from=$m to=$b\n"
-    append tran "echo \"$name = \$&$name\"\necho \"${name}_early = \$&${name}a\"\necho \"${name}_late = \$&${name}b\"\n"
-    lappend names $name ${name}_early ${name}_late
-}
-append tran "rusage all\n.endc\n.end\n"
-set out [run_deck $dir tran $tran $names]
 
 # referred to the input by the search's gain estimate
 proc uv {volts} { return [expr {$volts / $::gain * 1e6}] }
 set settle 0
-foreach {name span} $windows {
-    set drift [expr {abs([uv [dict get $out ${name}_late]] - [uv [dict get $out ${name}_early]])}]
-    set settle [expr {max($settle, $drift)}]
+foreach {run out} $runs {
+    foreach {name span} $windows {
+        set drift [expr {abs([uv [dict get $out ${name}_late]] - [uv [dict get $out ${name}_early]])}]
+        set settle [expr {max($settle, $drift)}]
+    }
 }
 puts "code = $code"
 puts "gain_est_db = [expr {20 * log10($gain)}]"
@@ -125,6 +136,7 @@ puts "lock_phase_deg = [dict get $result lock_phase_deg]"
 puts "cmp_dc_mv = [dict get $result cmp_dc_mv]"
 puts "settle_uv = $settle"
 if {$mode eq "offset"} {
+    set out [dict get $runs tran]
     set vos [uv [dict get $out w0]]
     set v114 [uv [dict get $out [dict get $at 1.14]]]
     set v132 [uv [dict get $out [dict get $at 1.32]]]
@@ -134,5 +146,6 @@ if {$mode eq "offset"} {
     puts "vos_uv = [expr {abs($vos)}]"
     puts "dvos_uv = [expr {abs($v132 - $v114)}]"
 } else {
-    puts "ripple_uv = [expr {abs([uv [dict get $out w1]] - [uv [dict get $out w0]])}]"
+    set shift [expr {[uv [dict get $rippled w0]] - [uv [dict get $quiet w0]]}]
+    puts "ripple_uv = [expr {abs($shift)}]"
 }

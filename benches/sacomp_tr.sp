@@ -1,5 +1,9 @@
 * sacomp_tr: cf_sacomp transient, +5 mV then -5 mV on successive clocks
 
+* gear at 1e-4: trap turns the latch's regeneration into a sign that flips
+* every step (steps well past 2/lambda), and the decisions come out inverted
+.option method=gear reltol=1e-4
+
 .param cm = 0.65
 .param vd = 5m
 
@@ -20,7 +24,7 @@ Cl_out out vss 10f
 .save v(vdd) v(clk) v(out) i(vdut) v(xdut.on) v(xdut.op)
 
 .control
-tran 1n 40u 0 5n
+tran 1n 40u 0 2n
 let vv = vecmax(v(vdd))
 let vh = vv / 2
 let v90 = 0.9 * vv
@@ -51,7 +55,7 @@ echo "i_off_na = $&i_off_na"
 foreach c 0.50 0.80
   alterparam cm = $c
   reset
-  tran 1n 40u 0 5n
+  tran 1n 40u 0 2n
   let vv = vecmax(v(vdd))
   let vh = vv / 2
   let v90 = 0.9 * vv

@@ -55,9 +55,14 @@ XCk9 ccm 0 cap_cmim w=26u l=26u
 .control
 set pi=3.14159265
 set sfx="_khz"
+* operating point from a 1 ms transient, set again after each reset: gmin
+* and source stepping find none at ss_cold and ss_fastpass; gear at 1e-4,
+* as trap's ringing left the rppd copy's current 10 to 25% off
 foreach cd 0 63 32
   alterparam code=$cd
   reset
+  option method=gear reltol=1e-4
+  optran 0 0 0 1u 1m 0
   ac dec 400 3k 100k
   let h2 = v(xdut.n2p)-v(xdut.n2n)
   let m2 = mag(h2)

@@ -3,7 +3,7 @@
 .subckt cf_chopout VDD VSS INP INN P1 P1B P2 P2B OUTP OUTN
 
 * W = 3 um at minimum L: at ss_cold both halves are near threshold around
-* 0.6 V, and 1 um gave 55 kOhm there against cf_lpf's 4.5 MOhm (1.2 % of
+* 0.6 V, and 1 um gave 55 kOhm there against cf_lpf's 4.3 MOhm (1.3 % of
 * gain). NMOS and PMOS are equal so that their feedthrough cancels, and
 * every switch is its own instance (own mismatch).
 

@@ -1,5 +1,5 @@
 * cf_lpf: differential-input MFB low-pass, 200 Hz, DC gain k, output about VOREF
-.subckt cf_lpf VDD VSS INP INN VOREF OUT FB IB k=2.2
+.subckt cf_lpf VDD VSS INP INN VOREF OUT FB IB k=2.3
 
 * R1, INN side: 10 MOhm/k in two segments; k = R2/R1 trims the chain gain
 XR1Na INN R1N_1 VSS rhigh w=0.5u l={1544u/k}
@@ -44,17 +44,17 @@ XC1j XP X cap_cmim w=75u l=75u
 XC1k XP X cap_cmim w=75u l=75u
 XC1l XP X cap_cmim w=75u l=75u
 
-* C2: 26.6 pF, Y to FB
+* C2: 25.8 pF, Y to FB
 XC2a Y FB cap_cmim w=75u l=75u
 XC2b Y FB cap_cmim w=75u l=75u
 XC2c Y FB cap_cmim w=75u l=75u
-XC2d Y FB cap_cmim w=28u l=28u ; trims the corner to 200 Hz (210 Hz without)
+XC2d Y FB cap_cmim w=19u l=19u ; trims the corner to 200 Hz at k = 2.3
 
 * C2': copy of C2, YP to VOREF, so that both sides charge alike at power-up
 XC2Pa YP VOREF cap_cmim w=75u l=75u
 XC2Pb YP VOREF cap_cmim w=75u l=75u
 XC2Pc YP VOREF cap_cmim w=75u l=75u
-XC2Pd YP VOREF cap_cmim w=28u l=28u
+XC2Pd YP VOREF cap_cmim w=19u l=19u
 
 * op-amp: OUT drives FB in the parent, so the loop can be broken there
 XOA VDD VSS YP Y OUT IB cf_opamp

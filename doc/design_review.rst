@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding of the plan's reviews (R1 to R15, the later cases
 C1 to C6, B1 to B5 on the revised budgets, D1 to D5 on a worked noise
-budget, and E1, E2 found in the runs): the failing case in short, its severity, the fix or the reason for
+budget, and E1 to E4 found in the runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -41,7 +41,7 @@ Findings R1 to R15
      - high
      - g2, g3 linear V-to-I converters into gain cells, about 4 uA each
      - gm_dc at the three corners; chain.fs_gain_db (rows function_tt, function)
-     - rows met (see README); the 5% target over +-0.35 V missed: g3 6.3% at tt, 1.6% ff_hot; at ss_cold g falls 90% at +-0.35 V and 1.8% (g2) / 3.4% (g3) at +-0.175 V (gm_dc, schematic): the V-to-I tails lose headroom at 1.14 V cold; listed in signoff/pending (crossings)
+     - rows met (see README); the 5% target over +-0.35 V missed: g3 6.3% at tt; at ss_cold g falls 86 to 89% at +-0.35 V and 1.43% (g2) / 1.35% (g3) at +-0.175 V (gm_dc, schematic, common mode held by copies of VCM1 and VCM2): the V-to-I tails lose headroom at 1.14 V cold; listed in signoff/pending (crossings)
    * - R3
      - uncascoded drains on n1, n2 load g4: Q 6.7
      - high
@@ -95,7 +95,7 @@ Findings R1 to R15
      - medium
      - rhigh <= 10 MOhm; LPF noise in the datasheet
      - LPF .noise in the datasheet (lpf_ac)
-     - measured: 2592 nV/rtHz at OUT at 10 Hz (lpf_ac, tt, schematic), 32.2 nV/rtHz referred to the input by the chain's gain; in doc/datasheet.md beside the estimate
+     - measured: 2666 nV/rtHz at OUT at 10 Hz (lpf_ac, tt, schematic), 31.7 nV/rtHz referred to the input by the chain's gain; in doc/datasheet.md beside the estimate
    * - R12
      - a negative gain voids the log
      - low
@@ -151,13 +151,13 @@ Later cases C1 to C6 (C1 to C4 also came as cases 1 to 4 of a second review)
      - high
      - f0 read where n2 is small (ring-down from 0.5 ms after the clock stops)
      - chain.f0_err_pct with ring_pp_mv
-     - fixed as a measurement (n2 25 to 31 mV peak to peak where f0 is read, chain at the three corners); g2, g3 change between small signal and the test swing not within 0.15% (gm_dc: 0.26% / 0.38% over +-0.175 V at tt; signoff/pending: review_B5)
+     - fixed as a measurement (n2 25 to 31 mV peak to peak where f0 is read, chain at the three corners); g2, g3 change between small signal and the test swing not within 0.15% (gm_dc over +-0.175 V: 0.26% / 0.39% at tt, 1.43% / 1.35% at ss_cold, 0.49% / 0.50% at ff_hot; signoff/pending: review_B5)
    * - C4
      - the fallback gain split breaks the 150 mV test swing
      - medium
      - not taken; the rule stands in the plan
-     - none needed while the fallback is not taken
-     - not built (fallback not taken)
+     - chain.fs_gain_db at the three corners, the bar that would call for the fallback
+     - closed: the function row is met at the three corners (35.52 dB at ss_cold, 0.02 dB above the bar), so the fallback is not taken and needs no test (doc/failures.md 40)
    * - C5
      - noise budget counted g2, g3 as plain pairs
      - high
@@ -259,8 +259,8 @@ Worked noise budget, D1 to D5
      - f0 at codes 0 and 63; chain codes
      - the mismatch samples' codes come from the offset bench's search (README)
 
-Own findings from the runs, E1 and E2
--------------------------------------
+Own findings from the runs, E1 to E4
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -284,3 +284,15 @@ Own findings from the runs, E1 and E2
      - none yet; cause not identified (doc/failures.md 35)
      - chain ss_cold; transfer ss_cold; a linear model from the chain's own step response at ss_cold
      - open; the function row is met by 0.02 dB with trap, and missed with gear at reltol 1e-3 (35.44 dB; doc/failures.md 38)
+   * - E3
+     - sacomp_tr decided wrong under the configuration's trap (decisions inverted at a 0.2 ns step): trap's growth factor turns negative on the latch's unstable pole; the crossings' gear had hidden it
+     - medium
+     - the bench sets gear at reltol 1e-4 for itself; the chain's calibration under trap landed on the trim search's code at tt (doc/failures.md 39)
+     - sacomp_tr at tt, ss_cold, ff_hot and the four crossings
+     - closed for the bench; a chain decision near balance is trusted to one LSB
+   * - E4
+     - the function row at ss_cold was met by 0.02 dB with trap at 1e-3 and missed with gear at 1e-4 (35.48 dB): the chain's gain sat under the band the gain budget centres tt on
+     - high
+     - the LPF's k from 2.2 to 2.3, C2 trimmed back to 200 Hz (doc/failures.md 41)
+     - chain at the three corners; chain ss_cold with gear at 1e-4
+     - see README for the present figures

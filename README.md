@@ -21,7 +21,7 @@ ngspice's d_cosim.
 ```
  thermocouple          cf_chopin              cf_selamp                                  cf_chopout        cf_lpf
  Vtc, 700/300 Ohm  ->  select (CAL) + chop  ->  folded-cascode gin -> n1 -g2-> n2      ->   chop on CHQ  ->  MFB 200 Hz,  -> OUT
- INP, INN              on CHI phases          n1 <-g3- n2, g4 damps n2, CMFB1/2,         |                 x2.2 about VOREF
+ INP, INN              on CHI phases          n1 <-g3- n2, g4 damps n2, CMFB1/2,         |                 x2.3 about VOREF
                        [TP, TN from            24 pF floating on n1 and n2,              +-> cf_sacomp (StrongARM) -> CMP
                         cf_refdiv]             PMOS followers -> OUTP/OUTN, VOCM
  VREF 0.6 V -> cf_refdiv (rppd): VCMI, VCM1, VCM2, VOREF, TP/TN (open when CAL = 0)
@@ -58,7 +58,7 @@ ngspice's d_cosim.
 | cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/12 x (74 + code), sunk from ITUNE; each bit one device of 2^k unit fingers |
 | cf_sacomp | cells/cf_sacomp.spice | VDD VSS INP INN CLK OUT | StrongARM latch, two kit inverters, NOR SR latch |
 | cf_opamp | cells/cf_opamp.spice | VDD VSS INP INN OUT IB | two-stage Miller op-amp, NMOS input pair of 7000 um^2 a device |
-| cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.2 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |
+| cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.3 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |
 | cf_refdiv | cells/cf_refdiv.spice | VSS VREF CAL TP TN VCMI VCM1 VCM2 VOREF | rppd strings: VCM1 0.50 V, VCM2 0.45 V, VCMI 0.30 V, VOREF 0.55 V (low-impedance string), test input 3.96 mV (open when CAL = 0) |
 | cf_bias | cells/cf_bias.spice | VDD VSS IBIAS IB_SEL IB_OPA IREF | cascoded mirrors of the PTAT input current |
 | cf_clkdrv | cells/cf_clkdrv.spice | VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB | non-overlapping phases from kit cells at transistor level; PQ phases held low during calibration |
@@ -151,10 +151,10 @@ probe devices by name):
 
 | block bench | figures |
 |---|---|
-| selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold: the bench's .op does not converge |
-| gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.0% and g3 6.3% (tt), 4.0% and 1.6% (ff_hot), 90% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.38% (tt), 1.8% / 3.4% (ss_cold) |
+| selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold (operating point from a 1 ms transient): f0 13.07 / 17.75 / 21.99 kHz, Q 9.71 / 9.71 / 9.72; LSB at 20 kHz 0.80% (tt), 0.82% (ff_hot), 0.68% (ss_cold) |
+| gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.1% and g3 6.3% (tt), 2.5% and 2.6% (ff_hot), 86% and 89% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.39% (tt), 1.43% / 1.35% (ss_cold), 0.49% / 0.50% (ff_hot) |
 | selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the configuration's trap at reltol 1e-3; with gear at 1e-4 (doc/crossings.md: ss_cold from `make crossings`, tt from a scratch copy of its configuration with a tt corner) 16.9 mV at tt (code 31) and -90.8 mV at ss_cold (code 48) |
-| lpf_ac | DC gain 2.203, corner 200 Hz; output offset -0.26 mV at input CM 0.70 V (op-amp CMRR); output noise 2592 nV/rtHz at 10 Hz (32.2 referred to the input) |
+| lpf_ac | DC gain 2.303, corner 199.8 Hz; output offset -0.27 mV at input CM 0.70 V (op-amp CMRR); output noise 2666 nV/rtHz at 10 Hz (31.7 referred to the input) |
 
 ## Model, logic bench and flow
 
@@ -291,6 +291,15 @@ corner (`signoff sim signoff/chopfront.toml chain`, extracted core, on a
 copy with `.option method=gear`) but read fs_gain_db 35.44 dB at ss_cold
 against trap's 35.52, so the function row's margin there is inside the two
 methods' difference.
+The chain's full-scale gain at ss_cold moves with the method too: with k =
+2.2 it read 35.52 dB with trap at 1e-3, 35.44 with gear at 1e-3 and 35.48
+with gear at 1e-4, so the LPF's gain went to k = 2.3 (doc/failures.md 41).
+Three benches set their own method after the configuration's line:
+sacomp_tr runs gear at reltol 1e-4, because trap inverts the latch's
+regeneration (doc/failures.md 39); selamp_ac takes its operating points from
+a 1 ms transient in gear at 1e-4; the ripple bench's rippled run uses gear
+at reltol 1e-5, because the shift it measures is about 15 uV at OUT and the
+integration error at 1e-3 or 1e-4 is larger (doc/failures.md 37).
 xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
 rshunt gives the bodies of the extracted poly resistors a DC path.
 

@@ -97,7 +97,9 @@ measured without changing the cell: top-level sources are tied to the
 flattened inner nets xdut.n1p/xdut.n1n and xdut.n2p/xdut.n2n.  For g2 the
 n1 pair is swept +-0.4 V differential about VCM1 while n2 is held at VCM2
 through 0 V sources whose currents are read (g4 and the CMFB see a fixed
-n2, so only g2's output moves); for g3 the roles swap.  Per device
+n2, so only g2's output moves); for g3 the roles swap.  The forcing
+sources sit on copies of VCM1 and VCM2, so the current they carry does
+not flow into the divider and move the common mode.  Per device
 g = 2*d(i_side)/d(vd) (a pair's per-side current is g*vd/2).  Code 32,
 real cf_bias, cf_idac, cf_refdiv.
 
@@ -141,7 +143,9 @@ Input CM {cm} = 0.65 V (the followers' output CM); CLK 80 kHz-like
 CLK rises at about 2 us (input -5 mV: sets OUT = 0 whatever the SR latch
 held at t = 0), 14.5 us (+5 mV) and 27 us (-5 mV); the input steps at
 11 us and 23.5 us, while CLK is low. The comparator has its own supply so
-its charge is read alone.
+its charge is read alone. The deck runs gear at reltol 1e-4 and a 2 ns
+step whatever the configuration sets, because trap inverts the latch's
+regeneration (doc/failures.md 39).
 Prints: ok (1 when the +5 mV and the -5 mV decisions after it are right,
 and the first sets OUT = 0), t_dec_ns (worst of the two: CLK rise at 50%
 to OUT past 90% / 10% of VDD), q_pc (supply charge per decision, in pC:
@@ -250,8 +254,13 @@ Timing: 4 ms from power-up to the first window; each window 1 ms (20
 chopping periods); a supply step is a 50 us ramp followed by 1 ms before its
 window. Mode offset: a window at the corner's supply (vos_uv), then at
 whichever of 1.14 V and 1.32 V it is not (dvos_uv = |v(1.32) - v(1.14)|).
-Mode ripple: a window, then 20 mV at 1 MHz on VDD and a second window
-(ripple_uv, step 0.1 us). Each output is referred to the input by
+Mode ripple: two runs with the same window (2 to 3 ms after power-up), one
+on a quiet supply and one with 20 mV at 1 MHz on VDD from power-up
+(ripple_uv, the difference); the two settle alike, so the difference needs
+less wait than a figure of its own. The
+rippled run uses gear at reltol 1e-5 and a 0.05 us step cap: the shift is
+the ripple rectified in the LPF's op-amp, about 15 uV at OUT, which the
+configuration's reltol of 1e-3 does not resolve (doc/failures.md 37). Each output is referred to the input by
 gain_est_db, (8/pi^2) times n2's followers at 20 kHz times the LPF's DC
 gain, from an AC run at the loaded code. Also printed: lock_phase_deg (n2's
 phase at 20 kHz from -90 degrees), cmp_dc_mv (the DC between the

@@ -34,29 +34,33 @@ still fails stands in `signoff/pending` (crossings).
 ## Results
 
 **cf_selamp, bench selamp_ac.** Target: 20 kHz between f0 at code 0 and at
-code 63 with 3 LSB to spare at each end, Q near 10.
+code 63 with 3 LSB to spare at each end, an LSB of at most 0.8% of f0 near
+20 kHz, Q near 10. The bench takes each operating point from a 1 ms
+transient (item 7); the locked corners are from `signoff sim
+signoff/chopfront.toml selamp_ac --corner C --schematic` with the same
+deck. The ss_cold crossing is the locked ss_cold and reads the same. The
+distances and the LSB come from a parabola through the three codes.
 
-| figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
-|---|---|---|---|---|
-| f0 at code 0 / 32 / 63 (kHz) | no value | 16.28 / 21.43 / 25.82 | no value | 11.21 / 14.85 / **17.97** |
-| Q at code 0 / 32 / 63 | no value | 9.31 / 9.50 / 9.61 | no value | 9.20 / 9.28 / 9.32 |
-| 20 kHz from each end (LSB, linear between the three codes) | - | 23.1 / 39.9 | - | **83.2 / -20.2** (out of range) |
-| peak gain n2/in at code 32 | - | 49.3 | - | 57.4 |
-| follower gain | - | 0.961 | - | 0.976 |
-
-The bench stops at ss_cold and ss_fastpass: no operating point is found
-(item 7). The headroom bench below finds the lock code at both (48 and 4),
-so the range covers 20 kHz there.
+| figure | tt | ss_cold | ff_hot | ff_hot_lowv | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|---|---|
+| f0 at code 0 / 32 / 63 (kHz) | 14.87 / 20.18 / 24.96 | 13.07 / 17.75 / 21.99 | 16.38 / 21.71 / 26.27 | 16.28 / 21.43 / 25.82 | 19.04 / 25.92 / 32.14 | 11.21 / 14.85 / **17.97** |
+| Q at code 0 / 32 / 63 | 9.73 / 9.77 / 9.81 | 9.71 / 9.71 / 9.72 | 9.44 / 9.57 / 9.65 | 9.31 / 9.50 / 9.61 | 9.92 / 10.05 / 10.14 | 9.20 / 9.29 / 9.32 |
+| 20 kHz from code 0 / from code 63 (LSB) | 30.9 / 32.1 | 48.2 / 14.8 | 21.3 / 41.7 | 22.7 / 40.3 | 4.4 / 58.6 | 85.8 / **-22.8** |
+| LSB at 20 kHz (% of f0) | 0.80 | 0.68 | **0.82** | 0.78 | **1.10** | 0.42 |
+| peak gain n2/in at code 32 | 47.2 | 46.0 | 49.4 | 49.3 | 39.8 | 57.4 |
+| follower gain | 0.973 | 0.979 | 0.961 | 0.961 | 0.966 | 0.976 |
 
 **cf_selamp g2 and g3, bench gm_dc.** Target: g within 5% over +-0.35 V
-differential. The bench forces VCM1 and VCM2 off their common mode (item 8),
-so its errors overstate the cells'.
+differential. The forcing sources sit on copies of VCM1 and VCM2 (item 8),
+so the cells work at their own common mode. The locked corners are from
+`signoff sim signoff/chopfront.toml gm_dc --corner C --schematic` with the
+same deck.
 
-| figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
-|---|---|---|---|---|
-| g2 at 0 V (uS) | 5.95 | 7.36 | 7.11 | 5.17 |
-| g2 error over +-0.35 V / +-0.175 V (%) | **90.3** / 1.8 | **24.7** / **18.5** | **91.1** / 3.6 | **23.2** / 2.5 |
-| g3 error over +-0.35 V / +-0.175 V (%) | **91.7** / 3.4 | **29.0** / **18.8** | **92.3** / 4.1 | **18.1** / 1.8 |
+| figure | tt | ss_cold | ff_hot | ff_hot_lowv | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|---|---|
+| g2 at 0 V (uS) | 6.24 | 6.01 | 6.11 | 6.04 | 7.17 | 5.10 |
+| g2 error over +-0.35 V / +-0.175 V (%) | 4.10 / 0.26 | **86.1** / 1.43 | 2.52 / 0.49 | 0.32 / 0.20 | **90.9** / 1.86 | 1.29 / 0.27 |
+| g3 error over +-0.35 V / +-0.175 V (%) | **6.33** / 0.39 | **89.3** / 1.35 | 2.59 / 0.50 | 1.85 / 0.38 | **92.5** / 3.84 | 1.35 / 0.28 |
 
 **cf_selamp headroom, bench selamp_op.** The deck finds the code where f0
 is nearest 20 kHz, then applies +-5 mV chopped at 20 kHz. Target: smallest
@@ -87,7 +91,9 @@ point fails at tt and ss_cold.
 **cf_lpf, bench lpf_ac.** Target: DC gain 2.2, corner near 200 Hz within the
 rhigh and MIM spread. The last row is that spread: 200 Hz scaled by the kit's
 rhigh sheet resistance (1020/1360/1700 Ohm for bcs/typ/wcs) with its
-temperature coefficient (-2300 ppm/K) and cap_cmim's +-10%.
+temperature coefficient (-2300 ppm/K) and cap_cmim's +-10%. These runs had
+k = 2.2; with the present k = 2.3 (doc/failures.md 41) lpf_ac reads a DC
+gain of 2.303 and a corner of 199.8 Hz at tt, with C2 trimmed again.
 
 | figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|
@@ -112,9 +118,9 @@ decisions, positive dead time.
 
 | figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|
-| sacomp_tr decisions right at CM 0.65 / 0.50 / 0.80 V | no value (item 10) | 1 / 1 / 1 | no value (item 10) | 1 / 1 / 1 |
-| sacomp_tr worst decision time (ns) | - | 0.68 | - | 0.57 |
-| sacomp_tr charge a decision (pC) | - | 0.443 | - | 0.516 |
+| sacomp_tr decisions right at CM 0.65 / 0.50 / 0.80 V | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| sacomp_tr worst decision time (ns) | 1.18 | 0.68 | 1.18 | 0.57 |
+| sacomp_tr charge a decision (pC) | 0.081 | 0.443 | 0.081 | 0.516 |
 | clkdrv_tr dead time I rise / fall (ns) | 0.30 / 0.29 | 0.19 / 0.18 | 0.30 / 0.29 | 0.15 / 0.15 |
 | clkdrv_tr dead time Q rise / fall (ns) | 0.44 / 0.44 | 0.27 / 0.27 | 0.44 / 0.44 | 0.22 / 0.22 |
 | clkdrv_tr CALB and PQ hold during calibration | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
@@ -143,10 +149,13 @@ finds (`powerup.tcl ... -search`). The CMFB margins here are the schematic's
    code 63 is 17.97 kHz, so calibration rails at 63 and locks about 10%
    low, against the 2% row (selamp_op and the noise search rail too). At
    code 32, g is 19% below tt (5.26 against 6.47 uS, rppd wcs and 85 C)
-   and C is 10% above it (27.0 against 24.6 pF, cap_cmim wcs). The DAC span
-   (IOUT 74 to 137 units, f0 x1.66) has to grow, or its centre must move
-   up, until the range covers the spread of rppd against cap_cmim at every
-   temperature with 3 LSB to spare. Open.
+   and C is 10% above it (27.0 against 24.6 pF, cap_cmim wcs). At
+   ss_fastpass 20 kHz lies 4.4 LSB from code 0 with an LSB of 1.10%, and
+   the LSB is 0.82% at ff_hot. f0 at one code spreads x1.745 over the
+   corners, while six bits with every step at or under 0.8% and 3 codes
+   spare at each end cover at most 1.008^57 = x1.58, so the DAC alone
+   cannot close it; the spread has to come down. Three attempts are in
+   doc/attempts/crossings.md. Open.
 2. **The resonator at ss_cold.** First run: Q 2.41 at code 63 and CMFB1's
    crossover 38 kHz at code 63; XNC2P 467 mV into triode at the lock code
    with n2 compressed to 0.178 V. Present cells: CMFB1's crossover is
@@ -163,9 +172,12 @@ finds (`powerup.tcl ... -search`). The CMFB margins here are the schematic's
 4. **The V-to-I converters lose their tails at ss** (first run, gm_dc copy
    with the CM held: g2 within 2.5% to +-0.24 V, both collapsing past
    +-0.26 V, XP2TA 40 mV into triode with s2a at 1.01 V under 1.14 V). The
-   present run's gm_dc reads 90 to 92% at +-0.35 V at ss (at the wrong CM,
-   item 8); the copy was not repeated. The quiet tail units (W/L 2/16,
-   VSDsat about 0.2 V) need about 50 mV more headroom. Open.
+   mended gm_dc reads 86 to 93% at +-0.35 V at ss, at the cells' own common
+   mode: the tails XP2TA/B have 0.267 V against a VSDsat of 0.172 V at
+   rest and 0.19 V at +-0.175 V, and at +-0.35 V ft2n falls to 0.48 V and
+   puts XQ2B in triode (operating points of a copy of the deck at
+   ss_cold). The quiet tail units (W/L 2/16, VSDsat about 0.2 V) need
+   about 50 mV more headroom. Open.
 5. **Headroom misses 50 mV at every corner** (selamp_op): 16.9 mV at tt
    (XNC2P) and -47 to -91 mV elsewhere (XNC2P at ss, XNB1N and XPC1N at
    ff). At ff the n1 sinks' boosters hold f1 at their own VGS, which
@@ -174,23 +186,27 @@ finds (`powerup.tcl ... -search`). The CMFB margins here are the schematic's
    VT. Open.
 6. **Q fell to 7.40 at code 0 at ff_hot_lowv** (first run). Present cells:
    9.31. Closed with the lower degeneration.
-7. **selamp_ac gives no value at ss_cold and ss_fastpass**: no operating
+7. **selamp_ac gave no value at ss_cold and ss_fastpass**: no operating
    point (gmin stepping, source stepping and ngspice's default transient
-   operating point all fail). The bench needs its operating points from a
-   longer transient, as selamp_op and benches/powerup.tcl do. Open.
-8. **gm_dc measures at the wrong common mode**: its forcing sources load
-   VCM1 and VCM2. The bench should reference them to a copy of VCM1 and
-   VCM2 that carries no current; in the first run, held at the right CM,
-   the ff corners passed. Open.
+   operating point all fail). Each operating point now comes from a 1 ms
+   transient (`optran`, gear at reltol 1e-4 in the deck), and the bench
+   reads the same as before within 0.05% wherever it read before. Closed.
+8. **gm_dc measured at the wrong common mode**: its forcing sources loaded
+   VCM1 and VCM2 with the CMFB's current. They now sit on copies of VCM1
+   and VCM2 (voltage-controlled sources), and the ff crossings meet the
+   5% target (table above). Note that ff_hot reads worse than before (0.49
+   and 0.50% over +-0.175 V against 0.16 and 0.07%): the wrong common mode
+   had helped there, and XT2 is in triode at ff_hot (VDS 0.125 V against a
+   VDSsat of 0.136 V). Closed as a bench fault; item 4 stands.
 9. **The noise row misses at every crossing** (187.0 to 299.6 nV/rtHz, an
    estimate), as at the locked corners. At ff_slowpass the code rails at
    63 (item 1), so that figure is read off resonance.
-10. **sacomp_tr stops at ss_cold and ss_fastpass with `rshunt=1e12`**
+10. **sacomp_tr stopped at ss_cold and ss_fastpass with `rshunt=1e12`**
     ("timestep too small" at t = 20.75 us, node xckb.net1, the bench's
-    clock buffer). In the first run the same bench without rshunt decided
-    right at all three common modes (decision 1.17 ns). A convergence
-    failure of the bench, not of the comparator; a smaller maximum step or
-    rshunt only where extracted cells are simulated were not tried. Open.
+    clock buffer) with its 5 ns step. With the step held to 2 ns it
+    decides right at every crossing (table above). The same deck under
+    the locked configuration's trap decided wrong (doc/failures.md 39), so
+    it now sets gear at reltol 1e-4 for itself. Closed.
 11. **CMFB phase margin below 45 deg at every crossing** (stab, schematic):
     39.0, 14.9, 24.6 and 28.8 deg, worst in CMFB2 at code 0, where the
     first run read 58 to 89 deg with 5.1 MOhm of degeneration. The same

@@ -63,7 +63,7 @@ logic rows from their own benches. Min and max are over the three corners.
 | offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.63 | - | offset --samples 8, extracted |
 | shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 5.85, not converged in the time step (open) | - | ripple, extracted |
 | input noise at 10 Hz, estimate (nV/√Hz) | ≤ 60 | 231.3 (tt) | 231.3 | 248.5 (ss_cold) | noise, extracted (missed) |
-| LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 32.2 | - | lpf_ac (schematic), 2592 nV/√Hz at OUT divided by the chain's gain at tt |
+| LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 31.7 | - | lpf_ac (schematic), 2666 nV/√Hz at OUT divided by the chain's gain at tt |
 | LPF loop phase margin (deg) | ≥ 45 | 68.9 (ff_hot) | 73.9 | 78.9 | stab, extracted |
 | worst CMFB phase margin (deg) | ≥ 45 | 29.5 (ff_hot) | 45.3 | 59.5 | stab, extracted (missed at ff_hot) |
 | model against transistors, chopped gain (dB) | ≤ 0.5 | 0.002 (tt) | 0.002 | 0.34 (ff_hot) | model, extracted |
@@ -73,7 +73,7 @@ logic rows from their own benches. Min and max are over the three corners.
 
 The noise row's estimate is that of the chopped amplifier alone. The LPF
 after the demodulator adds its resistors' and op-amp's noise in the
-baseband, unchopped: 32.2 nV/√Hz referred to the input at tt, which adds in
+baseband, unchopped: 31.7 nV/√Hz referred to the input at tt, which adds in
 power to the estimate (block bench lpf_ac at tt, `.noise` of cf_lpf at 10 Hz).
 
 The calibrated code is 32 at tt, 50 at ss_cold and 23 at ff_hot, with
@@ -172,6 +172,9 @@ transfer bench, `doc/records.md`); this was not measured further.
 | CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
 | ripple shift, 5 µV (stretch) | not determined: 5.85 µV at the bench's 0.1 µs step, 7.40 to 13.58 µV at finer steps (ripple, tt, extracted) | the figure moves with the time step and the ripple's phase against the clock (`doc/failures.md` 37) |
 | full-scale gain at ss_cold, 35.5 dB | met with trap (35.52 dB), missed with gear (35.44 dB) (chain, ss_cold, extracted) | the margin lies inside the two methods' difference (`doc/failures.md` 35, 38) |
+| tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | misses 20 kHz at ff_slowpass (f0 17.97 kHz at code 63); LSB 1.10% at ss_fastpass, 0.82% at ff_hot (selamp_ac, schematic) | f0 spreads x1.745 over the corners at one code, more than six bits at 0.8% can cover; three attempts in `doc/attempts/crossings.md` |
+| headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
+| g2 and g3 within 0.15% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold (gm_dc, schematic) | the lock row itself is met; four attempts in `doc/attempts/review_B5.md` |
 | lock over temperature with the code held | 2% within about ±10 K of the calibration | not a locked row; f0 falls 0.17% a kelvin (`doc/records.md`) |
 
 Every open item is also listed in `signoff/pending`.

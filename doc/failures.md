@@ -268,22 +268,35 @@ extracted layout.
     as fixed levels (the same figures, but a logic output's level follows
     its supply, which the offset's supply steps need); the clock inverter
     kept with the shorter pulse: the chain stopped at ss_cold (item 38).
-37. **The ripple figure is not converged in the time step** (ripple bench,
-    tt, extracted core, 20 mV at 1 MHz on VDD). With the earlier harness it
-    read 2.63 uV at the bench's step cap of 0.1 us and 13.58 uV at 0.05 us;
-    with the present harness 5.85 uV at 0.1 us, 12.24 uV at 0.05 us and
-    7.40 uV at 0.025 us; 1.74 uV at 1 us with CAL, CMPCLK and D5..D0 as
-    fixed levels (item 36). At 0.1 us it also moves with the ripple's phase
-    against the clock: 0.37 to 6.08 uV over four phases 90 degrees apart
-    (present clock, those pins as fixed levels; 0 degrees reads 5.85 uV
-    either way), 1.13 to 2.93 uV over three (earlier harness). A clock
-    period holds 12.5 ripple periods, so the chopping edges meet the ripple
-    at one of two phases 180 degrees apart, and the figure is the small
-    difference of two windows that each carry the numerical error of those
-    edges. *Fix:* none yet. The stretch row is not shown met
-    (signoff/pending, ripple); finding it needs a step or method that
-    converges (gear, a smaller reltol) and the worst phase, beyond the CI
-    budget at the present cost.
+37. **The ripple figure was not converged** (ripple bench, tt, extracted
+    core, 20 mV at 1 MHz on VDD, code 32; the bench form of that time, a
+    window before the ripple and one 1 ms after its start, 7.05 ms). It
+    moved with the step cap and the method: at reltol 1e-3, 5.85 / 12.24 /
+    7.40 uV with trap at 0.1 / 0.05 / 0.025 us and 9.90 uV with gear at
+    0.05 us (2.63 and 13.58 uV with the earlier harness); at reltol 1e-4,
+    1.45 / 0.21 uV with trap at 0.1 / 0.05 us and 0.76 / 0.52 / 5.49 uV
+    with gear at 0.1 / 0.05 / 0.025 us; at 1e-5, 0.38 uV (gear, 0.05 us);
+    at 1e-6, 0.360 and 0.366 uV (gear, 0.1 and 0.05 us, 2611 and 2724 s
+    of CPU). At 0.1 us and 1e-3 it also moved with the ripple's phase
+    (0.37 to 6.08 uV over four phases). *Cause, from splitting the supply*
+    (gear, 1e-4, 0.025 us, one block at a time on a clean copy of VDD): with
+    the LPF on the clean supply the shift fell to 0.04 uV; with the clock
+    driver, the resonator and its bias, or the modulators and the
+    comparator on it, it stayed at 5.5 uV. The 5.49 uV scaled as the square
+    of the ripple (1.39 uV at 10 mV, 0.03 uV with none), as a rectification
+    does. The LPF alone (a scratch deck of cf_lpf at tt, inputs at 0.70 V)
+    shifts OUT by +15.2, +15.2, +15.0, +14.5 and +14.2 uV at 0.1, 0.05,
+    0.025, 0.0125 and 0.00625 us with gear at 1e-6 (trap: +12.1 uV), by
+    +29 uV at 1e-5, and by anything from -2 to +486 uV at 1e-4. So the
+    physics is a rectification of about 15 uV at OUT (0.2 uV at the input)
+    in the op-amp, and the integration error of a 1 MHz waveform at the
+    looser tolerances is larger than that. *Fix:* the bench runs the window
+    twice from power-up (2 to 3 ms), on a quiet supply (the
+    configuration's trap at 1e-3, as the offset bench) and with the ripple
+    from the start (gear at reltol 1e-5, 0.05 us); the difference is the
+    figure. One run at 1e-6
+    with the ripple 90 degrees later stopped with a d_cosim "time reversal"
+    at 6.41 ms, so the phase was not swept again.
 38. **The chain bench stops at ss_cold with trap in some forms of the
     harness** (extracted core; "timestep too small" at node tcp, 10.83 ms
     in one CI run and 11.06 ms in a `signoff sim ... chain --corner
@@ -303,3 +316,52 @@ extracted layout.
     mends nothing. The mend belongs in the core: headroom at ss_cold for
     the ramp's +6.5 mV (selamp_op reads -90.8 mV at full scale there,
     doc/crossings.md), or a method that is robust and agrees with trap.
+39. **sacomp_tr decided wrong under the configuration's trap** (`signoff
+    sim signoff/chopfront.toml sacomp_tr --corner tt --schematic`, trap at
+    reltol 1e-3): ok = 0 at tt, ss_cold and ff_hot. With the step held to
+    0.2 ns every decision came out inverted (-5 mV read 1, +5 mV read 0);
+    at 2 ns they were mixed. The same deck with gear decided right at
+    every step tried. *Cause:* the latch's regeneration is an unstable
+    pole, and trap's growth factor (1 + hλ/2)/(1 - hλ/2) turns negative
+    once the step passes 2/λ, so the sign of the latch nodes flips every
+    step and the decision follows the step count, not the input. The
+    crossings (gear at 1e-4) read right, which hid it. *Fix:* the deck
+    sets gear at reltol 1e-4 for itself, with a 2 ns step (8 s of CPU): it
+    decides right at the three corners (0.68, 0.94 and 0.52 ns) and at the
+    four crossings. The chain's calibration runs its comparator under
+    trap too; at tt it landed on code 32, the code the offset bench's
+    static trim search finds, so its decisions there were right at the
+    swing they met (tens of mV at the comparator), but a decision near
+    balance in a chain run is not to be trusted to better than an LSB.
+40. **The +-0.35 V linear range is not reached at ss, and the fallback
+    gain split is not taken.** gm_dc (common mode held) reads g2 and g3
+    86 to 89% down at +-0.35 V at ss_cold, since the V-to-I tails run out
+    of headroom at 1.14 V cold (doc/crossings.md 4). The bar for the
+    range is the function row (fullscale.fs_gain_db inside the gain
+    window), and the chain meets it at the three corners (35.52 dB at
+    ss_cold in CI, extracted core), so the gain stays in the core (38 dB)
+    and the LPF stays near x2.2 (x2.3 since item 41). The fallback (core 26 dB, LPF x4.4) would
+    not lower the noise, would need the op-amp's input devices grown and
+    the calibration's test input rescaled to 190 mV at n2 at the
+    lowest-gain corner, with g2 and g3 linear to the larger swing that
+    gives at the highest-gain corner. Note that the margin at ss_cold is
+    0.02 dB and lies inside the difference between trap and gear (item
+    38); a change that costs the core headroom at ss_cold can fail the
+    row there.
+41. **The function row at ss_cold rested on the integration method.** The
+    chain (extracted core, k = 2.2) read fs_gain_db 35.52 dB at ss_cold
+    with the configuration's trap at reltol 1e-3, 35.44 with gear at 1e-3
+    (item 38) and 35.48 with gear at 1e-4 (`signoff sim ... chain
+    --corner ss_cold` on a copy with `method=gear reltol=1e-4`, 1905 s):
+    the tighter run misses the 35.5 dB bar. *Cause:* the chain's gain sat
+    low in its window. tt read 38.11 dB, under the 38.4 to 38.8 dB that the
+    gain budget centres tt on, and the ends of the ramp at ss_cold lose
+    about 1.6 dB to compression (item 35). *Fix:* the LPF's DC gain k from
+    2.2 to 2.3 (R1 shorter), and C2 trimmed (C2d and C2Pd 19 um in place of
+    28 um) to bring the corner back to 200 Hz (lpf_ac: 2.303, 199.8 Hz;
+    194.6 Hz before the trim). On copies with k = 2.3 and the old C2 the
+    chain read 38.49 / 37.50 / 39.35 dB (tt / ss_cold / ff_hot) and
+    fs_gain_db 38.63 / 35.77 / 39.19 dB with trap at 1e-3, and 37.49 and
+    35.73 dB at ss_cold with gear at 1e-4 (2010 s of CPU). The ends
+    compress more as OUT swings further at 1.14 V, so fs_gain_db at
+    ss_cold gained 0.25 dB of the 0.39 dB.

@@ -66,7 +66,7 @@ the transistors' residual 1/f is absent (the .noise estimate is taken at
 20 kHz, where the chopper puts the signal). The two lowest bands average 8 and
 28 bins (two and seven a record), so they scatter by roughly ±18% and ±10%
 in density, more where Hann's neighbouring bins are correlated. The LPF's own noise,
-not in the model, adds 32.2 nV/√Hz (lpf_ac) in power. An earlier run with
+not in the model, adds 31.7 nV/√Hz (lpf_ac, k = 2.3) in power. An earlier run with
 one-second records (`make noise_records`, bins of 1 Hz from 1 Hz) read
 241.9 nV/√Hz over 5 to 15 Hz.
 
