@@ -157,7 +157,7 @@ Later cases C1 to C6 (C1 to C4 also came as cases 1 to 4 of a second review)
      - medium
      - not taken; the rule stands in the plan
      - chain.fs_gain_db at the three corners, the bar that would call for the fallback
-     - closed: the function row is met at the three corners (35.52 dB at ss_cold, 0.02 dB above the bar), so the fallback is not taken and needs no test (doc/failures.md 40)
+     - closed: the function row is met at the three corners (35.89 dB at ss_cold, 0.39 dB above the bar, after E4), so the fallback is not taken and needs no test (doc/failures.md 40)
    * - C5
      - noise budget counted g2, g3 as plain pairs
      - high
@@ -275,15 +275,15 @@ Own findings from the runs, E1 to E4
    * - E1
      - the ripple figure moves with the time step (2.63 to 13.58 uV) and with the ripple's phase against the clock (0.37 to 6.08 uV): the stretch row read as met for the wrong reason
      - medium
-     - none yet: a converged step or method and the worst phase cost more than the CI budget holds (doc/failures.md 37)
-     - ripple tt at step caps of 1, 0.1, 0.05 and 0.025 us, and at four phases
-     - open (signoff/pending: ripple)
+     - the shift is a rectification in the LPF's op-amp of about 15 uV at OUT, below the integration error at reltol 1e-3 and 1e-4; the bench runs a quiet and a rippled run and the rippled one at reltol 1e-5 (doc/failures.md 37)
+     - ripple tt at reltol 1e-3 to 1e-6 and step caps of 0.1 to 0.025 us; the supply split block by block; the LPF alone down to 6.25 ns
+     - closed: 0.34 uV in CI (0.36 uV at 1e-6); the phase was not swept at the converged setting (a run at 90 degrees stopped in d_cosim)
    * - E2
      - at ss_cold the chain's end segments read about 1 dB under the settled record on the chain's 1.25 mV/ms ramp, beyond what the LPF's settling gives
      - medium
      - none yet; cause not identified (doc/failures.md 35)
      - chain ss_cold; transfer ss_cold; a linear model from the chain's own step response at ss_cold
-     - open; the function row is met by 0.02 dB with trap, and missed with gear at reltol 1e-3 (35.44 dB; doc/failures.md 38)
+     - open; the cause stands, and the function row at ss_cold now holds by 0.39 dB with trap (35.73 dB with gear at 1e-4 before the C2 trim) after E4
    * - E3
      - sacomp_tr decided wrong under the configuration's trap (decisions inverted at a 0.2 ns step): trap's growth factor turns negative on the latch's unstable pole; the crossings' gear had hidden it
      - medium
@@ -295,4 +295,4 @@ Own findings from the runs, E1 to E4
      - high
      - the LPF's k from 2.2 to 2.3, C2 trimmed back to 200 Hz (doc/failures.md 41)
      - chain at the three corners; chain ss_cold with gear at 1e-4
-     - see README for the present figures
+     - closed: fs_gain_db 38.65 / 35.89 / 39.19 dB and gain 38.49 / 37.51 / 39.35 dB at tt / ss_cold / ff_hot in CI

@@ -75,35 +75,38 @@ sources (`--samples 8` for the mismatch samples), with the options of
 
 | figure | limit | tt | ss_cold (1.14 V, -20 C) | ff_hot (1.32 V, 85 C) | bench | netlist |
 |---|---|---|---|---|---|---|
-| chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.11 | 37.15 | 38.97 | chain | extracted |
-| gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.28 | 35.52 (bottom) | 38.82 | chain | extracted |
-| the three segments: full / top / bottom (dB) | - | 38.11 / 38.28 / 38.11 | 36.67 / 35.61 / 35.52 | 38.82 / 38.44 / 38.34 | chain | extracted |
+| chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.49 | 37.51 | 39.35 | chain | extracted |
+| gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.65 | 35.89 (bottom) | 39.19 | chain | extracted |
+| the three segments: full / top / bottom (dB) | - | 38.49 / 38.65 / 38.49 | 37.05 / 35.96 / 35.89 | 39.19 / 38.81 / 38.70 | chain | extracted |
 | calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain | extracted |
-| lock error, small-signal ring-down (%) | <= 2 | 0.26 | 0.19 | 0.10 | chain | extracted |
+| lock error, small-signal ring-down (%) | <= 2 | 0.26 | 0.19 | 0.11 | chain | extracted |
 | ring-down: Q, n2 swing (mV peak to peak) | - | 9.87, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
 | calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
-| supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.75 | 47.03 (row at tt only) | chain | extracted |
-| input offset, worst of 8 samples (uV) | <= 25 | 9.56 (sample 2) | - | - | offset, --samples 8 | extracted |
-| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.63 (sample 5) | - | - | offset, --samples 8 | extracted |
-| input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.37 | 2.19 | 2.50 | offset | extracted |
-| offset shift, no mismatch (uV) | <= 30 | 0.55 | 1.38 | 0.51 | offset | extracted |
-| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | **5.85** (not converged in the step: 12.24 at 0.05 us, 7.40 at 0.025 us; open) | - | - | ripple | extracted |
+| supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.76 | 47.03 (row at tt only) | chain | extracted |
+| input offset, worst of 8 samples (uV) | <= 25 | 9.34 (sample 2) | - | - | offset, --samples 8 | extracted |
+| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.68 (sample 5) | - | - | offset, --samples 8 | extracted |
+| input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.27 | 2.22 | 2.43 | offset | extracted |
+| offset shift, no mismatch (uV) | <= 30 | 0.61 | 1.47 | 0.41 | offset | extracted |
+| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | 0.34 | - | - | ripple | extracted |
 | input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
-| LPF loop phase margin (deg) | >= 45 | 73.9 | 78.9 | 68.9 | stab | extracted |
+| LPF loop phase margin (deg) | >= 45 | 74.1 | 79.0 | 69.2 | stab | extracted |
 | worst CMFB phase margin (deg) | >= 45 | 45.3 | 59.5 | **29.5** (missed) | stab | extracted |
-| model against transistors, chopped gain (dB) | <= 0.5 | 0.002 | 0.13 | 0.34 | model | extracted |
+| model against transistors, chopped gain (dB) | <= 0.5 | 0.001 | 0.13 | 0.33 | model | extracted |
 | logic bench errors, unknown outputs after reset | 0, 0 | 0, 0 | - | - | logic | RTL and model |
 | worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | >= 0 | 7498.79 / 0.150 | - | - | flow | routed cf_cal |
 | routing violations | 0 | 0 | - | - | flow | routed cf_cal |
 
-The function rows at ss_cold hold by 0.02 dB: the bottom segment (-4 to
--5 mV) reads 35.52 dB there, the top 35.61. The transfer record (`make
-transfer`, extracted core, 0.5 mV/ms, reads 8.4 ms or more after any change
-of slope; `doc/records.md`) reads 36.88 dB over -5..-4 mV and 36.67 to
-37.10 dB for every 0.5 mV step at ss_cold. The ends depend on the ramp: an
+The function rows at ss_cold hold by 0.39 dB: the bottom segment (-4 to
+-5 mV) reads 35.89 dB there, the top 35.96. With k = 2.2 they held by 0.02
+dB with trap and missed with gear at reltol 1e-4 (35.48 dB), so the LPF's
+gain went to 2.3 (doc/failures.md 41); gear at 1e-4 on k = 2.3 (before C2's
+trim) read 35.73 dB against trap's 35.77. The transfer record (`make
+transfer`, extracted core, k = 2.2, 0.5 mV/ms, reads 8.4 ms or more after
+any change of slope; `doc/records.md`) reads 36.88 dB over -5..-4 mV and
+36.67 to 37.10 dB for every 0.5 mV step at ss_cold. The ends depend on the ramp: an
 earlier chain run with slower ramps (0.75 mV/ms up, 1 down, code 49) read
 fs_gain_db = 36.21 dB at ss_cold. The LPF's settling (131 Hz at ss_cold)
-explains the chain's +-1 mV reading (37.15 dB against 36.84 settled) but
+explains the chain's +-1 mV reading (37.15 dB against 36.84 settled, k = 2.2) but
 not the ends: a linear model built from the chain's own step response at
 ss_cold gives 36.59 and 36.87 dB for the top and bottom segments on the
 chain's ramp (doc/failures.md 35). A large-signal effect in the core with a
@@ -121,11 +124,11 @@ settling) to the other ends. At tt with no mismatch the search gives code
 Settling: with the supply held, the worst sample's output of an earlier
 draw (sample 7, code 42) moved by 0.37 uV (input-referred) between the 4-5 ms window and 6.5-7 ms
 (a 7 ms record of the same deck). The bench prints settle_uv, the largest
-difference between a window's two halves, input-referred: 1.60 uV at tt,
-2.10 at ss_cold, 0.26 at ff_hot (offset runs above, no mismatch), all of it
+difference between a window's two halves, input-referred: 1.53 uV at tt,
+2.02 at ss_cold, 0.23 at ff_hot (offset runs above, no mismatch), all of it
 in the windows that follow a supply step (1 ms after the ramp), so dvos_uv
 is good to about 2 uV of its 30; the first window, which gives vos_uv, moved
-0.03, 0.37 and 0.04 uV between its halves.
+0.03, 0.33 and 0.04 uV between its halves.
 
 Offset samples (`offset --samples 8`, tt, extracted core; code from the
 search, signed offset, shift, and the DC at the comparator's inputs with
@@ -134,10 +137,10 @@ the modulators held, which acts as latch offset in the calibration):
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
 | code | 37 | 41 | 32 | 35 | 34 | 34 | 20 | 37 |
-| vos (uV) | -1.64 | -9.56 | 5.38 | 8.52 | -0.56 | 4.12 | -2.68 | -6.86 |
-| dvos (uV) | 0.54 | 0.56 | 0.34 | 0.49 | 0.63 | 0.59 | 0.57 | 0.45 |
-| settle_uv | 1.56 | 1.60 | 1.52 | 1.50 | 1.57 | 1.64 | 1.64 | 1.56 |
-| cmp_dc (mV) | 8.67 | -17.84 | 0.23 | -15.05 | -8.29 | 22.11 | -4.06 | 18.69 |
+| vos (uV) | -1.74 | -9.34 | 5.37 | 8.49 | -0.50 | 4.05 | -2.55 | -6.68 |
+| dvos (uV) | 0.61 | 0.62 | 0.40 | 0.55 | 0.68 | 0.66 | 0.64 | 0.52 |
+| settle_uv | 1.50 | 1.54 | 1.46 | 1.44 | 1.51 | 1.58 | 1.58 | 1.50 |
+| cmp_dc (mV) | 8.66 | -17.83 | 0.23 | -15.04 | -8.28 | 22.10 | -4.06 | 18.68 |
 
 These eight are a new draw of the same seed: the bench's kit cells take
 their mismatch draws before the core's devices, and the harness change of
@@ -193,7 +196,7 @@ Planted faults, each a patch applied by `signoff run` to a copy:
 
 | patch | slip | caught by |
 |---|---|---|
-| tests/faults/opamp_miller_half.patch | half of the op-amp's Miller capacitor deleted | stab_lpf (41.3 deg at tt) |
+| tests/faults/opamp_miller_half.patch | half of the op-amp's Miller capacitor deleted | stab_lpf (36.2 deg at ff_hot; two of the three corners under 45) |
 | tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (15.9 / 4.1 / 13.2 dB at tt / ss_cold / ff_hot) |
 | tests/faults/cal_tie_keeps.patch | a 2-2 vote tie keeps the bit | logic (errors = 1) |
 | tests/faults/chopin_gate_phase.patch | a switch gate drawn on the wrong phase bus | LVS of cf_chopin |
@@ -202,10 +205,16 @@ Planted faults, each a patch applied by `signoff run` to a copy:
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
 its children) and its wall time. The last run of this code on a fresh clone
-with 8 cores: 6840 s of CPU (114 CPU-minutes) and 1280 s of wall time.
-Budget: 200 CPU-minutes, no run over 30. Before the harness change of
-doc/failures.md 36, four runs of one code took 172 to 202 CPU-minutes, the
-host's speed moving the figure by up to 8%.
+with 8 cores: 9916 s of CPU (165 CPU-minutes) and 2369 s of wall time.
+Budget: 200 CPU-minutes, no run over 30. The previous code (before the
+ripple bench's two runs at reltol 1e-5 and the LPF's k = 2.3) took 110 to
+114 CPU-minutes in three runs. Of the rise, the ripple bench accounts for
+13.6 CPU-minutes; the chain took 17.4 CPU-minutes a corner against 12.8
+then, and the offset runs 6.2 to 7.1 against 4.7 to 5.1. Whether that part
+comes from the LPF's new values or from the host's speed on the day was
+not separated. Before the
+harness change of doc/failures.md 36, four runs of one code took 172 to
+202 CPU-minutes, the host's speed moving the figure by up to 8%.
 
 CPU time of each run in CPU-minutes (ngspice's analysis time in that CI run;
 the rows marked "earlier" are user time of `signoff sim ... --corner C` from
@@ -213,17 +222,17 @@ a run before the harness change, with up to 11 runs side by side):
 
 | bench | tt | ss_cold | ff_hot | runs in CI |
 |---|---|---|---|---|
-| chain (23.45 ms simulated, step cap 0.5 us) | 12.8 | 12.6 | 12.9 | 3 |
-| offset (9.1 ms) | 4.8 nominal, 4.7 to 5.1 a sample | - | - | 9 (tt and its 8 samples) |
-| ripple (7.05 ms, step 0.1 us) | 6.6 | - | - | 1 |
-| model: its 1.3 ms transient alone | 0.7 | 0.7 | 0.7 | 3, and 3 more for the planted fault |
+| chain (23.45 ms simulated, step cap 0.5 us) | 17.5 | 17.4 | 17.4 | 3 |
+| offset (9.1 ms) | 6.3 nominal, 6.2 to 7.1 a sample | - | - | 9 (tt and its 8 samples) |
+| ripple: quiet run (3 ms, trap at 1e-3) and rippled run (3 ms, gear at 1e-5, step 0.05 us) | 2.1 + 17.8 | - | - | 1 |
+| model: its runs (AC and the 1.3 ms transient) | 0.9 | 0.8 | 0.9 | 3, and 3 more for the planted fault |
 | noise (seven AC runs from power-up), earlier | 1.3 | 1.4 | 1.3 | 3 |
 | stab, earlier | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
 | model (three AC runs, the model, the transient), earlier | 1.9 | 2.0 | 2.0 | 3, and 3 more for the planted fault |
 | flow (one thread), earlier | 1.5 | - | - | 1 |
 | logic (Icarus), earlier | 0.4 | - | - | 1, and 1 more for the planted fault |
 
-The transients add up to 93 CPU-minutes of the 114; the rest is the
+The transients add up to 135 CPU-minutes of the 165; the rest is the
 build, the drawn cells' configurations, the AC benches, the flow and the
 unit tests. The model bench was first written with a
 second input level (-1 mV after +1 mV); a single +2 mV level from power-up
@@ -276,8 +285,10 @@ whole runs: trap at reltol 1e-3 against gear at 1e-4 moved the chain's gain by
 0.007 dB and left the code, calibration time and power unchanged; the offset
 bench read -5.011, -1.728 and -1.620 uV against gear's -4.985, -1.716 and
 -1.601 (the architecture's "CI time"). On the extracted core at tt the
-offset bench reads -3.37 uV with trap at 1e-3 and read -3.53 uV with gear at
-1e-3 in an earlier run (doc/failures.md 29). Trap stopped once ("timestep too
+offset bench reads -3.27 uV with trap at 1e-3 (-3.37 with k = 2.2) and read
+-3.53 uV with gear at 1e-3 in an earlier run (doc/failures.md 29); its
+window's mean moved by 0.02 uV between reltol 1e-3, 1e-4, 1e-5 and 1e-6 in
+the ripple study of doc/failures.md 37. Trap stopped once ("timestep too
 small" at the thermocouple node) where the input overdrove the amplifier at
 ss_cold; the chain bench caps its step at 0.5 us, with which it runs to the
 end at every corner (with the earlier harness, a cap of 0.2 us took 1545 to 1661 s of CPU a corner
@@ -288,12 +299,11 @@ all three corners and all eight samples ran to the end. That the chain runs
 to the end at ss_cold is not robust: two other forms of the harness stopped
 there (doc/failures.md 38); gear at reltol 1e-3 ran one of them at every
 corner (`signoff sim signoff/chopfront.toml chain`, extracted core, on a
-copy with `.option method=gear`) but read fs_gain_db 35.44 dB at ss_cold
-against trap's 35.52, so the function row's margin there is inside the two
-methods' difference.
-The chain's full-scale gain at ss_cold moves with the method too: with k =
-2.2 it read 35.52 dB with trap at 1e-3, 35.44 with gear at 1e-3 and 35.48
-with gear at 1e-4, so the LPF's gain went to k = 2.3 (doc/failures.md 41).
+copy with `.option method=gear`). The chain's full-scale gain at ss_cold
+moves with the method: with k = 2.2 it read 35.52 dB with trap at 1e-3,
+35.44 with gear at 1e-3 and 35.48 with gear at 1e-4, a margin inside the
+methods' difference, so the LPF's gain went to k = 2.3 (doc/failures.md
+41), which reads 35.89 dB with trap.
 Three benches set their own method after the configuration's line:
 sacomp_tr runs gear at reltol 1e-4, because trap inverts the latch's
 regeneration (doc/failures.md 39); selamp_ac takes its operating points from

@@ -52,21 +52,21 @@ logic rows from their own benches. Min and max are over the three corners.
 
 | figure | limit | min | typ (tt) | max | source |
 |---|---|---|---|---|---|
-| chopped gain, ±1 mV (dB) | 35.5 to 40.5 | 37.15 (ss_cold) | 38.11 | 38.97 (ff_hot) | chain, extracted |
-| gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.52 (ss_cold, −5..−4 mV) | 38.28 | 38.82 (ff_hot) | chain, extracted |
-| gain of each 0.5 mV step over −5..+5 mV, settled (dB) | 35.5 to 40.5 (not a row) | 36.67 (ss_cold, −5..−4.5 mV) | 38.09 to 38.22 | 38.98 (ff_hot) | `make transfer`, extracted |
+| chopped gain, ±1 mV (dB) | 35.5 to 40.5 | 37.51 (ss_cold) | 38.49 | 39.35 (ff_hot) | chain, extracted |
+| gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.89 (ss_cold, −5..−4 mV) | 38.65 | 39.19 (ff_hot) | chain, extracted |
+| gain of each 0.5 mV step over −5..+5 mV, settled (dB) | 35.5 to 40.5 (not a row) | 36.67 (ss_cold, −5..−4.5 mV) | 38.09 to 38.22 | 38.98 (ff_hot) | `make transfer`, extracted, with k = 2.2 (0.39 dB less gain than now) |
 | calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
-| resonance error after calibration (%) | ≤ 2 | 0.10 (ff_hot) | 0.26 | 0.26 | chain, extracted |
+| resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
 | supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.0 (ff_hot, not a limit there) | chain, extracted |
-| input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.19 (ss_cold) | 3.37 | 3.37 | offset, extracted |
-| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.56 | - | offset --samples 8, extracted |
-| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.63 | - | offset --samples 8, extracted |
-| shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 5.85, not converged in the time step (open) | - | ripple, extracted |
+| input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.22 (ss_cold) | 3.27 | 3.27 | offset, extracted |
+| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.34 | - | offset --samples 8, extracted |
+| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.68 | - | offset --samples 8, extracted |
+| shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 0.34 | - | ripple, extracted (rippled run at reltol 1e-5) |
 | input noise at 10 Hz, estimate (nV/√Hz) | ≤ 60 | 231.3 (tt) | 231.3 | 248.5 (ss_cold) | noise, extracted (missed) |
 | LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 31.7 | - | lpf_ac (schematic), 2666 nV/√Hz at OUT divided by the chain's gain at tt |
-| LPF loop phase margin (deg) | ≥ 45 | 68.9 (ff_hot) | 73.9 | 78.9 | stab, extracted |
+| LPF loop phase margin (deg) | ≥ 45 | 69.2 (ff_hot) | 74.1 | 79.0 | stab, extracted |
 | worst CMFB phase margin (deg) | ≥ 45 | 29.5 (ff_hot) | 45.3 | 59.5 | stab, extracted (missed at ff_hot) |
-| model against transistors, chopped gain (dB) | ≤ 0.5 | 0.002 (tt) | 0.002 | 0.34 (ff_hot) | model, extracted |
+| model against transistors, chopped gain (dB) | ≤ 0.5 | 0.001 (tt) | 0.001 | 0.33 (ff_hot) | model, extracted |
 | calibration logic bench errors, unknown outputs after reset | 0, 0 | - | 0, 0 | - | logic |
 | setup / hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | - | 7498.79 / 0.150 | - | flow, routed cf_cal |
 | routing violations | 0 | - | 0 | - | flow |
@@ -99,8 +99,10 @@ Chopped gain against input: the slope of OUT over −5..−4, −1..+1 and
 +4..+5 mV (solid) and over −5..+5 mV (dotted), from one input ramp after
 the calibration (chain bench, extracted core), and the slope of each
 0.5 mV step with the LPF settled (points; transfer bench, extracted core,
-`doc/records.md`). At ss_cold the chain bench's end segments sit 1.6 dB
-under its centre; on the transfer bench's slower ramp, settled, the steps
+`doc/records.md`). The points come from a record made with the LPF's gain
+at k = 2.2 and sit about 0.39 dB under what the present k = 2.3 gives; the
+segments are the present chain. At ss_cold the chain bench's end segments
+sit 1.6 dB under its centre; on the transfer bench's slower ramp, settled, the steps
 at ss_cold span 36.67 to 37.10 dB. The LPF's settling explains the chain's
 centre reading there, not its ends: a large-signal effect in the core with
 a time constant of milliseconds lowers them on the chain's faster ramp
@@ -157,7 +159,8 @@ signoff/chopfront.toml overrange --corner tt` (block bench
 each level for 2.5 ms and OUT averaged over its last 0.5 ms. The LPF has
 not fully settled in 2.5 ms (it reads 372 mV at +5 mV where the gain gives
 404 mV), which does not change the fold-back. This run used the bench
-harness as it was before doc/failures.md 36 and was not rerun since.
+harness as it was before doc/failures.md 36 and the LPF's gain at k = 2.2
+(now 2.3, which scales OUT by 1.045), and was not rerun since.
 
 After an input beyond about −7 mV the gain takes some milliseconds to
 return: at ff_hot, 4 to 6 ms after a ramp came back from −8.5 mV, the
@@ -170,8 +173,6 @@ transfer bench, `doc/records.md`); this was not measured further.
 |---|---|---|
 | input noise, 60 nV/√Hz | 231.3 nV/√Hz at tt | no transconductor family's hand budget closes at 40 µW in this kit (`doc/noise.md`, `doc/attempts/noise.md`) |
 | CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
-| ripple shift, 5 µV (stretch) | not determined: 5.85 µV at the bench's 0.1 µs step, 7.40 to 13.58 µV at finer steps (ripple, tt, extracted) | the figure moves with the time step and the ripple's phase against the clock (`doc/failures.md` 37) |
-| full-scale gain at ss_cold, 35.5 dB | met with trap (35.52 dB), missed with gear (35.44 dB) (chain, ss_cold, extracted) | the margin lies inside the two methods' difference (`doc/failures.md` 35, 38) |
 | tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | misses 20 kHz at ff_slowpass (f0 17.97 kHz at code 63); LSB 1.10% at ss_fastpass, 0.82% at ff_hot (selamp_ac, schematic) | f0 spreads x1.745 over the corners at one code, more than six bits at 0.8% can cover; three attempts in `doc/attempts/crossings.md` |
 | headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
 | g2 and g3 within 0.15% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold (gm_dc, schematic) | the lock row itself is met; four attempts in `doc/attempts/review_B5.md` |

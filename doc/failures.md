@@ -294,7 +294,9 @@ extracted layout.
     twice from power-up (2 to 3 ms), on a quiet supply (the
     configuration's trap at 1e-3, as the offset bench) and with the ripple
     from the start (gear at reltol 1e-5, 0.05 us); the difference is the
-    figure. One run at 1e-6
+    figure. In CI it reads 0.34 uV (the quiet run 127 s and the rippled run
+    1065 s of ngspice's analysis time), against 0.36 uV from the one-run
+    form at 1e-6, and the stretch row is met. One run at 1e-6
     with the ripple 90 degrees later stopped with a d_cosim "time reversal"
     at 6.41 ms, so the phase was not swept again.
 38. **The chain bench stops at ss_cold with trap in some forms of the
@@ -338,16 +340,16 @@ extracted layout.
     86 to 89% down at +-0.35 V at ss_cold, since the V-to-I tails run out
     of headroom at 1.14 V cold (doc/crossings.md 4). The bar for the
     range is the function row (fullscale.fs_gain_db inside the gain
-    window), and the chain meets it at the three corners (35.52 dB at
+    window), and the chain meets it at the three corners (35.89 dB at
     ss_cold in CI, extracted core), so the gain stays in the core (38 dB)
     and the LPF stays near x2.2 (x2.3 since item 41). The fallback (core 26 dB, LPF x4.4) would
     not lower the noise, would need the op-amp's input devices grown and
     the calibration's test input rescaled to 190 mV at n2 at the
     lowest-gain corner, with g2 and g3 linear to the larger swing that
-    gives at the highest-gain corner. Note that the margin at ss_cold is
-    0.02 dB and lies inside the difference between trap and gear (item
-    38); a change that costs the core headroom at ss_cold can fail the
-    row there.
+    gives at the highest-gain corner. The margin at ss_cold was 0.02 dB,
+    inside the difference between trap and gear (item 38), until item 41
+    raised it to 0.39 dB; a change that costs the core headroom at ss_cold
+    can still fail the row there.
 41. **The function row at ss_cold rested on the integration method.** The
     chain (extracted core, k = 2.2) read fs_gain_db 35.52 dB at ss_cold
     with the configuration's trap at reltol 1e-3, 35.44 with gear at 1e-3

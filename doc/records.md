@@ -78,8 +78,11 @@ power-up, then OUT at the 21 inputs -5, -4.5, ..., +5 mV, read 0 to +5 mV
 on a ramp rising at 0.5 mV/ms from -4.5 mV and 0 to -5 mV on one falling at
 0.5 mV/ms from +6.2 mV. This record was made with the bench harness as it
 was before doc/failures.md 36 (the clock through a kit inverter, kit
-buffers on the static pins), not rerun since; the chain bench reads the
-same figures with either harness within 0.001 dB. Each read is four chopping periods centred on the
+buffers on the static pins) and with the LPF's gain at k = 2.2, not rerun
+since; the chain bench reads the same figures with either harness within
+0.001 dB, and k = 2.3 (doc/failures.md 41) adds 0.39 dB to every gain in
+the LPF alone (lpf_ac: 2.303 against 2.203), a little less at the ends at
+ss_cold, where OUT's larger swing compresses. Each read is four chopping periods centred on the
 time the input passes the level plus the LPF's lag (taken on the falling
 ramp), less OUT at zero on the same ramp, and comes 8.4 ms or more after any
 change of slope, so the LPF's transient has died down; the input never goes
@@ -151,8 +154,9 @@ steps read 36.67 and 36.69 dB. Every step at every corner lies within the
 function rows' 35.5 to 40.5 dB.
 
 The chain bench, which CI runs, reads its segments on faster ramps (1.25
-mV/ms) with reads 3.2 to 9.2 ms after a change of slope. At ss_cold it
-reads 35.52 dB over -5..-4 mV (its fs_gain_db) and 37.15 dB over ±1 mV,
+mV/ms) with reads 3.2 to 9.2 ms after a change of slope. At ss_cold, with
+the same k = 2.2 as this record, it read 35.52 dB over -5..-4 mV (its
+fs_gain_db) and 37.15 dB over ±1 mV,
 where this record reads 36.88 dB (secant of the -4 and -5 mV reads) and
 36.84 dB. The LPF's settling (lag 1.85 ms there) accounts for the ±1 mV
 difference; the ends' come from a large-signal effect in the core that
@@ -160,8 +164,9 @@ depends on the ramp's rate (doc/failures.md 35).
 At tt and ff_hot the chain's gain_db agrees with this record within
 0.02 dB, and its fs_gain_db (38.28 and 38.82 dB) with this record's
 farthest from 38 dB of the same three spans (38.19 and 38.80 dB) within
-0.1 dB. So the function row's margin at ss_cold in CI (0.02 dB) is that
-of the chain's faster ramp; on this record's ramp it is about 1.4 dB.
+0.1 dB. So the function row's margin at ss_cold in CI (0.02 dB with k =
+2.2, 0.39 dB with k = 2.3) is that of the chain's faster ramp; on this
+record's ramp it was about 1.4 dB with k = 2.2.
 
 An earlier form of this bench, one ramp rising from -8.5 mV, stopped at
 ss_cold (doc/failures.md item 34). At tt it read the same steps within
