@@ -1,4 +1,4 @@
-* sacomp_tr: cf_sacomp transient, +5 mV then -5 mV on successive clocks
+* sacomp_tr: cf_sacomp transient, steps of +5 mV then -5 mV after successive resets
 
 * gear at 1e-4: trap turns the latch's regeneration into a sign that flips
 * every step (steps well past 2/lambda), and the decisions come out inverted
@@ -14,10 +14,18 @@ VSS vss 0 0
 VCK ck_src 0 pulse(0 {vdd} 2u 5n 5n 6.245u 12.5u)
 XCKB clk ck_src vdd vss sg13g2_buf_1
 
-VIP inp 0 pwl(0 {cm - vd/2} 11u {cm - vd/2} 11.01u {cm + vd/2} 23.5u {cm + vd/2} 23.51u {cm - vd/2})
-VIN inn 0 pwl(0 {cm + vd/2} 11u {cm + vd/2} 11.01u {cm - vd/2} 23.5u {cm - vd/2} 23.51u {cm + vd/2})
+VRS rs_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 8.5u 0 8.505u {vdd} 10.5u {vdd} 10.505u 0
++ 21u 0 21.005u {vdd} 23u {vdd} 23.005u 0)
+XRSB rst rs_src vdd vss sg13g2_buf_1
+VCMS scm 0 {cm}
+RCM scm vcm 1.2meg
 
-XDUT vdut vss inp inn clk out cf_sacomp
+VIP inp 0 pwl(0 {cm + vd/4} 1.5u {cm + vd/4} 1.51u {cm - vd/4} 11u {cm - vd/4} 11.01u {cm + vd/4}
++ 23.5u {cm + vd/4} 23.51u {cm - vd/4})
+VIN inn 0 pwl(0 {cm - vd/4} 1.5u {cm - vd/4} 1.51u {cm + vd/4} 11u {cm + vd/4} 11.01u {cm - vd/4}
++ 23.5u {cm - vd/4} 23.51u {cm + vd/4})
+
+XDUT vdut vss inp inn clk rst vcm out cf_sacomp
 * load: one kit gate input and wire (estimated)
 Cl_out out vss 10f
 

@@ -1,6 +1,6 @@
 * cf_clkdrv: non-overlapping modulator phases from kit cells
 
-.subckt cf_clkdrv VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB
+.subckt cf_clkdrv VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB CMPRST
 * ---- phases from CHI ----
 XiINV ib CHI VDD VSS sg13g2_inv_1 ; not CHI, for P1's NOR
 XiN1 PI1 ib PI2 VDD VSS sg13g2_nor2_2 ; P1 = NOR(not CHI, P2): rises after P2 has fallen
@@ -15,6 +15,9 @@ XqB1 PQ1B PQ1 VDD VSS sg13g2_inv_2
 XqB2 PQ2B PQ2 VDD VSS sg13g2_inv_2
 * ---- CALB ----
 XcINV CALB CAL VDD VSS sg13g2_inv_1
+* ---- comparator reset: CAL and CHQ and not CHI, the quarter period that
+* follows a decision and ends at CHQ's fall ----
+XrN CMPRST CALB qb CHI VDD VSS sg13g2_nor3_1 ; drives two small gates and an inverter
 * estimated wire loads until drawn
 Cw_ib ib VSS 2f
 Cw_qb qb VSS 2f

@@ -1,24 +1,35 @@
-* cf_sacomp: StrongARM comparator with a NOR SR latch, decides on the rising CLK edge
+* cf_sacomp: AC-coupled StrongARM comparator with a NOR SR latch, decides on the rising CLK edge
 
-.subckt cf_sacomp VDD VSS INP INN CLK OUT
+* INP, INN reach the latch's gates gp, gn through coupling capacitors; while
+* RST is high, gp and gn are tied to VCM, so the decision sees the change of
+* INP - INN since RST fell, not its DC
+
+.subckt cf_sacomp VDD VSS INP INN CLK RST VCM OUT
+
+* coupling capacitors, top plate (PLUS) on the floating gate node
+XCP gp INP cap_cmim w=18.26u l=18.26u ; 0.5 pF: 94% of a step reaches the gate
+XCN gn INN cap_cmim w=18.26u l=18.26u ; matched partner
+
+* reset: transmission gates to VCM while RST is high
+XRI rstb RST VDD VSS sg13g2_inv_1 ; complement for the PMOS halves
+XSNP gp RST VCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small: little charge to inject; long: low leakage in the hold
+XSPP gp rstb VCM VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; carries the reset at 1.14 V, where the NMOS barely opens
+XSNN gn RST VCM VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XSNP
+XSPN gn rstb VCM VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XSPP
 
 * tail switch: 2 um / 0.13 um, tens of uA peak for a ns-scale integration
 XMNT tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* input pair: WL = 2 um2 a device for 3.9 mV sigma of the pair (Pelgrom);
-* L = 0.5 um keeps short-channel Vt roll-off out of the match; 2 fingers
-* of 2 um. Vgs at CM 0.5 V still clears Vt with the tail at ~0.05 V.
-XMN1 A INP tail VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMN2 B INN tail VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* input pair on gp, gn
+XMN1 A gp tail VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; WL = 16 um2: 1.4 mV sigma of the pair (3.9 mV um)
+XMN2 B gn tail VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; matched partner
 
-* NMOS latch pair: 1 um / 0.3 um, 0.3 um2 (10 mV sigma, divided by the
-* input stage's gain), small enough to keep the latch nodes light
-XMN3 on op A VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN4 op on B VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* PMOS latch pair: 1 um / 0.3 um (5.7 mV sigma before division)
-XMP5 on op VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP6 op on VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* latch pairs: their offset reaches the input divided by the input pair's
+* gain, only about 4, so they are sized for matching too
+XMN3 on op A VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um2: 3.9 mV sigma before the pair's gain
+XMN4 op on B VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched partner
+XMP5 on op VDD VDD sg13_lv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.2 um2: 2.8 mV sigma before the gain
+XMP6 op on VDD VDD sg13_lv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched partner
 
 * precharge switches on on, op, A, B (CLK low): minimum-length 0.5 um,
 * a few ns to precharge tens of fF; A and B reset so no decision leaves a
@@ -52,4 +63,7 @@ Cw_opb opb VSS 2f
 Cw_q q VSS 2f
 Cw_qb qb VSS 2f
 Cw_CLK CLK VSS 10f
+Cw_gp gp VSS 2f
+Cw_gn gn VSS 2f
+Cw_rstb rstb VSS 2f
 .ends cf_sacomp
