@@ -52,9 +52,6 @@ echo "gpk = $&gpk"
 echo "fol = $&fol"
 }
 set lowpass {
-op
-let cmp_dc = v(xtop.fp) - v(xtop.fn)
-echo "cmp_dc = $&cmp_dc"
 ac dec 100 1 2k
 let hl = (v(out) - v(voref))/(v(xtop.dp) - v(xtop.dn))
 let ml = mag(hl)
@@ -72,11 +69,18 @@ foreach code {0 63 32} {
     set names {f0 q gpk fol}
     if {$code == 32} {
         append control $lowpass
-        lappend names lpf_gain lpf_f0 lpf_q cmp_dc
+        lappend names lpf_gain lpf_f0 lpf_q
     }
     append control ".endc"
     dict set ac $code [ac_run $dir ac$code [static_circuit "model parameters" $code] $control $names]
 }
+
+# the comparator's residue at the decision after its reset, the model's
+# offset: the cmp_residue deck's circuit (cf_sacomp alone, +-40 mV of DC on
+# its inputs, the step that flips the decision found by bisection)
+set cmpdeck "* model: comparator residue\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $stdcells\n"
+append cmpdeck [expand [file join $root benches cmp_residue.sp] $root]
+set residue_mv [dict get [run_deck $dir cmp_residue $cmpdeck {residue_mv}] residue_mv]
 
 # parameter file of the model
 set at32 [dict get $ac 32]
@@ -93,7 +97,7 @@ puts $f "lpf_gain [dict get $at32 lpf_gain]"
 puts $f "lpf_f0_hz [dict get $at32 lpf_f0]"
 puts $f "lpf_q [dict get $at32 lpf_q]"
 puts $f "vtest_v $vtest"
-puts $f "cmp_offset_v [dict get $at32 cmp_dc]"
+puts $f "cmp_offset_v [expr {$residue_mv * 1e-3}]"
 puts $f "en_raw_nv 0"
 puts $f "temp_c $env(SIGNOFF_TEMP)"
 close $f
@@ -154,6 +158,7 @@ puts "gpk_c32 = [dict get $at32 gpk]"
 puts "fol_gain = [dict get $at32 fol]"
 puts "lpf_gain = [dict get $at32 lpf_gain]"
 puts "vtest_mv = [expr {$vtest * 1e3}]"
+puts "cmp_residue_mv = $residue_mv"
 puts "settle_pct = $drift"
 puts "model_gain_db = $db_m"
 puts "transistor_gain_db = $db_t"

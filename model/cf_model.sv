@@ -7,10 +7,11 @@
 //
 // Where it is an estimate: white input noise only (no 1/f, no comparator
 // noise); no switching spikes, charge injection or clock coupling; no offset
-// but the comparator's; CMFBs, followers and LPF settle at once and are linear
-// at any swing; g2, g3, g4 exactly proportional to the DAC current; the
-// demodulator also runs during calibration (the chip opens it, and OUT is not
-// read until it has settled afterwards).
+// but the comparator's residue (its reset cancels the followers' DC); CMFBs,
+// followers and LPF settle at once and are linear at any swing; g2, g3, g4
+// exactly proportional to the DAC current; the demodulator also runs during
+// calibration (the chip opens it, and OUT is not read until it has settled
+// afterwards).
 
 package cf_model_pkg;
 
@@ -385,9 +386,15 @@ module cf_model (
         n2_count++;
     endtask
 
-    // comparator on the followers' differential output, held by its SR latch
+    // comparator on the followers' differential output, AC-coupled: its
+    // reset, while calibrating, ends at chop_q's falling edge and holds the
+    // followers' output then; the decision at cmp_clk's rising edge sees the
+    // change since, plus the residue, and its SR latch holds it
+    real n2_held = 0.0;
+    always @(negedge chop_q)
+        if (cal_en === 1'b1) n2_held = n2;
     always @(posedge cmp_clk)
-        cmp <= (fol_gain * n2 + cmp_offset) > 0.0;
+        cmp <= (fol_gain * (n2 - n2_held) + cmp_offset) > 0.0;
 
     // ---- set-up and time loop ----
 

@@ -16,7 +16,7 @@ in seconds, and carries the logic bench.
 | followers | fol_gain·n2 |
 | demodulator | ±fol_gain·n2 on chop_q (in phase with n2 at lock: non-inverting) |
 | LPF (OUT) | lpf_gain·ωl²/(s² + (ωl/Ql)·s + ωl²), against the output reference |
-| comparator | at cmp_clk's rising edge, cmp = (fol_gain·n2 + cmp_offset_v) > 0, held until the next decision |
+| comparator | AC-coupled: while cal_en, n2 is held at chop_q's falling edge (the end of the comparator's reset); at cmp_clk's rising edge, 25 us later, cmp = (fol_gain·(n2 − n2_held) + cmp_offset_v) > 0, held until the next decision |
 
 Both second-order sections are state-space pairs (value, rate/ω) stepped
 every 50 ns by their exact zero-order-hold matrices (e^(A·dt) by series).
@@ -26,8 +26,10 @@ per million. At lock the chopped gain is (8/π²)·gpk·fol_gain·lpf_gain (the
 paper's section IV-A); a tuning error ε lowers it through both |H| and the
 demodulator's phase, about (2Qε)² for small ε.
 
-With f0 below 20 kHz the sample at chop_q's rising edge is negative, so
-cmp = 0 means "f0 low", as `cf_cal` expects (F0_LOW_LEVEL = 0).
+With f0 below 20 kHz the sample at chop_q's rising edge is negative and
+the one held half a period earlier, at chop_q's falling edge, positive, so
+their difference is twice the first and cmp = 0 means "f0 low", as `cf_cal`
+expects (F0_LOW_LEVEL = 0); a DC at the followers drops out of it.
 
 ## Parameter file
 
@@ -44,7 +46,7 @@ extra field stops the run with `$fatal` (exit 1).
 | lpf_gain | LPF DC gain, OUT against the output reference per follower output |
 | lpf_f0_hz, lpf_q | LPF corner and Q |
 | vtest_v | calibration test input (differential, V) |
-| cmp_offset_v | comparator input offset (V) |
+| cmp_offset_v | comparator's residue at the decision, referred to its inputs (V): cmp = 1 when the change since the reset plus it is positive |
 | en_raw_nv | input-referred white noise of the unchopped amplifier at 20 kHz (nV/√Hz), 0 for none |
 | temp_c | temperature of the block simulations (reported only) |
 
@@ -117,7 +119,7 @@ vote case fails and `errors = 1`.
 
 - White input noise only: no 1/f, no comparator noise.
 - No switching spikes, charge injection or clock coupling, hence no residual
-  offset; the only offset is the comparator's.
+  offset; the only offset is the comparator's residue.
 - CMFBs, followers and the LPF are linear at any swing and settle at once.
 - g2, g3 and g4 follow the DAC current exactly; the tuning law is fitted to three codes, so a DAC whose steps are not uniform is not seen between them.
 - The demodulator runs during calibration too (the chip opens it); OUT is
@@ -129,9 +131,10 @@ vote case fails and `errors = 1`.
 parameter file at each corner from transistor runs: AC of the whole front
 end with the modulators held at codes 0, 32 and 63 (f0 where n2 lags the
 thermocouple by 90 degrees, Q from the -3 dB points, peak gain, the
-followers' gain, and at code 32 the LPF's DC gain, corner and Q and the DC
-between the comparator's inputs), and the test input from cf_refdiv with CAL
-high. The model then calibrates itself with cf_cal and gives its chopped
+followers' gain, and at code 32 the LPF's DC gain, corner and Q), the
+comparator's residue from the cmp_residue deck's circuit (cf_sacomp alone,
+the step that flips its decision after a reset, at +-40 mV of DC), and the
+test input from cf_refdiv with CAL high. The model then calibrates itself with cf_cal and gives its chopped
 gain at +-2 mV. The transistors get the same code loaded and +2 mV from
 power-up; their chopped gain is the demodulator's output averaged over 10
 periods (0.8 to 1.3 ms) times the LPF's DC gain. It prints model.gain_err_db,
