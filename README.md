@@ -56,12 +56,12 @@ ngspice's d_cosim.
 | cf_selamp | cells/cf_selamp.spice, layout/cf_selamp.py | VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE | resonator: PMOS input quad folded into regulated cascodes; g2, g3 V-to-I converters into gain cells tuned by ITUNE, g4 = g/10; CMFB1 on n1, CMFB2 on n2; 24 pF floating on each; PMOS followers; drawn |
 | cf_chopout | cells/cf_chopout.spice, layout/cf_chopout.py | VDD VSS INP INN P1 P1B P2 P2B OUTP OUTN | demodulator on CHQ phases, transmission gates (W = 3 um); drawn |
 | cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/12 x (74 + code), sunk from ITUNE; each bit one device of 2^k unit fingers |
-| cf_sacomp | cells/cf_sacomp.spice | VDD VSS INP INN CLK OUT | StrongARM latch, two kit inverters, NOR SR latch |
+| cf_sacomp | cells/cf_sacomp.spice | VDD VSS INP INN CLK RST VCM OUT | StrongARM latch on 0.5 pF coupling capacitors whose gate side is tied to VCM while RST is high, so it decides on the change of INP - INN since RST fell; two kit inverters, NOR SR latch |
 | cf_opamp | cells/cf_opamp.spice | VDD VSS INP INN OUT IB | two-stage Miller op-amp, NMOS input pair of 7000 um^2 a device |
 | cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.3 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |
 | cf_refdiv | cells/cf_refdiv.spice | VSS VREF CAL TP TN VCMI VCM1 VCM2 VOREF | rppd strings: VCM1 0.50 V, VCM2 0.45 V, VCMI 0.30 V, VOREF 0.55 V (low-impedance string), test input 3.96 mV (open when CAL = 0) |
 | cf_bias | cells/cf_bias.spice | VDD VSS IBIAS IB_SEL IB_OPA IREF | cascoded mirrors of the PTAT input current |
-| cf_clkdrv | cells/cf_clkdrv.spice | VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB | non-overlapping phases from kit cells at transistor level; PQ phases held low during calibration |
+| cf_clkdrv | cells/cf_clkdrv.spice | VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB CMPRST | non-overlapping phases from kit cells at transistor level; PQ phases held low during calibration; CMPRST = CAL and CHQ and not CHI, the comparator's reset |
 | cf_cal | rtl/cf_cal.sv, rtl/cf_cal_cosim.sv | clk rst_n cmp code_load code_in[5:0] -> chop_i chop_q cal_en cmp_clk code[5:0] cal_done cal_fail | I and Q clocks from the 80 kHz clock, successive approximation (4 decisions a bit), code load, cal_fail on codes 0 and 63 |
 
 ## Results

@@ -79,15 +79,54 @@ ron_low_kohm, ron_high_kohm: the same at 0.43 V and 0.88 V.
 clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
 
 CHI, CHQ: 20 kHz squares in quadrature (5 ns edges) through kit buffers,
-CAL high from 2 us to 30 us, then low; 30 fF on every output (a few small
-transmission gates).
+CHI high 5 to 30 us, CHQ 17.5 to 42.5 us, again 50 us later; CAL high from
+2 us to 45 us, then low; 30 fF on every output (a few small transmission
+gates).
 Prints: dead_i_r_ns / dead_i_f_ns (PI2 falls to PI1 rises at CHI's rise;
 PI1 falls to PI2 rises at CHI's fall, 50% points), the same for Q,
 skew_i_ps (PI1 rise to PI1B fall), t_r_ns, t_f_ns (PI1 10-90%),
 calb_ok (CALB low while CAL high), pq_hold_ok (PQ1 and PQ2 both low while
 CAL is high: the demodulator open during calibration), q_pc (supply charge
-a 50 us period, pC). The Q dead times are read at CHQ's edges after CAL
-has fallen (second edges of each phase).
+a 50 us period, pC), rst_ok (CMPRST, the comparator's reset, high from
+CHI's fall at 30 us to CHQ's fall at 42.5 us, the one window with CAL and
+CHQ high and CHI low, and low before it and through the rest of the run,
+after CAL has fallen too), rst_on_ns (CHI's fall to CMPRST's rise) and
+rst_off_ns (CHQ's fall to CMPRST's fall), 50% points. The Q dead times are
+read at the first CHQ edges after 50 us, once CAL has fallen.
+
+## `benches/cmp_residue.sp`
+
+cmp_residue: cf_sacomp's residue at the decision after its reset, at +-40 mV of input DC
+
+cf_sacomp alone, driven as in the chip. INP and INN come from sources
+through 64 kOhm, the followers' output resistance (an AC current into
+cf_selamp's OUTP at code 32: 64 kOhm at tt, 68 at ss_cold, 61 at ff_hot,
+extracted core), with 10 fF of wire on each; VCM from the common mode
+(0.68 V) through 1.2 MOhm, the followers' two 2.4 MOhm resistors to VOCM.
+CLK and RST come from pulse sources (5 ns edges) through sg13g2_buf_1, on
+the chip's timing: CLK high from 1 to 13.5 us (the previous decision),
+RST high from 13.5 to 26 us (the quarter period before CHQ falls), CLK
+high again at 51 us (the decision read, 25 us after the release); RST is
+also high to 0.5 us, so that gp and gn start where a reset leaves them.
+The inputs carry a DC difference (+40 mV, then -40 mV: 3 sigma of what the
+followers showed over the samples) from the start; at 38.5 us, between the
+release and the decision, the difference steps by a trial value. In the
+.control section a bisection on the step (alterparam, reset and a 56 us
+transient each, which keeps one mismatch sample), over -25 to +25 mV in
+10 halvings (0.05 mV), finds the step at which OUT flips; the bracket's
+ends are checked first (the deck quits with an error if they do not
+bracket the decision). The residue is minus that step: the decision is
+OUT = 1 when the step plus the residue is positive, the model's
+cmp_offset_v. Gear at reltol 1e-4, as in sacomp_tr (a 100 ns step cap
+gives the same residues as 20 ns over the 8 samples at tt). About 13 s of
+CPU a run.
+Prints: residue_pos_mv and residue_neg_mv (at +40 and -40 mV of DC),
+residue_mv (the one farther from zero, signed; the row cmp_residue judges
+its 3 sigma over 8 samples), and for each DC vcm_kick_pos_mv /
+vcm_kick_neg_mv (how far the reset pulls VCM from the common mode, from
+20 ns after RST's rise: the decision's common-mode kickback on gp and gn
+shared with VCM) and vcm_rel_pos_mv / vcm_rel_neg_mv (VCM's distance from
+the common mode just before the release).
 
 ## `benches/gm_dc.sp`
 
@@ -136,20 +175,24 @@ in unity-gain feedback (the LPF loop has feedback factor < 1: less demanding).
 
 ## `benches/sacomp_tr.sp`
 
-sacomp_tr: cf_sacomp transient, +5 mV then -5 mV on successive clocks
+sacomp_tr: cf_sacomp transient, steps of +5 mV then -5 mV after successive resets
 
-Input CM {cm} = 0.65 V (the followers' output CM); CLK 80 kHz-like
-(12.5 us period, 5 ns edges) from a bench source through a kit buffer.
-CLK rises at about 2 us (input -5 mV: sets OUT = 0 whatever the SR latch
-held at t = 0), 14.5 us (+5 mV) and 27 us (-5 mV); the input steps at
-11 us and 23.5 us, while CLK is low. The comparator has its own supply so
-its charge is read alone. The deck runs gear at reltol 1e-4 and a 2 ns
-step whatever the configuration sets, because trap inverts the latch's
-regeneration (doc/failures.md 39).
+Input CM {cm} = 0.65 V (the followers' output CM), VCM from it through
+1.2 MOhm; CLK 80 kHz-like (12.5 us period, 5 ns edges) and RST from bench
+sources through kit buffers. The comparator sees the change of its input
+since RST fell: RST is high to 1 us, 8.5 to 10.5 us and 21 to 23 us, each
+time after CLK has fallen, and the differential input steps by -5 mV at
+1.5 us, +5 mV at 11 us and -5 mV at 23.5 us (between +2.5 and -2.5 mV).
+CLK rises at about 2 us (-5 mV: sets OUT = 0 whatever the SR latch held
+at t = 0), 14.5 us (+5 mV) and 27 us (-5 mV). The comparator has its own
+supply so its charge is read alone, the reset's inverter and gates with
+it. The deck runs gear at reltol 1e-4 and a 2 ns step whatever the
+configuration sets, because trap inverts the latch's regeneration
+(doc/failures.md 39).
 Prints: ok (1 when the +5 mV and the -5 mV decisions after it are right,
 and the first sets OUT = 0), t_dec_ns (worst of the two: CLK rise at 50%
 to OUT past 90% / 10% of VDD), q_pc (supply charge per decision, in pC:
-the mean of two whole clock periods, both edges), i_off_na (supply current
+the mean of two whole clock periods, both edges and a reset each), i_off_na (supply current
 late in the precharge phase, CLK low, in nA); then the same decisions at
 CM 0.5 V and 0.8 V: ok_cm050, ok_cm080, t_dec_ns_cm050, t_dec_ns_cm080.
 
@@ -275,8 +318,9 @@ AC runs of the whole front end with the modulators held (from power-up, as
 powerup.tcl does) at codes 0, 63 and 32 give f0 (n2 90 degrees behind the
 thermocouple, phase taken against 200 Hz), Q (from the -3 dB points), the
 peak gain to n2 and the followers' gain; at code 32 also the LPF's DC gain,
-corner and Q, and the DC between the comparator's inputs. An .op of
-cf_refdiv with CAL high gives the test input. These go into params.txt in
+corner and Q. The cmp_residue deck's circuit (cf_sacomp alone) gives the
+comparator's residue, the model's cmp_offset_v (also printed, as
+cmp_residue_mv). An .op of cf_refdiv with CAL high gives the test input. These go into params.txt in
 the run folder; `build/model/cf_system.vvp` (the model with cf_cal) then
 calibrates and prints its gain at +-2 mV. A transient of the transistors
 from power-up with that code loaded and +2 mV on the thermocouple averages

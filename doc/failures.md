@@ -75,6 +75,58 @@ extracted layout.
 13. **The Icarus reset test gave X** with `logic rst_n = 0` at declaration (no
     negedge, so the asynchronous reset never fired). Under d_cosim the inputs
     arrive as an x-to-0 edge. Matters for the reset test to come.
+42. **The comparator saw n2's DC.** cf_sacomp's gates sat on the
+    followers' outputs fp, fn, so the DC between them (A0 times the input
+    quad's offset, with g3's and the followers') acted as latch offset:
+    -17.8 to 22.1 mV over the 8 samples at tt (offset bench's cmp_dc_mv,
+    extracted core), 3 sigma about 42 mV against 37 mV per 1% of f0 at the
+    test swing, so a 3-sigma die would lock about 1% off. *Cause:* each
+    decision read one sample of fp - fn, the 20 kHz signal and the DC
+    together. *Fix:* the comparator is AC-coupled and reset. 0.5 pF of
+    cap_cmim couples fp, fn to the latch's gates gp, gn, and two small
+    transmission gates tie gp, gn to VOCM while CMPRST = CAL and CHQ and
+    not CHI is high (one kit NOR3 in cf_clkdrv): the quarter period after
+    a decision, released at CHQ's fall. The decision at CHQ's next rise,
+    25 us later, sees s(rise) - s(fall): the DC cancels, the 20 kHz sample
+    doubles with the same sign (cf_cal keeps F0_LOW_LEVEL = 0), and after
+    calibration nothing toggles. Sampling fp - fn on capacitors at both
+    CHQ edges and comparing the samples doubles the signal too, but needs
+    two capacitors a side, a switch on each for each edge and a way to
+    subtract the samples before the latch; here the coupling capacitor
+    holds the sample taken at the release, the latch takes the other, and
+    two switches do it, both opening with their gate side at VCM, so their
+    charge injection is common-mode to first order. What remains is the
+    latch's own offset: the input pair went from 2 to 16 um2 a device and
+    the latch pairs from 0.3 to 2 um2 (NMOS) and 1.2 um2 (PMOS), because
+    the NMOS latch pair's offset, divided only by the input pair's gain of
+    about 4, was as large as the pair's own (cmp_residue with mismatch on
+    one group of devices at a time, tt: sigma 2.0 mV from the 8 um2 input
+    pair, 2.3 from the 0.3 um2 NMOS latch pair, 0.8 from the PMOS pair,
+    0.35 or less from the reset gates and the precharge switches, 0.5 from
+    the kit cells). The coupling capacitors pass 94% of a step to the
+    gates; 1 pF moved the residues by 2% only. sacomp_tr decides right at
+    the three corners in 1.43 to 1.81 ns (0.68 ns at tt before) with 0.28
+    pC a decision and its reset at tt (0.10 pC before). *Figures* (cmp_residue, 8 samples, schematic),
+    residue per sample in mV, the same within 0.05 mV at +40 and -40 mV
+    of DC:
+
+    | corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | mean | sigma | mean +- 3 sigma |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | tt | -2.03 | 4.27 | -1.15 | -0.02 | 1.68 | -1.54 | -0.42 | 0.02 | 0.10 | 2.03 | -6.00 .. 6.21 |
+    | ss_cold | -2.03 | 3.15 | -1.59 | -0.42 | 1.49 | -2.03 | -0.51 | 0.22 | -0.21 | 1.81 | -5.65 .. 5.22 |
+    | ff_hot | -1.64 | 5.74 | -0.07 | 0.81 | 2.32 | -0.95 | -0.07 | -0.32 | 0.73 | 2.34 | -6.30 .. 7.75 |
+
+    Against the doubled sample, 74 mV per 1% of f0 at the test swing, 7.75
+    mV is about 0.1% of lock. With a half-sine of 0.2 V differential
+    between the release and the decision (the test swing, as at lock) in a
+    copy of the deck, the reset gates' leakage moved the nominal residue
+    by +0.05 mV at tt and ss_cold and +0.49 mV at ff_hot. The reset pulls
+    VOCM by 6.3 mV at tt (3.5 at ss_cold, 18.6 at ff_hot: the decision's
+    common-mode kickback on gp, gn), and it is back within 0.07 mV at the
+    release. The chain (`signoff sim signoff/chopfront.toml chain --corner
+    tt --samples 0`, extracted core) calibrates as before: code 32, no
+    cal_fail, 5.59 ms, lock 0.26% (f0 19.949 kHz), gain 38.49 dB,
+    fs_gain_db 38.65 dB, 36.44 uW (765 s of analysis).
 
 ## Benches and tools (ngspice, d_cosim, signoff)
 
