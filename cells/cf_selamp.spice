@@ -7,8 +7,11 @@ XPB   IB IB VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8
 XPT   ITUNE ITUNE VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; ITUNE diode, 10 fingers x 0.105 uA
 XPBN  nbd IB VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA into the NMOS IB diode
 XNBD  nbd nbd VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NMOS IB-domain diode, 1 unit w=4 l=8 at 0.25 uA (noise 1.07x 2qI, vdsat 0.12 V)
-XPTN  ntd ITUNE VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 0.21 uA into the NMOS ITUNE diode
-XNTD  ntd ntd VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; NMOS ITUNE-domain diode, 0.105 uA a finger
+XPTN1 ptn ITUNE VDD VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 0.21 uA into the NMOS ITUNE diode: two stacked groups of 4 units, 8 units' area at 2 units' W/L
+XPTN2 ntd ITUNE ptn VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XNTD1 ntd ntd ntd1 VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; NMOS ITUNE-domain diode at 2 units' W/L: three stacked groups of 6 units (its mismatch moves every code)
+XNTD2 ntd1 ntd ntd2 VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XNTD3 ntd2 ntd VSS VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XPVN  vnc IB VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA for the NMOS cascode bias
 XNVN  vnc vnc VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low W/L diode: VNC ~0.35 V puts f1/f2 near 0.18 V
 XNVP  vpc nbd VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.13 uA for the PMOS cascode bias
