@@ -1,23 +1,23 @@
-* cf_idac: 6-bit binary current DAC, IOUT = IREF/12*(74+code) (typed out by tools/gen_idac.tcl, junctions by tools/junctions.tcl)
+* cf_idac: 6-bit binary current DAC, IOUT = IREF/15*(103+code) (typed out by tools/gen_idac.tcl, junctions by tools/junctions.tcl)
 
 .subckt cf_idac VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT
 XCB IREF IREF vg VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode-connected cascode on the unit diodes: sets cs = vg via XCO
 XCO IOUT IREF cs VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; output cascode, 9x XCB's width for ~9x its current at mid code
-XR vg vg VSS VSS sg13_lv_nmos w=12u l=10u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u ; diode: 12 unit fingers
+XR vg vg VSS VSS sg13_lv_nmos w=30u l=20u ng=15 as=6p ad=6p ps=38u pd=38u ; diode: 15 unit fingers
 XSK cs VDD dk VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; always-on switch of the K0 group
-XK dk vg VSS VSS sg13_lv_nmos w=74u l=10u ng=74 as=14.36p ad=14.06p ps=104.7u pd=102.1u ; K0 group: 74 unit fingers, always on
+XK dk vg VSS VSS sg13_lv_nmos w=206u l=20u ng=103 as=39.44p ad=39.44p ps=247.4u pd=247.4u ; K0 group: 103 unit fingers, always on
 XS5 cs D5 db5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 5 switch (drop << 10 mV at 32 units)
-XB5 db5 vg VSS VSS sg13_lv_nmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u ; bit 5: 32 unit fingers
+XB5 db5 vg VSS VSS sg13_lv_nmos w=64u l=20u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; bit 5: 32 unit fingers
 XS4 cs D4 db4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 4 switch (drop << 10 mV at 16 units)
-XB4 db4 vg VSS VSS sg13_lv_nmos w=16u l=10u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; bit 4: 16 unit fingers
+XB4 db4 vg VSS VSS sg13_lv_nmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; bit 4: 16 unit fingers
 XS3 cs D3 db3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bit 3 switch (drop << 10 mV at 8 units)
-XB3 db3 vg VSS VSS sg13_lv_nmos w=8u l=10u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; bit 3: 8 unit fingers
+XB3 db3 vg VSS VSS sg13_lv_nmos w=16u l=20u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; bit 3: 8 unit fingers
 XS2 cs D2 db2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bit 2 switch (drop << 10 mV at 4 units)
-XB2 db2 vg VSS VSS sg13_lv_nmos w=4u l=10u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; bit 2: 4 unit fingers
+XB2 db2 vg VSS VSS sg13_lv_nmos w=8u l=20u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; bit 2: 4 unit fingers
 XS1 cs D1 db1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bit 1 switch (drop << 10 mV at 2 units)
-XB1 db1 vg VSS VSS sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; bit 1: 2 unit fingers
+XB1 db1 vg VSS VSS sg13_lv_nmos w=4u l=20u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; bit 1: 2 unit fingers
 XS0 cs D0 db0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; bit 0 switch (drop << 10 mV at 1 units)
-XB0 db0 vg VSS VSS sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bit 0: 1 unit finger
+XB0 db0 vg VSS VSS sg13_lv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 0: 1 unit finger
 Cw_vg vg VSS 2f ; estimated wire load until drawn
 Cw_cs cs VSS 2f ; estimated wire load until drawn
 Cw_dk dk VSS 2f ; estimated wire load until drawn

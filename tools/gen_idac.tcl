@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
 # gen_idac: type out cells/cf_idac.spice (then tools/junctions.tcl fills in the junctions)
 
-# Each group is one device with one 1 um finger a unit (ng = units, no m=).
+# Each group is one device with one finger a unit (ng = units, no m=).
 # The kit's mismatch scales with the whole device's W*L, so a group draws as
-# its parallel units would, and the netlist keeps 17 devices instead of 158.
-set offset_units 74
-set diode_units 12
-set unit_w 1
-set unit_l 10
+# its parallel units would, and the netlist keeps 17 devices instead of 214.
+# Units of 40 um2 hold the step at the major carry within about 40% of an
+# LSB at 3 sigma; K0 and the diode's units set the span that the corners and
+# 3 sigma of mismatch need (doc/failures.md).
+set offset_units 103
+set diode_units 15
+set unit_w 2
+set unit_l 20
 
 proc group {n} {
     global unit_w unit_l
