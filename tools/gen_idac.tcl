@@ -3,7 +3,7 @@
 
 # Each group is one device with one finger a unit (ng = units, no m=).
 # The kit's mismatch scales with the whole device's W*L, so a group draws as
-# its parallel units would, and the netlist keeps 17 devices instead of 214.
+# its parallel units would, and the netlist keeps 17 devices instead of 190.
 # Units of 40 um2 hold the step at the major carry within about 40% of an
 # LSB at 3 sigma; K0 and the diode's units set the span that the corners and
 # 3 sigma of mismatch need (doc/failures.md).
