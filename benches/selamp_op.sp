@@ -36,53 +36,55 @@ Con outn 0 50f
 .save v(vcm1) v(vcm2) i(vdds) v(inp)
 .save v(inn) @n.xdut.xpb.nsg13_lv_pmos[vds] @n.xdut.xpb.nsg13_lv_pmos[vdss] @n.xdut.xpt.nsg13_lv_pmos[vds]
 .save @n.xdut.xpt.nsg13_lv_pmos[vdss] @n.xdut.xpbn.nsg13_lv_pmos[vds] @n.xdut.xpbn.nsg13_lv_pmos[vdss] @n.xdut.xnbd.nsg13_lv_nmos[vds]
-.save @n.xdut.xnbd.nsg13_lv_nmos[vdss] @n.xdut.xptn.nsg13_lv_pmos[vds] @n.xdut.xptn.nsg13_lv_pmos[vdss] @n.xdut.xntd.nsg13_lv_nmos[vds]
-.save @n.xdut.xntd.nsg13_lv_nmos[vdss] @n.xdut.xpvn.nsg13_lv_pmos[vds] @n.xdut.xpvn.nsg13_lv_pmos[vdss] @n.xdut.xnvn.nsg13_lv_nmos[vds]
-.save @n.xdut.xnvn.nsg13_lv_nmos[vdss] @n.xdut.xnvp.nsg13_lv_nmos[vds] @n.xdut.xnvp.nsg13_lv_nmos[vdss] @n.xdut.xnvq.nsg13_lv_nmos[vds]
-.save @n.xdut.xnvq.nsg13_lv_nmos[vdss] @n.xdut.xnvqc.nsg13_lv_nmos[vds] @n.xdut.xnvqc.nsg13_lv_nmos[vdss] @n.xdut.xpvq.nsg13_lv_pmos[vds]
-.save @n.xdut.xpvq.nsg13_lv_pmos[vdss] @n.xdut.xpvp.nsg13_lv_pmos[vds] @n.xdut.xpvp.nsg13_lv_pmos[vdss] @n.xdut.xpti.nsg13_lv_pmos[vds]
-.save @n.xdut.xpti.nsg13_lv_pmos[vdss] @n.xdut.xi1.nsg13_lv_pmos[vds] @n.xdut.xi1.nsg13_lv_pmos[vdss] @n.xdut.xi2.nsg13_lv_pmos[vds]
-.save @n.xdut.xi2.nsg13_lv_pmos[vdss] @n.xdut.xi3.nsg13_lv_pmos[vds] @n.xdut.xi3.nsg13_lv_pmos[vdss] @n.xdut.xi4.nsg13_lv_pmos[vds]
-.save @n.xdut.xi4.nsg13_lv_pmos[vdss] @n.xdut.xpm1p.nsg13_lv_pmos[vds] @n.xdut.xpm1p.nsg13_lv_pmos[vdss] @n.xdut.xpt1p.nsg13_lv_pmos[vds]
-.save @n.xdut.xpt1p.nsg13_lv_pmos[vdss] @n.xdut.xpc1p.nsg13_lv_pmos[vds] @n.xdut.xpc1p.nsg13_lv_pmos[vdss] @n.xdut.xnc1p.nsg13_lv_nmos[vds]
-.save @n.xdut.xnc1p.nsg13_lv_nmos[vdss] @n.xdut.xbb1p.nsg13_lv_nmos[vds] @n.xdut.xbb1p.nsg13_lv_nmos[vdss] @n.xdut.xbs1p.nsg13_lv_pmos[vds]
-.save @n.xdut.xbs1p.nsg13_lv_pmos[vdss] @n.xdut.xnb1p.nsg13_lv_nmos[vds] @n.xdut.xnb1p.nsg13_lv_nmos[vdss] @n.xdut.xpm1n.nsg13_lv_pmos[vds]
-.save @n.xdut.xpm1n.nsg13_lv_pmos[vdss] @n.xdut.xpt1n.nsg13_lv_pmos[vds] @n.xdut.xpt1n.nsg13_lv_pmos[vdss] @n.xdut.xpc1n.nsg13_lv_pmos[vds]
-.save @n.xdut.xpc1n.nsg13_lv_pmos[vdss] @n.xdut.xnc1n.nsg13_lv_nmos[vds] @n.xdut.xnc1n.nsg13_lv_nmos[vdss] @n.xdut.xbb1n.nsg13_lv_nmos[vds]
-.save @n.xdut.xbb1n.nsg13_lv_nmos[vdss] @n.xdut.xbs1n.nsg13_lv_pmos[vds] @n.xdut.xbs1n.nsg13_lv_pmos[vdss] @n.xdut.xnb1n.nsg13_lv_nmos[vds]
-.save @n.xdut.xnb1n.nsg13_lv_nmos[vdss] @n.xdut.xpm2p.nsg13_lv_pmos[vds] @n.xdut.xpm2p.nsg13_lv_pmos[vdss] @n.xdut.xpt2p.nsg13_lv_pmos[vds]
-.save @n.xdut.xpt2p.nsg13_lv_pmos[vdss] @n.xdut.xpc2p.nsg13_lv_pmos[vds] @n.xdut.xpc2p.nsg13_lv_pmos[vdss] @n.xdut.xnc2p.nsg13_lv_nmos[vds]
-.save @n.xdut.xnc2p.nsg13_lv_nmos[vdss] @n.xdut.xbb2p.nsg13_lv_nmos[vds] @n.xdut.xbb2p.nsg13_lv_nmos[vdss] @n.xdut.xbs2p.nsg13_lv_pmos[vds]
-.save @n.xdut.xbs2p.nsg13_lv_pmos[vdss] @n.xdut.xnb2p.nsg13_lv_nmos[vds] @n.xdut.xnb2p.nsg13_lv_nmos[vdss] @n.xdut.xpm2n.nsg13_lv_pmos[vds]
-.save @n.xdut.xpm2n.nsg13_lv_pmos[vdss] @n.xdut.xpt2n.nsg13_lv_pmos[vds] @n.xdut.xpt2n.nsg13_lv_pmos[vdss] @n.xdut.xpc2n.nsg13_lv_pmos[vds]
-.save @n.xdut.xpc2n.nsg13_lv_pmos[vdss] @n.xdut.xnc2n.nsg13_lv_nmos[vds] @n.xdut.xnc2n.nsg13_lv_nmos[vdss] @n.xdut.xbb2n.nsg13_lv_nmos[vds]
-.save @n.xdut.xbb2n.nsg13_lv_nmos[vdss] @n.xdut.xbs2n.nsg13_lv_pmos[vds] @n.xdut.xbs2n.nsg13_lv_pmos[vdss] @n.xdut.xnb2n.nsg13_lv_nmos[vds]
-.save @n.xdut.xnb2n.nsg13_lv_nmos[vdss] @n.xdut.xp2ta.nsg13_lv_pmos[vds] @n.xdut.xp2ta.nsg13_lv_pmos[vdss] @n.xdut.xp2tb.nsg13_lv_pmos[vds]
-.save @n.xdut.xp2tb.nsg13_lv_pmos[vdss] @n.xdut.xp2a.nsg13_lv_pmos[vds] @n.xdut.xp2a.nsg13_lv_pmos[vdss] @n.xdut.xp2b.nsg13_lv_pmos[vds]
-.save @n.xdut.xp2b.nsg13_lv_pmos[vdss] @n.xdut.xd2a.nsg13_lv_nmos[vds] @n.xdut.xd2a.nsg13_lv_nmos[vdss] @n.xdut.xd2b.nsg13_lv_nmos[vds]
-.save @n.xdut.xd2b.nsg13_lv_nmos[vdss] @n.xdut.xds2.nsg13_lv_nmos[vds] @n.xdut.xds2.nsg13_lv_nmos[vdss] @n.xdut.xq2a.nsg13_lv_nmos[vds]
-.save @n.xdut.xq2a.nsg13_lv_nmos[vdss] @n.xdut.xq2b.nsg13_lv_nmos[vds] @n.xdut.xq2b.nsg13_lv_nmos[vdss] @n.xdut.xt2.nsg13_lv_nmos[vds]
-.save @n.xdut.xt2.nsg13_lv_nmos[vdss] @n.xdut.xp3ta.nsg13_lv_pmos[vds] @n.xdut.xp3ta.nsg13_lv_pmos[vdss] @n.xdut.xp3tb.nsg13_lv_pmos[vds]
-.save @n.xdut.xp3tb.nsg13_lv_pmos[vdss] @n.xdut.xp3a.nsg13_lv_pmos[vds] @n.xdut.xp3a.nsg13_lv_pmos[vdss] @n.xdut.xp3b.nsg13_lv_pmos[vds]
-.save @n.xdut.xp3b.nsg13_lv_pmos[vdss] @n.xdut.xd3a.nsg13_lv_nmos[vds] @n.xdut.xd3a.nsg13_lv_nmos[vdss] @n.xdut.xd3b.nsg13_lv_nmos[vds]
-.save @n.xdut.xd3b.nsg13_lv_nmos[vdss] @n.xdut.xds3.nsg13_lv_nmos[vds] @n.xdut.xds3.nsg13_lv_nmos[vdss] @n.xdut.xq3a.nsg13_lv_nmos[vds]
-.save @n.xdut.xq3a.nsg13_lv_nmos[vdss] @n.xdut.xq3b.nsg13_lv_nmos[vds] @n.xdut.xq3b.nsg13_lv_nmos[vdss] @n.xdut.xt3.nsg13_lv_nmos[vds]
-.save @n.xdut.xt3.nsg13_lv_nmos[vdss] @n.xdut.xq4a.nsg13_lv_nmos[vds] @n.xdut.xq4a.nsg13_lv_nmos[vdss] @n.xdut.xq4b.nsg13_lv_nmos[vds]
-.save @n.xdut.xq4b.nsg13_lv_nmos[vdss] @n.xdut.xt4.nsg13_lv_nmos[vds] @n.xdut.xt4.nsg13_lv_nmos[vdss] @n.xdut.xpc1a.nsg13_lv_pmos[vds]
-.save @n.xdut.xpc1a.nsg13_lv_pmos[vdss] @n.xdut.xpc1ar.nsg13_lv_pmos[vds] @n.xdut.xpc1ar.nsg13_lv_pmos[vdss] @n.xdut.xpc1b.nsg13_lv_pmos[vds]
-.save @n.xdut.xpc1b.nsg13_lv_pmos[vdss] @n.xdut.xpc1br.nsg13_lv_pmos[vds] @n.xdut.xpc1br.nsg13_lv_pmos[vdss] @n.xdut.xca1.nsg13_lv_pmos[vds]
-.save @n.xdut.xca1.nsg13_lv_pmos[vdss] @n.xdut.xca2.nsg13_lv_pmos[vds] @n.xdut.xca2.nsg13_lv_pmos[vdss] @n.xdut.xcb1.nsg13_lv_pmos[vds]
-.save @n.xdut.xcb1.nsg13_lv_pmos[vdss] @n.xdut.xcb2.nsg13_lv_pmos[vds] @n.xdut.xcb2.nsg13_lv_pmos[vdss] @n.xdut.xnx1.nsg13_lv_nmos[vds]
-.save @n.xdut.xnx1.nsg13_lv_nmos[vdss] @n.xdut.xnx1m.nsg13_lv_nmos[vds] @n.xdut.xnx1m.nsg13_lv_nmos[vdss] @n.xdut.xnx1c.nsg13_lv_nmos[vds]
-.save @n.xdut.xnx1c.nsg13_lv_nmos[vdss] @n.xdut.xpx1.nsg13_lv_pmos[vds] @n.xdut.xpx1.nsg13_lv_pmos[vdss] @n.xdut.xpc2a.nsg13_lv_pmos[vds]
-.save @n.xdut.xpc2a.nsg13_lv_pmos[vdss] @n.xdut.xpc2ar.nsg13_lv_pmos[vds] @n.xdut.xpc2ar.nsg13_lv_pmos[vdss] @n.xdut.xpc2b.nsg13_lv_pmos[vds]
-.save @n.xdut.xpc2b.nsg13_lv_pmos[vdss] @n.xdut.xpc2br.nsg13_lv_pmos[vds] @n.xdut.xpc2br.nsg13_lv_pmos[vdss] @n.xdut.xcc1.nsg13_lv_pmos[vds]
-.save @n.xdut.xcc1.nsg13_lv_pmos[vdss] @n.xdut.xcc2.nsg13_lv_pmos[vds] @n.xdut.xcc2.nsg13_lv_pmos[vdss] @n.xdut.xcd1.nsg13_lv_pmos[vds]
-.save @n.xdut.xcd1.nsg13_lv_pmos[vdss] @n.xdut.xcd2.nsg13_lv_pmos[vds] @n.xdut.xcd2.nsg13_lv_pmos[vdss] @n.xdut.xnx2.nsg13_lv_nmos[vds]
-.save @n.xdut.xnx2.nsg13_lv_nmos[vdss] @n.xdut.xnx2m.nsg13_lv_nmos[vds] @n.xdut.xnx2m.nsg13_lv_nmos[vdss] @n.xdut.xnx2c.nsg13_lv_nmos[vds]
-.save @n.xdut.xnx2c.nsg13_lv_nmos[vdss] @n.xdut.xpx2.nsg13_lv_pmos[vds] @n.xdut.xpx2.nsg13_lv_pmos[vdss] @n.xdut.xpfop.nsg13_lv_pmos[vds]
-.save @n.xdut.xpfop.nsg13_lv_pmos[vdss] @n.xdut.xpfon.nsg13_lv_pmos[vds] @n.xdut.xpfon.nsg13_lv_pmos[vdss] @n.xdut.xfp.nsg13_lv_pmos[vds]
-.save @n.xdut.xfp.nsg13_lv_pmos[vdss] @n.xdut.xfn.nsg13_lv_pmos[vds] @n.xdut.xfn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xnbd.nsg13_lv_nmos[vdss] @n.xdut.xptn1.nsg13_lv_pmos[vds] @n.xdut.xptn1.nsg13_lv_pmos[vdss] @n.xdut.xptn2.nsg13_lv_pmos[vds]
+.save @n.xdut.xptn2.nsg13_lv_pmos[vdss] @n.xdut.xntd1.nsg13_lv_nmos[vds] @n.xdut.xntd1.nsg13_lv_nmos[vdss] @n.xdut.xntd2.nsg13_lv_nmos[vds]
+.save @n.xdut.xntd2.nsg13_lv_nmos[vdss] @n.xdut.xntd3.nsg13_lv_nmos[vds] @n.xdut.xntd3.nsg13_lv_nmos[vdss] @n.xdut.xpvn.nsg13_lv_pmos[vds]
+.save @n.xdut.xpvn.nsg13_lv_pmos[vdss] @n.xdut.xnvn.nsg13_lv_nmos[vds] @n.xdut.xnvn.nsg13_lv_nmos[vdss] @n.xdut.xnvp.nsg13_lv_nmos[vds]
+.save @n.xdut.xnvp.nsg13_lv_nmos[vdss] @n.xdut.xnvq.nsg13_lv_nmos[vds] @n.xdut.xnvq.nsg13_lv_nmos[vdss] @n.xdut.xnvqc.nsg13_lv_nmos[vds]
+.save @n.xdut.xnvqc.nsg13_lv_nmos[vdss] @n.xdut.xpvq.nsg13_lv_pmos[vds] @n.xdut.xpvq.nsg13_lv_pmos[vdss] @n.xdut.xpvp.nsg13_lv_pmos[vds]
+.save @n.xdut.xpvp.nsg13_lv_pmos[vdss] @n.xdut.xpti.nsg13_lv_pmos[vds] @n.xdut.xpti.nsg13_lv_pmos[vdss] @n.xdut.xi1.nsg13_lv_pmos[vds]
+.save @n.xdut.xi1.nsg13_lv_pmos[vdss] @n.xdut.xi2.nsg13_lv_pmos[vds] @n.xdut.xi2.nsg13_lv_pmos[vdss] @n.xdut.xi3.nsg13_lv_pmos[vds]
+.save @n.xdut.xi3.nsg13_lv_pmos[vdss] @n.xdut.xi4.nsg13_lv_pmos[vds] @n.xdut.xi4.nsg13_lv_pmos[vdss] @n.xdut.xpm1p.nsg13_lv_pmos[vds]
+.save @n.xdut.xpm1p.nsg13_lv_pmos[vdss] @n.xdut.xpt1p.nsg13_lv_pmos[vds] @n.xdut.xpt1p.nsg13_lv_pmos[vdss] @n.xdut.xpc1p.nsg13_lv_pmos[vds]
+.save @n.xdut.xpc1p.nsg13_lv_pmos[vdss] @n.xdut.xnc1p.nsg13_lv_nmos[vds] @n.xdut.xnc1p.nsg13_lv_nmos[vdss] @n.xdut.xbb1p.nsg13_lv_nmos[vds]
+.save @n.xdut.xbb1p.nsg13_lv_nmos[vdss] @n.xdut.xbs1p.nsg13_lv_pmos[vds] @n.xdut.xbs1p.nsg13_lv_pmos[vdss] @n.xdut.xnb1p.nsg13_lv_nmos[vds]
+.save @n.xdut.xnb1p.nsg13_lv_nmos[vdss] @n.xdut.xpm1n.nsg13_lv_pmos[vds] @n.xdut.xpm1n.nsg13_lv_pmos[vdss] @n.xdut.xpt1n.nsg13_lv_pmos[vds]
+.save @n.xdut.xpt1n.nsg13_lv_pmos[vdss] @n.xdut.xpc1n.nsg13_lv_pmos[vds] @n.xdut.xpc1n.nsg13_lv_pmos[vdss] @n.xdut.xnc1n.nsg13_lv_nmos[vds]
+.save @n.xdut.xnc1n.nsg13_lv_nmos[vdss] @n.xdut.xbb1n.nsg13_lv_nmos[vds] @n.xdut.xbb1n.nsg13_lv_nmos[vdss] @n.xdut.xbs1n.nsg13_lv_pmos[vds]
+.save @n.xdut.xbs1n.nsg13_lv_pmos[vdss] @n.xdut.xnb1n.nsg13_lv_nmos[vds] @n.xdut.xnb1n.nsg13_lv_nmos[vdss] @n.xdut.xpm2p.nsg13_lv_pmos[vds]
+.save @n.xdut.xpm2p.nsg13_lv_pmos[vdss] @n.xdut.xpt2p.nsg13_lv_pmos[vds] @n.xdut.xpt2p.nsg13_lv_pmos[vdss] @n.xdut.xpc2p.nsg13_lv_pmos[vds]
+.save @n.xdut.xpc2p.nsg13_lv_pmos[vdss] @n.xdut.xnc2p.nsg13_lv_nmos[vds] @n.xdut.xnc2p.nsg13_lv_nmos[vdss] @n.xdut.xbb2p.nsg13_lv_nmos[vds]
+.save @n.xdut.xbb2p.nsg13_lv_nmos[vdss] @n.xdut.xbs2p.nsg13_lv_pmos[vds] @n.xdut.xbs2p.nsg13_lv_pmos[vdss] @n.xdut.xnb2p.nsg13_lv_nmos[vds]
+.save @n.xdut.xnb2p.nsg13_lv_nmos[vdss] @n.xdut.xpm2n.nsg13_lv_pmos[vds] @n.xdut.xpm2n.nsg13_lv_pmos[vdss] @n.xdut.xpt2n.nsg13_lv_pmos[vds]
+.save @n.xdut.xpt2n.nsg13_lv_pmos[vdss] @n.xdut.xpc2n.nsg13_lv_pmos[vds] @n.xdut.xpc2n.nsg13_lv_pmos[vdss] @n.xdut.xnc2n.nsg13_lv_nmos[vds]
+.save @n.xdut.xnc2n.nsg13_lv_nmos[vdss] @n.xdut.xbb2n.nsg13_lv_nmos[vds] @n.xdut.xbb2n.nsg13_lv_nmos[vdss] @n.xdut.xbs2n.nsg13_lv_pmos[vds]
+.save @n.xdut.xbs2n.nsg13_lv_pmos[vdss] @n.xdut.xnb2n.nsg13_lv_nmos[vds] @n.xdut.xnb2n.nsg13_lv_nmos[vdss] @n.xdut.xp2ta.nsg13_lv_pmos[vds]
+.save @n.xdut.xp2ta.nsg13_lv_pmos[vdss] @n.xdut.xp2tb.nsg13_lv_pmos[vds] @n.xdut.xp2tb.nsg13_lv_pmos[vdss] @n.xdut.xp2a.nsg13_lv_pmos[vds]
+.save @n.xdut.xp2a.nsg13_lv_pmos[vdss] @n.xdut.xp2b.nsg13_lv_pmos[vds] @n.xdut.xp2b.nsg13_lv_pmos[vdss] @n.xdut.xd2a.nsg13_lv_nmos[vds]
+.save @n.xdut.xd2a.nsg13_lv_nmos[vdss] @n.xdut.xd2b.nsg13_lv_nmos[vds] @n.xdut.xd2b.nsg13_lv_nmos[vdss] @n.xdut.xds2.nsg13_lv_nmos[vds]
+.save @n.xdut.xds2.nsg13_lv_nmos[vdss] @n.xdut.xq2a.nsg13_lv_nmos[vds] @n.xdut.xq2a.nsg13_lv_nmos[vdss] @n.xdut.xq2b.nsg13_lv_nmos[vds]
+.save @n.xdut.xq2b.nsg13_lv_nmos[vdss] @n.xdut.xt2.nsg13_lv_nmos[vds] @n.xdut.xt2.nsg13_lv_nmos[vdss] @n.xdut.xp3ta.nsg13_lv_pmos[vds]
+.save @n.xdut.xp3ta.nsg13_lv_pmos[vdss] @n.xdut.xp3tb.nsg13_lv_pmos[vds] @n.xdut.xp3tb.nsg13_lv_pmos[vdss] @n.xdut.xp3a.nsg13_lv_pmos[vds]
+.save @n.xdut.xp3a.nsg13_lv_pmos[vdss] @n.xdut.xp3b.nsg13_lv_pmos[vds] @n.xdut.xp3b.nsg13_lv_pmos[vdss] @n.xdut.xd3a.nsg13_lv_nmos[vds]
+.save @n.xdut.xd3a.nsg13_lv_nmos[vdss] @n.xdut.xd3b.nsg13_lv_nmos[vds] @n.xdut.xd3b.nsg13_lv_nmos[vdss] @n.xdut.xds3.nsg13_lv_nmos[vds]
+.save @n.xdut.xds3.nsg13_lv_nmos[vdss] @n.xdut.xq3a.nsg13_lv_nmos[vds] @n.xdut.xq3a.nsg13_lv_nmos[vdss] @n.xdut.xq3b.nsg13_lv_nmos[vds]
+.save @n.xdut.xq3b.nsg13_lv_nmos[vdss] @n.xdut.xt3.nsg13_lv_nmos[vds] @n.xdut.xt3.nsg13_lv_nmos[vdss] @n.xdut.xq4a.nsg13_lv_nmos[vds]
+.save @n.xdut.xq4a.nsg13_lv_nmos[vdss] @n.xdut.xq4b.nsg13_lv_nmos[vds] @n.xdut.xq4b.nsg13_lv_nmos[vdss] @n.xdut.xt4.nsg13_lv_nmos[vds]
+.save @n.xdut.xt4.nsg13_lv_nmos[vdss] @n.xdut.xpc1a.nsg13_lv_pmos[vds] @n.xdut.xpc1a.nsg13_lv_pmos[vdss] @n.xdut.xpc1ar.nsg13_lv_pmos[vds]
+.save @n.xdut.xpc1ar.nsg13_lv_pmos[vdss] @n.xdut.xpc1b.nsg13_lv_pmos[vds] @n.xdut.xpc1b.nsg13_lv_pmos[vdss] @n.xdut.xpc1br.nsg13_lv_pmos[vds]
+.save @n.xdut.xpc1br.nsg13_lv_pmos[vdss] @n.xdut.xca1.nsg13_lv_pmos[vds] @n.xdut.xca1.nsg13_lv_pmos[vdss] @n.xdut.xca2.nsg13_lv_pmos[vds]
+.save @n.xdut.xca2.nsg13_lv_pmos[vdss] @n.xdut.xcb1.nsg13_lv_pmos[vds] @n.xdut.xcb1.nsg13_lv_pmos[vdss] @n.xdut.xcb2.nsg13_lv_pmos[vds]
+.save @n.xdut.xcb2.nsg13_lv_pmos[vdss] @n.xdut.xnx1.nsg13_lv_nmos[vds] @n.xdut.xnx1.nsg13_lv_nmos[vdss] @n.xdut.xnx1m.nsg13_lv_nmos[vds]
+.save @n.xdut.xnx1m.nsg13_lv_nmos[vdss] @n.xdut.xnx1c.nsg13_lv_nmos[vds] @n.xdut.xnx1c.nsg13_lv_nmos[vdss] @n.xdut.xpx1.nsg13_lv_pmos[vds]
+.save @n.xdut.xpx1.nsg13_lv_pmos[vdss] @n.xdut.xpc2a.nsg13_lv_pmos[vds] @n.xdut.xpc2a.nsg13_lv_pmos[vdss] @n.xdut.xpc2ar.nsg13_lv_pmos[vds]
+.save @n.xdut.xpc2ar.nsg13_lv_pmos[vdss] @n.xdut.xpc2b.nsg13_lv_pmos[vds] @n.xdut.xpc2b.nsg13_lv_pmos[vdss] @n.xdut.xpc2br.nsg13_lv_pmos[vds]
+.save @n.xdut.xpc2br.nsg13_lv_pmos[vdss] @n.xdut.xcc1.nsg13_lv_pmos[vds] @n.xdut.xcc1.nsg13_lv_pmos[vdss] @n.xdut.xcc2.nsg13_lv_pmos[vds]
+.save @n.xdut.xcc2.nsg13_lv_pmos[vdss] @n.xdut.xcd1.nsg13_lv_pmos[vds] @n.xdut.xcd1.nsg13_lv_pmos[vdss] @n.xdut.xcd2.nsg13_lv_pmos[vds]
+.save @n.xdut.xcd2.nsg13_lv_pmos[vdss] @n.xdut.xnx2.nsg13_lv_nmos[vds] @n.xdut.xnx2.nsg13_lv_nmos[vdss] @n.xdut.xnx2m.nsg13_lv_nmos[vds]
+.save @n.xdut.xnx2m.nsg13_lv_nmos[vdss] @n.xdut.xnx2c.nsg13_lv_nmos[vds] @n.xdut.xnx2c.nsg13_lv_nmos[vdss] @n.xdut.xpx2.nsg13_lv_pmos[vds]
+.save @n.xdut.xpx2.nsg13_lv_pmos[vdss] @n.xdut.xpfop.nsg13_lv_pmos[vds] @n.xdut.xpfop.nsg13_lv_pmos[vdss] @n.xdut.xpfon.nsg13_lv_pmos[vds]
+.save @n.xdut.xpfon.nsg13_lv_pmos[vdss] @n.xdut.xfp.nsg13_lv_pmos[vds] @n.xdut.xfp.nsg13_lv_pmos[vdss] @n.xdut.xfn.nsg13_lv_pmos[vds]
+.save @n.xdut.xfn.nsg13_lv_pmos[vdss]
 .control
 * trim search, MSB first: a bit is kept while n2 lags the input by more than
 * 90 degrees at 20 kHz (f0 low), the phase taken against the DC response.
@@ -151,15 +153,30 @@ if m < dmin
   let dmin = m
   set dname = xnbd
 end
-let m = vecmin(@n.xdut.xptn.nsg13_lv_pmos[vds] - @n.xdut.xptn.nsg13_lv_pmos[vdss])
+let m = vecmin(@n.xdut.xptn1.nsg13_lv_pmos[vds] - @n.xdut.xptn1.nsg13_lv_pmos[vdss])
 if m < mmin
   let mmin = m
-  set mname = xptn
+  set mname = xptn1
 end
-let m = vecmin(@n.xdut.xntd.nsg13_lv_nmos[vds] - @n.xdut.xntd.nsg13_lv_nmos[vdss])
+let m = vecmin(@n.xdut.xptn2.nsg13_lv_pmos[vds] - @n.xdut.xptn2.nsg13_lv_pmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xptn2
+end
+let m = vecmin(@n.xdut.xntd1.nsg13_lv_nmos[vds] - @n.xdut.xntd1.nsg13_lv_nmos[vdss])
 if m < dmin
   let dmin = m
-  set dname = xntd
+  set dname = xntd1
+end
+let m = vecmin(@n.xdut.xntd2.nsg13_lv_nmos[vds] - @n.xdut.xntd2.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xntd2
+end
+let m = vecmin(@n.xdut.xntd3.nsg13_lv_nmos[vds] - @n.xdut.xntd3.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xntd3
 end
 let m = vecmin(@n.xdut.xpvn.nsg13_lv_pmos[vds] - @n.xdut.xpvn.nsg13_lv_pmos[vdss])
 if m < mmin

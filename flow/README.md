@@ -61,7 +61,7 @@ with one thread; `signoff sim` of the bench below gave the same figures.
 
 The worst setup path is the combinational one from code_load to code, which
 the input and output delays leave 7.5 us. The worst hold path is the Johnson
-counter's john[0] to john[1] at the fast corner.
+counter's johnson[0] to johnson[1] at the fast corner.
 
 The run took 71.4 s user and 16.8 s system CPU time (84 s wall clock);
 detailed routing is 24 s of it, global routing 11 s.
