@@ -1,13 +1,13 @@
-* chain: whole front end from power-up, calibration, gains from one input ramp, ring-down f0
+* chain: the whole front end from power-up
 
-.param t0=5.7m r1=1.25 emax=6.5 r2=1.25
-.param t1={t0 + emax/r1*1m}
+.param t0=5.7m up_rate=1.25 peak=6.5 down_rate=1.25
+.param t1={t0 + peak/up_rate*1m}
 * clock runs until the -5 mV read is out of the LPF (lag 1.9 ms at ss_cold)
-.param tstop={t1 + (emax + 5)/r2*1m + 2.5m}
+.param tstop={t1 + (peak + 5)/down_rate*1m + 2.5m}
 .param tend={tstop + 0.85m}
 .param nclk={floor(tstop/12.5u)}
 
-VTC tcp vcmi pwl(0 0 {t0} 0 {t1} {emax*1m} {tend} {(emax - (tend - t1)/1m*r2)*1m})
+VTC tcp vcmi pwl(0 0 {t0} 0 {t1} {peak*1m} {tend} {(peak - (tend - t1)/1m*down_rate)*1m})
 VLOAD cload_a 0 0
 VCI0 cin0_a 0 0
 VCI1 cin1_a 0 0
@@ -21,7 +21,7 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 
 .save v(out) v(voref) v(xtop.fp) v(xtop.fn) v(cal_done) v(cal_fail)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd) i(vrefs) v(rstb)
-.csparam pvdd={vdd} pvref={vref} ct0={t0} ct1={t1} cr1={r1} cr2={r2} cemax={emax}
+.csparam pvdd={vdd} pvref={vref} ct0={t0} ct1={t1} cup_rate={up_rate} cdown_rate={down_rate} cpeak={peak}
 .csparam ctstop={tstop} ctend={tend}
 
 .control
@@ -44,49 +44,49 @@ let cal_fail = vfail gt lev
 
 * LPF lag
 let vo = v(out) - v(voref)
-let tx0 = ct1 + cemax/cr2*1e-3
+let tx0 = ct1 + cpeak/cdown_rate*1e-3
 meas tran tz when vo=0 fall=1 td=$&ct1
 let lag = tz - tx0
 
 * reads: one chopping period centred on (time the input passes v) + lag
-let tu4 = ct0 + 4/cr1*1e-3 + lag
-let tu5 = ct0 + 5/cr1*1e-3 + lag
-let tdp1 = ct1 + (cemax - 1)/cr2*1e-3 + lag
-let tdm1 = ct1 + (cemax + 1)/cr2*1e-3 + lag
-let tdm4 = ct1 + (cemax + 4)/cr2*1e-3 + lag
-let tdm5 = ct1 + (cemax + 5)/cr2*1e-3 + lag
-let a = tu4 - 25u
-let b = tu4 + 25u
-meas tran ou4 avg vo from=$&a to=$&b
-let a = tu5 - 25u
-let b = tu5 + 25u
-meas tran ou5 avg vo from=$&a to=$&b
-let a = tdp1 - 25u
-let b = tdp1 + 25u
-meas tran odp1 avg vo from=$&a to=$&b
-let a = tdm1 - 25u
-let b = tdm1 + 25u
-meas tran odm1 avg vo from=$&a to=$&b
-let a = tdm4 - 25u
-let b = tdm4 + 25u
-meas tran odm4 avg vo from=$&a to=$&b
-let a = tdm5 - 25u
-let b = tdm5 + 25u
+let t_up4 = ct0 + 4/cup_rate*1e-3 + lag
+let t_up5 = ct0 + 5/cup_rate*1e-3 + lag
+let t_down_p1 = ct1 + (cpeak - 1)/cdown_rate*1e-3 + lag
+let t_down_m1 = ct1 + (cpeak + 1)/cdown_rate*1e-3 + lag
+let t_down_m4 = ct1 + (cpeak + 4)/cdown_rate*1e-3 + lag
+let t_down_m5 = ct1 + (cpeak + 5)/cdown_rate*1e-3 + lag
+let a = t_up4 - 25u
+let b = t_up4 + 25u
+meas tran out_up4 avg vo from=$&a to=$&b
+let a = t_up5 - 25u
+let b = t_up5 + 25u
+meas tran out_up5 avg vo from=$&a to=$&b
+let a = t_down_p1 - 25u
+let b = t_down_p1 + 25u
+meas tran out_down_p1 avg vo from=$&a to=$&b
+let a = t_down_m1 - 25u
+let b = t_down_m1 + 25u
+meas tran out_down_m1 avg vo from=$&a to=$&b
+let a = t_down_m4 - 25u
+let b = t_down_m4 + 25u
+meas tran out_down_m4 avg vo from=$&a to=$&b
+let a = t_down_m5 - 25u
+let b = t_down_m5 + 25u
 if b gt ctstop
   echo "chain: the -5 mV read ends after the clock stops"
   quit 1
 end
-meas tran odm5 avg vo from=$&a to=$&b
+meas tran out_down_m5 avg vo from=$&a to=$&b
 
 * gains, signed dB (negative if the chain inverts)
-let g11 = (odp1 - odm1)/2e-3
-let g45 = (ou5 - ou4)/1e-3
-let g54 = (odm4 - odm5)/1e-3
-let gfs = (ou5 - odm5)/10e-3
-let gain_db = 20*log10(abs(g11))*g11/abs(g11)
-let fs_db = 20*log10(abs(gfs))*gfs/abs(gfs)
-let hi_db = 20*log10(abs(g45))*g45/abs(g45)
-let lo_db = 20*log10(abs(g54))*g54/abs(g54)
+let gain_center = (out_down_p1 - out_down_m1)/2e-3
+let gain_top = (out_up5 - out_up4)/1e-3
+let gain_bottom = (out_down_m4 - out_down_m5)/1e-3
+let gain_full = (out_up5 - out_down_m5)/10e-3
+let gain_db = 20*log10(abs(gain_center))*gain_center/abs(gain_center)
+let fs_db = 20*log10(abs(gain_full))*gain_full/abs(gain_full)
+let hi_db = 20*log10(abs(gain_top))*gain_top/abs(gain_top)
+let lo_db = 20*log10(abs(gain_bottom))*gain_bottom/abs(gain_bottom)
 let fs_gain_db = fs_db
 if abs(hi_db - 38) gt abs(fs_gain_db - 38)
   let fs_gain_db = hi_db
@@ -96,8 +96,8 @@ if abs(lo_db - 38) gt abs(fs_gain_db - 38)
 end
 
 * power after calibration, input near zero
-let pa = ct1 + (cemax - 0.5)/cr2*1e-3
-let pb = ct1 + (cemax + 0.5)/cr2*1e-3
+let pa = ct1 + (cpeak - 0.5)/cdown_rate*1e-3
+let pb = ct1 + (cpeak + 0.5)/cdown_rate*1e-3
 meas tran idd avg i(vdd) from=$&pa to=$&pb
 meas tran iref avg i(vrefs) from=$&pa to=$&pb
 let p_uw = -(idd*pvdd + iref*pvref)*1e6
