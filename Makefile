@@ -11,7 +11,7 @@ BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw 
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 CROSSING_BENCHES := selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift noise_records transfer plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings drift noise_records transfer plots clean
 
 all: rtl layout pex model
 
@@ -49,6 +49,7 @@ unit:
 	tclsh tests/drift_test.tcl $(MODEL_VVP)
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/transfer_test.tcl
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/results_test.tcl
 	@mkdir -p build/gen
 	tclsh tools/gen_idac.tcl > build/gen/cf_idac.spice
 	tclsh tools/junctions.tcl build/gen/cf_idac.spice
@@ -72,6 +73,11 @@ signoff: rtl layout pex
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+# the results and views tables of README.md and doc/datasheet.md from the
+# reports of the last signoff run of every configuration
+results:
+	PYTHON_EXE=$(PYTHON_EXE) tclsh tools/results.tcl signoff/chopfront.toml $(CONFIGS:signoff/%.toml=build/signoff/%/report.json)
 
 test: all
 	$(MAKE) --no-print-directory unit

@@ -1,0 +1,3 @@
+.subckt blk a b
+R1 a b 1k
+.ends blk

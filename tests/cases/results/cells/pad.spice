@@ -1,0 +1,2 @@
+.subckt pad a
+.ends pad

@@ -1,0 +1,7 @@
+# top datasheet
+
+<!-- results: begin -->
+<!-- results: end -->
+
+<!-- views: begin -->
+<!-- views: end -->
