@@ -66,35 +66,75 @@ ngspice's d_cosim.
 
 ## Results
 
-Each figure names the bench and run that made it. "Extracted" means the
-drawn core (cf_chopin, cf_selamp, cf_chopout) as extracted, every other
-block as schematic; "schematic" means the hand-written netlists only. Runs:
-`signoff sim signoff/chopfront.toml BENCH --corner C` on this commit's
-sources (`--samples 8` for the mismatch samples), with the options of
-`signoff/chopfront.toml` (trap, reltol 1e-3).
+The tables below are written by `make results` (`tools/results.tcl`) from
+the reports that `signoff run` leaves in `build/signoff/`, after a whole run
+of every configuration. The results table has a line for each row of the
+specification and of the drawn cells' own configurations. Its figures come
+from each run's `spec/values.csv`, the limits from `spec/table.md` and the
+status from `report.json`. Mismatch rows show the worst sample that signoff
+judged. The tables are not edited by hand, because the next `make results`
+writes over them.
 
-| figure | limit | tt | ss_cold (1.14 V, -20 C) | ff_hot (1.32 V, 85 C) | bench | netlist |
-|---|---|---|---|---|---|---|
-| chopped gain, +-1 mV (dB) | 35.5 .. 40.5 | 38.49 | 37.51 | 39.35 | chain | extracted |
-| gain farthest from 38 dB of -5..+5, -5..-4, +4..+5 mV (dB) | 35.5 .. 40.5 | 38.65 | 35.89 (bottom) | 39.19 | chain | extracted |
-| the three segments: full / top / bottom (dB) | - | 38.49 / 38.65 / 38.49 | 37.05 / 35.96 / 35.89 | 39.19 / 38.81 / 38.70 | chain | extracted |
-| calibration time from reset (ms) | <= 8 | 5.59 | 5.59 | 5.59 | chain | extracted |
-| lock error, small-signal ring-down (%) | <= 2 | 0.26 | 0.19 | 0.11 | chain | extracted |
-| ring-down: Q, n2 swing (mV peak to peak) | - | 9.87, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
-| calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
-| supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.76 | 47.03 (row at tt only) | chain | extracted |
-| input offset, worst of 8 samples (uV) | <= 25 | 9.34 (sample 2) | - | - | offset, --samples 8 | extracted |
-| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.68 (sample 5) | - | - | offset, --samples 8 | extracted |
-| input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.27 | 2.22 | 2.43 | offset | extracted |
-| offset shift, no mismatch (uV) | <= 30 | 0.61 | 1.47 | 0.41 | offset | extracted |
-| shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | 0.34 | - | - | ripple | extracted |
-| input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
-| LPF loop phase margin (deg) | >= 45 | 74.1 | 79.0 | 69.2 | stab | extracted |
-| worst CMFB phase margin (deg) | >= 45 | 45.3 | 59.5 | **29.5** (missed) | stab | extracted |
-| model against transistors, chopped gain (dB) | <= 0.5 | 0.001 | 0.13 | 0.33 | model | extracted |
-| logic bench errors, unknown outputs after reset | 0, 0 | 0, 0 | - | - | logic | RTL and model |
-| worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | >= 0 | 7498.79 / 0.150 | - | - | flow | routed cf_cal |
-| routing violations | 0 | 0 | - | - | flow | routed cf_cal |
+<!-- results: begin -->
+Written by `make results` from the reports of these runs (signoff 1.6c):
+
+- `signoff run signoff/chopfront.toml`, FAIL, with lock, liberty, arcs, reference, spec, rebuilt, goals, faults not run
+- `signoff run signoff/cf_chopin.toml`, PASS
+- `signoff run signoff/cf_chopout.toml`, PASS
+- `signoff run signoff/cf_selamp.toml`, PASS
+
+| row | about | limit | unit | tt | ss_cold | ff_hot | status | netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain | Chopped gain after calibration, transistors | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
+| cal_time | Calibration time from reset, transistors | at most 8 | ms | not run | not run | not run | not run | - |
+| lock | Resonance error from 20 kHz after calibration, transistors | at most 2 | % | not run | not run | not run | not run | - |
+| offset | Input offset, calibrated code loaded, extracted core, fixed-seed mismatch | at most 25 | uV | not run | not run | not run | not run | - |
+| supply_shift | Offset shift from 1.14 V to 1.32 V with the code held, transistors, fixed-seed mismatch | at most 30 | uV | not run | not run | not run | not run | - |
+| noise | Input noise at 10 Hz, estimate from .noise of the unchopped amplifier at 20 kHz times pi/(2 sqrt 2) | at most 60 | nV/rtHz | not run | not run | not run | not run | - |
+| power | Supply power after calibration | at most 40 | uW | not run | not run | not run | not run | - |
+| function_tt | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, typical | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
+| function | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, every corner | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
+| stab_lpf | Phase margin of the low-pass filter's op-amp loop | at least 45 | deg | not run | not run | not run | not run | - |
+| stab_cmfb | Phase margin of the worst common-mode feedback loop of the selective amplifier | at least 45 | deg | not run | not run | not run | not run | - |
+| model | Model against transistors, chopped gain, same corner | at most 0.5 | dB | not run | not run | not run | not run | - |
+| logic | Self-checking calibration-logic bench, errors | at most 0 | - | not run | not run | not run | not run | - |
+| logic_reset | Unknown outputs after reset | at most 0 | - | not run | not run | not run | not run | - |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | not run | not run | not run | not run | - |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | not run | not run | not run | not run | - |
+| route | Routing violations after detailed routing | at most 0 | - | not run | not run | not run | not run | - |
+| offset_typ | Input offset at typical, no mismatch (stretch) | at most 5 | uV | not run | not run | not run | not run | - |
+| ripple | Input-referred shift with 20 mV of 1 MHz ripple on VDD (stretch) | at most 5 | uV | not run | not run | not run | not run | - |
+| ron (cf_chopin, own) | On-resistance of one path (selector and chopper gate) at 0.30 V, extracted layout | at most 2 | kOhm | 1.2933 | 1.9582 | 0.96356 | met | extracted |
+| ron (cf_chopout, own) | Largest on-resistance of one path over its input range 0.43 V to 0.88 V, extracted layout | at most 20 | kOhm | 2.3825 | 13.467 | 0.95191 | met | extracted |
+| q (cf_selamp, own) | Q of the resonator from n2, the cell alone at mid code, extracted layout | at least 8.5, at most 11.5 | - | 9.7752 | 9.6723 | 9.5638 | met | extracted |
+
+Rows marked own are the project's own, and the others are the locked
+specification's. A dash marks a corner at which the row does not run, and
+none a row that the run did not measure. The netlist is signoff's word for
+the row's runs. Extracted is the layout's extraction, and schematic means
+that some cell of the bench has no layout (the drawn cells of a models
+configuration are still simulated as extracted, as the views table shows).
+Configured means that every cell came from its configured netlist.
+<!-- results: end -->
+
+The views of each block of the library, with DRC, LVS and extraction from
+the drawn cells' configurations:
+
+<!-- views: begin -->
+Written by `make results` from the same reports as the results table.
+
+| cell | schematic | drawn | DRC | LVS | extracted | simulated as extracted | area (um^2) |
+|---|---|---|---|---|---|---|---|
+| cf_bias | yes | no | - | - | - | - | - |
+| cf_refdiv | yes | no | - | - | - | - | - |
+| cf_idac | yes | no | - | - | - | - | - |
+| cf_clkdrv | yes | no | - | - | - | - | - |
+| cf_chopin | yes | yes | pass | pass | pass | cf_chopin, chopfront not run | 165.2 |
+| cf_selamp | yes | yes | pass | pass | pass | cf_selamp, chopfront not run | 151986.4 |
+| cf_chopout | yes | yes | pass | pass | pass | cf_chopout, chopfront not run | 93.2 |
+| cf_sacomp | yes | no | - | - | - | - | - |
+| cf_opamp | yes | no | - | - | - | - | - |
+<!-- views: end -->
 
 The function rows at ss_cold hold by 0.39 dB: the bottom segment (-4 to
 -5 mV) reads 35.89 dB there, the top 35.96. With k = 2.2 they held by 0.02
@@ -264,7 +304,9 @@ over-range bench at tt), `make crossings` (`doc/crossings.md`), the records
 `make drift`, `make noise_records RECORD_S=10` (the model's) and `make
 transfer` (OUT at 21 inputs over the range on the transistors), all three in
 `doc/records.md`, and `make plots` (the datasheet's curves from a whole
-`signoff run` and those records; needs gnuplot).
+`signoff run` and those records; needs gnuplot). After a whole `signoff
+run`, `make results` writes the results and views tables of this file and
+the datasheet from its reports.
 
 ## Tools this project needs
 
@@ -335,8 +377,8 @@ schematic's 114), which doubled a run's time.
 - `layout/`: KLayout Python of the drawn cells, `kitrules.py` (own
   measurement of LU.b and the wide-metal spacing rules, `make kitrules`).
 - `tools/`: netlist generators, `mergefingers.tcl`, the records' scripts
-  (`drift.tcl`, `noise_record.tcl`, `spectrum.tcl`) and `plots.tcl`, with
-  their tests in `tests/`.
+  (`drift.tcl`, `noise_record.tcl`, `spectrum.tcl`), `plots.tcl` and
+  `results.tcl` (the results and views tables), with their tests in `tests/`.
 - `doc/datasheet.md` (the datasheet, its curves in `doc/plots/`),
   `doc/records.md` (the model's records),
   `doc/design_review.rst` (review findings and what covers them),

@@ -46,30 +46,52 @@ other blocks as schematics.
 
 ## Results
 
-Runs: `signoff sim signoff/chopfront.toml BENCH --corner C` (and
-`--samples 8` for the mismatch rows) on the extracted core; the flow and
-logic rows from their own benches. Min and max are over the three corners.
+The figures below are those of the last `signoff run` of each
+configuration, written into this page by `make results`. Each row of the
+specification gives its figure at every corner it is judged at, and the
+mismatch rows give the worst of their samples.
 
-| figure | limit | min | typ (tt) | max | source |
-|---|---|---|---|---|---|
-| chopped gain, ±1 mV (dB) | 35.5 to 40.5 | 37.51 (ss_cold) | 38.49 | 39.35 (ff_hot) | chain, extracted |
-| gain of the worst segment of −5..+5 mV (dB) | 35.5 to 40.5 | 35.89 (ss_cold, −5..−4 mV) | 38.65 | 39.19 (ff_hot) | chain, extracted |
-| gain of each 0.5 mV step over −5..+5 mV, settled (dB) | 35.5 to 40.5 (not a row) | 36.67 (ss_cold, −5..−4.5 mV) | 38.09 to 38.22 | 38.98 (ff_hot) | `make transfer`, extracted, with k = 2.2 (0.39 dB less gain than now) |
-| calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
-| resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
-| supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.0 (ff_hot, not a limit there) | chain, extracted |
-| input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.22 (ss_cold) | 3.27 | 3.27 | offset, extracted |
-| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.34 | - | offset --samples 8, extracted |
-| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.68 | - | offset --samples 8, extracted |
-| shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 0.34 | - | ripple, extracted (rippled run at reltol 1e-5) |
-| input noise at 10 Hz, estimate (nV/√Hz) | ≤ 60 | 231.3 (tt) | 231.3 | 248.5 (ss_cold) | noise, extracted (missed) |
-| LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 31.7 | - | lpf_ac (schematic), 2666 nV/√Hz at OUT divided by the chain's gain at tt |
-| LPF loop phase margin (deg) | ≥ 45 | 69.2 (ff_hot) | 74.1 | 79.0 | stab, extracted |
-| worst CMFB phase margin (deg) | ≥ 45 | 29.5 (ff_hot) | 45.3 | 59.5 | stab, extracted (missed at ff_hot) |
-| model against transistors, chopped gain (dB) | ≤ 0.5 | 0.001 (tt) | 0.001 | 0.33 (ff_hot) | model, extracted |
-| calibration logic bench errors, unknown outputs after reset | 0, 0 | - | 0, 0 | - | logic |
-| setup / hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | - | 7498.79 / 0.150 | - | flow, routed cf_cal |
-| routing violations | 0 | - | 0 | - | flow |
+<!-- results: begin -->
+Written by `make results` from the reports of these runs (signoff 1.6c):
+
+- `signoff run signoff/chopfront.toml`, FAIL, with lock, liberty, arcs, reference, spec, rebuilt, goals, faults not run
+- `signoff run signoff/cf_chopin.toml`, PASS
+- `signoff run signoff/cf_chopout.toml`, PASS
+- `signoff run signoff/cf_selamp.toml`, PASS
+
+| row | about | limit | unit | tt | ss_cold | ff_hot | status | netlist |
+|---|---|---|---|---|---|---|---|---|
+| gain | Chopped gain after calibration, transistors | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
+| cal_time | Calibration time from reset, transistors | at most 8 | ms | not run | not run | not run | not run | - |
+| lock | Resonance error from 20 kHz after calibration, transistors | at most 2 | % | not run | not run | not run | not run | - |
+| offset | Input offset, calibrated code loaded, extracted core, fixed-seed mismatch | at most 25 | uV | not run | not run | not run | not run | - |
+| supply_shift | Offset shift from 1.14 V to 1.32 V with the code held, transistors, fixed-seed mismatch | at most 30 | uV | not run | not run | not run | not run | - |
+| noise | Input noise at 10 Hz, estimate from .noise of the unchopped amplifier at 20 kHz times pi/(2 sqrt 2) | at most 60 | nV/rtHz | not run | not run | not run | not run | - |
+| power | Supply power after calibration | at most 40 | uW | not run | not run | not run | not run | - |
+| function_tt | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, typical | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
+| function | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, every corner | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
+| stab_lpf | Phase margin of the low-pass filter's op-amp loop | at least 45 | deg | not run | not run | not run | not run | - |
+| stab_cmfb | Phase margin of the worst common-mode feedback loop of the selective amplifier | at least 45 | deg | not run | not run | not run | not run | - |
+| model | Model against transistors, chopped gain, same corner | at most 0.5 | dB | not run | not run | not run | not run | - |
+| logic | Self-checking calibration-logic bench, errors | at most 0 | - | not run | not run | not run | not run | - |
+| logic_reset | Unknown outputs after reset | at most 0 | - | not run | not run | not run | not run | - |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | not run | not run | not run | not run | - |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | not run | not run | not run | not run | - |
+| route | Routing violations after detailed routing | at most 0 | - | not run | not run | not run | not run | - |
+| offset_typ | Input offset at typical, no mismatch (stretch) | at most 5 | uV | not run | not run | not run | not run | - |
+| ripple | Input-referred shift with 20 mV of 1 MHz ripple on VDD (stretch) | at most 5 | uV | not run | not run | not run | not run | - |
+| ron (cf_chopin, own) | On-resistance of one path (selector and chopper gate) at 0.30 V, extracted layout | at most 2 | kOhm | 1.2933 | 1.9582 | 0.96356 | met | extracted |
+| ron (cf_chopout, own) | Largest on-resistance of one path over its input range 0.43 V to 0.88 V, extracted layout | at most 20 | kOhm | 2.3825 | 13.467 | 0.95191 | met | extracted |
+| q (cf_selamp, own) | Q of the resonator from n2, the cell alone at mid code, extracted layout | at least 8.5, at most 11.5 | - | 9.7752 | 9.6723 | 9.5638 | met | extracted |
+
+Rows marked own are the project's own, and the others are the locked
+specification's. A dash marks a corner at which the row does not run, and
+none a row that the run did not measure. The netlist is signoff's word for
+the row's runs. Extracted is the layout's extraction, and schematic means
+that some cell of the bench has no layout (the drawn cells of a models
+configuration are still simulated as extracted, as the views table shows).
+Configured means that every cell came from its configured netlist.
+<!-- results: end -->
 
 The noise row's estimate is that of the chopped amplifier alone. The LPF
 after the demodulator adds its resistors' and op-amp's noise in the
@@ -132,6 +154,24 @@ zero input (raw amplifier noise from the noise bench, white;
 to 15 Hz and lie between 223 and 242 nV/√Hz in every half-decade band from
 0.1 Hz; the model has no 1/f source, so the flat low end is its assumption.
 Both miss the 60 nV/√Hz limit by a factor of four.
+
+The views of each block, from the same reports:
+
+<!-- views: begin -->
+Written by `make results` from the same reports as the results table.
+
+| cell | schematic | drawn | DRC | LVS | extracted | simulated as extracted | area (um^2) |
+|---|---|---|---|---|---|---|---|
+| cf_bias | yes | no | - | - | - | - | - |
+| cf_refdiv | yes | no | - | - | - | - | - |
+| cf_idac | yes | no | - | - | - | - | - |
+| cf_clkdrv | yes | no | - | - | - | - | - |
+| cf_chopin | yes | yes | pass | pass | pass | cf_chopin, chopfront not run | 165.2 |
+| cf_selamp | yes | yes | pass | pass | pass | cf_selamp, chopfront not run | 151986.4 |
+| cf_chopout | yes | yes | pass | pass | pass | cf_chopout, chopfront not run | 93.2 |
+| cf_sacomp | yes | no | - | - | - | - | - |
+| cf_opamp | yes | no | - | - | - | - | - |
+<!-- views: end -->
 
 Layout of the drawn core (KLayout, from the GDS that `make layout` writes):
 
