@@ -215,10 +215,11 @@ test (`model/tb_reset.sv`) drives the inputs as d_cosim does and counts
 unknown outputs. `flow/run.tcl` takes cf_cal through the kit's stock
 OpenROAD flow and times it at the slow and fast corners (`flow/README.md`).
 
-With the code held after a calibration, f0 falls by about 0.17% a kelvin
-(model with parameters from transistor AC runs at tt and five temperatures,
-`make drift`, `doc/records.md`): the lock stays within 2% for about -10 to
-+12 K around the calibration's temperature. The datasheet
+With the code held after a calibration at 27 C, f0 moves by -0.12% a
+kelvin on the hot side (model with parameters from transistor AC runs at tt
+and five temperatures, `make drift`, `doc/records.md`: -7.04% at 85 C,
++4.65% at -20 C), so the lock stays within 2% for about 21 K either side
+of the calibration's temperature. The datasheet
 (`doc/datasheet.md`) has the curves, made by `make plots` from a whole
 signoff run and the records.
 

@@ -26,9 +26,12 @@ below is that run's output; f0 error is against 20 kHz.
 | 85 | 42 | 85 | -0.34 | 0.00 |
 
 (The run prints all 25 pairs; the plot `doc/plots/lock_drift.png` shows
-them.) Each calibration locks within 0.7%, but with the code held f0 falls by
-about 0.17% a kelvin: the 2% lock limit holds over about -10 to +12 K around
-the calibration's temperature. The detuning costs chopped gain twice, in the
+them.) Each calibration locks within 0.7%, but with the code held f0 moves
+by about -0.11% a kelvin over the whole range. From the 27 C calibration it
+reads +4.65% at -20 C (47 K colder) and -7.04% at 85 C (58 K hotter, about
+-0.12% a kelvin), and it crosses the 2% lock limit near 6 C and 48 C, about
+21 K either side of the calibration's temperature (linear between the
+table's points). The detuning costs chopped gain twice, in the
 resonator's magnitude and in the demodulator's phase, about 1/(1 + (2Q·ε)^2):
 with the code of the 27 C calibration held at 85 C (f0 7.3% low) the model's
 chopped gain is 28.29 dB against 38.17 dB at that temperature's own code
