@@ -1,4 +1,4 @@
-* cal: calibration from reset with zero input, then the ring-down with the clock stopped
+* cal: calibration from reset, then the ring-down with the clock stopped
 
 .param tstop=5.75m
 .param tend={tstop + 0.85m}

@@ -1,4 +1,4 @@
-* clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
+* clkdrv_tr: cf_clkdrv dead times, edges and skew
 
 VDD vdd 0 {vdd}
 VDUT vdut 0 {vdd}

@@ -1,4 +1,4 @@
-* cmp_residue: cf_sacomp's residue at the decision after its reset, at +-40 mV of input DC
+* cmp_residue: what the comparator adds at its decision after the reset
 
 * gear at 1e-4, as in sacomp_tr: trap inverts the latch's regeneration
 .option method=gear reltol=1e-4

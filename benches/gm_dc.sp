@@ -1,4 +1,4 @@
-* gm_dc: DC transfer of the g2 and g3 transconductors inside cf_selamp (R2),
+* gm_dc: DC transfer of g2 and g3 inside cf_selamp
 .param code=32
 Vdd vdd 0 {vdd}
 Bib vdd ibias I=1u*(temper+273.15)/300.15

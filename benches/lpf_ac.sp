@@ -1,4 +1,4 @@
-* lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM, output noise at 10 Hz
+* lpf_ac: cf_lpf gain, corner, offset and noise
 .include cells/cf_lpf.spice
 VDD vdd 0 {vdd}
 * bias: PTAT current sunk out of IB (the cf_bias contract)

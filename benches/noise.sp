@@ -1,4 +1,4 @@
-* noise: input noise estimate, .noise of the unchopped front end at 20 kHz times pi/(2 sqrt 2)
+* noise: input noise estimate from .noise of the unchopped front end
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 VDD vdd 0 dc {vdd} pwl(0 0 20u {vdd})

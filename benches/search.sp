@@ -1,4 +1,4 @@
-* search: the calibration's criterion at each trial code, AC through the on-chip test path
+* search: the calibration's code by its own criterion, AC through the test path
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 VDD vdd 0 dc {vdd} pwl(0 0 20u {vdd})

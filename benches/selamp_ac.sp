@@ -1,4 +1,4 @@
-* selamp_ac: AC of cf_selamp from the thermocouple to n2 and to OUTP-OUTN at
+* selamp_ac: f0, Q and peak gain of cf_selamp at codes 0, 32 and 63
 .param code=32
 Vdd vdd 0 {vdd}
 * PTAT bias current from VDD into IBIAS

@@ -1,4 +1,4 @@
-* selamp_noise: input-referred noise of cf_selamp alone at 20 kHz, with a
+* selamp_noise: input-referred noise of cf_selamp alone at 20 kHz
 .param code=32
 Vdd vdd 0 {vdd}
 * PTAT bias current from VDD into IBIAS

@@ -1,4 +1,4 @@
-* transfer: OUT at 21 inputs from -5 to +5 mV after calibration from power-up, read on a slow rising and falling ramp
+* transfer: OUT at 21 inputs from -5 to +5 mV after calibration
 
 * input: down to vlo at 2.5 mV/ms, hold 1 ms, slope raised in four 0.5 ms
 * steps to r, r (mV/ms) up to vtop, then -r through -5 mV; reads 0 to +5

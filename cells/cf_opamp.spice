@@ -15,11 +15,11 @@ XMNT TAIL NB VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 XMNS OUT NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * --- first stage
-* input pair: 7000 um^2 a device (R8), weak inversion at 0.25 uA (gm ~7 uS),
+* input pair: 7000 um^2 a device, weak inversion at 0.25 uA (gm ~7 uS),
 * 7 fingers of 20u for a common-centroid layout later
 XM1 N1 INP TAIL VSS sg13_lv_nmos w=140u l=50u ng=7 as=29.6p ad=29.6p ps=163u pd=163u
 XM2 ND INN TAIL VSS sg13_lv_nmos w=140u l=50u ng=7 as=29.6p ad=29.6p ps=163u pd=163u
-* mirror load: 400 um^2 a device (R8); W/L = 4 keeps VSG ~0.3 V (tt), so the
+* mirror load: 400 um^2 a device; W/L = 4 keeps VSG ~0.3 V (tt), so the
 * pair keeps VDS >= 0.1 V at ss_cold with CM 0.7 V
 XM3 ND ND VDD VDD sg13_lv_pmos w=40u l=10u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 XM4 N1 ND VDD VDD sg13_lv_pmos w=40u l=10u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u

@@ -28,11 +28,11 @@ XI3   f1p INN ti ti sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=
 XI4   f1p INN ti ti sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; INN half 2
 
 *** n1 summing node, p side
-XPM1P ft1p pcm1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; CMFB1 output, 10 units w=2 l=4 x 0.25 uA = 2.5 uA nominal (standing 1.25 + g3 half tail 2.0 - XPT1P 0.84); l=4 halves its flicker against l=2, and l=16 made the CM loop ring (its gate is the loop's second pole)
+XPM1P ft1p pcm1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; CMFB1 output, 10 units w=2 l=4 x 0.25 uA = 2.5 uA (standing 1.25 + g3 half tail 2.0 - XPT1P 0.84); its gate is the CM loop's second pole, so a longer L rings the loop
 XPT1P ft1p ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; ITUNE-tracking part 0.84 uA at code 28 (8 x 0.105): kept below the 1.25 uA the bottom can take, so no latched-high CM state
 XPC1P n1p vpc ft1p VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS cascode, weak inversion, 0.65..2.85 uA at full scale
 XNC1P n1p gc1p f1p VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB1P (NMOS gm/gds is only ~30 here)
-XBB1P gc1p f1p VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f1p at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBB1P gc1p f1p VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f1p at its VGS (~0.16 V at 0.0625 uA), gain ~30 on the cascode
 XBS1P gc1p IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
 XNB1P f1p nbd VSS VSS sg13_lv_nmos w=36u l=8u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; fixed sink 2.25 uA = input side 1.0 + cascode standing 1.25 (> the 1.0 uA peak of g3's output); w=4 l=8 units, noise 1.07x 2qI
 *** n1, n side
@@ -40,7 +40,7 @@ XPM1N ft1n pcm1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u p
 XPT1N ft1n ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; as XPT1P
 XPC1N n1n vpc ft1n VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XPC1P
 XNC1N n1n gc1n f1n VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB1N (NMOS gm/gds is only ~30 here)
-XBB1N gc1n f1n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f1n at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBB1N gc1n f1n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f1n at its VGS (~0.16 V at 0.0625 uA), gain ~30 on the cascode
 XBS1N gc1n IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
 XNB1N f1n nbd VSS VSS sg13_lv_nmos w=36u l=8u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; as XNB1P
 
@@ -49,7 +49,7 @@ XPM2P ft2p pcm2 VDD VDD sg13_lv_pmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48
 XPT2P ft2p ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; ITUNE-tracking part 0.84 uA (as XPT1P)
 XPC2P n2p vpc ft2p VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; PMOS cascode
 XNC2P n2p gc2p f2p VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB2P (NMOS gm/gds is only ~30 here)
-XBB2P gc2p f2p VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f2p at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBB2P gc2p f2p VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f2p at its VGS (~0.16 V at 0.0625 uA), gain ~30 on the cascode
 XBS2P gc2p IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
 XNB2P f2p nbd VSS VSS sg13_lv_nmos w=20u l=8u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u ; fixed sink 1.25 uA = cascode standing current
 *** n2, n side
@@ -57,7 +57,7 @@ XPM2N ft2n pcm2 VDD VDD sg13_lv_pmos w=22u l=4u ng=11 as=4.48p ad=4.48p ps=28.48
 XPT2N ft2n ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; as XPT2P
 XPC2N n2n vpc ft2n VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; as XPC2P
 XNC2N n2n gc2n f2n VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; NMOS cascode, weak inversion, gate regulated by XBB2N (NMOS gm/gds is only ~30 here)
-XBB2N gc2n f2n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f2n at its VGS (~0.16 V at 0.0625 uA, same density as before), gain ~30 on the cascode
+XBB2N gc2n f2n VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; booster: holds f2n at its VGS (~0.16 V at 0.0625 uA), gain ~30 on the cascode
 XBS2N gc2n IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; booster load 0.0625 uA (a quarter of an IB unit)
 XNB2N f2n nbd VSS VSS sg13_lv_nmos w=20u l=8u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u ; as XNB2P
 
@@ -118,7 +118,7 @@ XPC1B  c1b IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XPC1BR c1br IB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tail 0.125 uA
 XCA1  x1 n1p c1a c1a sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n1p
 XCA2  VSS VCM1 c1ar c1ar sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-XRCA  c1a c1ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm: CMFB gm; 3x this held only 60 deg of margin at the cost of 150 mV of CM error at the corners
+XRCA  c1a c1ar VSS rhigh w=0.5u l=37u b=13 ; 1.7 MOhm sets the CMFB's gm: more degeneration buys phase margin and costs CM error at the corners
 XCB1  x1 n1n c1b c1b sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; senses n1n
 XCB2  VSS VCM1 c1br c1br sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
 XRCB  c1b c1br VSS rhigh w=0.5u l=37u b=13 ; as XRCA
