@@ -9,7 +9,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 PEX := $(DRAWN:%=build/pex/%.spice)
 BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw sacomp_tr clkdrv_tr cal_cosim overrange
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
-CROSSING_BENCHES := selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
+CROSSING_BENCHES := search selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
 .PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings drift noise_records transfer plots clean
 
