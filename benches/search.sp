@@ -6,9 +6,11 @@ VDD vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 VTC tcp vcmi 0
 .csparam vlevel={vdd}
 
-* From the power-up's node voltages each new code's operating point fails
-* gmin stepping and is found by source stepping, so gmin stepping is skipped
-.option gminsteps=0
+* At ss_cold the operating points of codes far from the power-up's fail
+* without a 10 GOhm shunt on every node; at tt and ff_hot the shunt moves no
+* sample's code against 100 GOhm (0.1 nA a volt against bias currents of
+* 60 nA and up)
+.option rshunt=1e10
 .include benches/cf_harness.inc
 .include benches/cf_static.inc
 
