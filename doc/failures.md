@@ -128,6 +128,33 @@ extracted layout.
     cal_fail, 5.59 ms, lock 0.26% (f0 19.949 kHz), gain 38.49 dB,
     fs_gain_db 38.65 dB, 36.44 uW (765 s of analysis).
 
+43. **The tuning range did not hold over mismatch.** Over the 8 samples
+    at tt the trim search spread the code over 20 to 41 (sigma about 6
+    codes, 5% of f0), and ss_cold locked at code 50, so a 2-sigma die
+    pinned at 63 there: the chain over the samples at ss_cold ended
+    sample 2 at code 63 with cal_fail = 1 and fs_gain_db 30.64 dB.
+    *Cause:* the small mirrors of the ITUNE path. From each device's gm/ID
+    at the operating point (tt) and the kit's Pelgrom coefficients, the
+    current reaching g2's and g3's tails moved by 2.3% from XNS3 against
+    XND (16 um2), 2.5% from XNTD against XT2 and XT3 (16 um2), 1.2% each
+    from XPR against XPO and XPTN against XPT, and 1.1% from the DAC's
+    diode, 3.9% in all, which f0 follows as I^0.84; the gain cells' diodes
+    add about 1% of f0. *Fix:* the mirrors grown at the same W/L as
+    stacked groups of the same unit, so the ratios stay those of equal
+    units: XNS3, XPR and XPO three stacked groups of three units (9 units'
+    area), XPTN two groups of four (8), XNTD three groups of six (18). The
+    DAC's unit went from 10 to 40 um2 (the step at the major carry within
+    about 40% of an LSB at 3 sigma), and K0 and the diode from 74 and 12
+    to 107 and 15 units, which puts the codes of the three corners where
+    3 sigma of each corner's spread stays 3 LSB inside both ends. The
+    search bench (extracted core, 8 samples) now reads codes 23 to 29 at
+    tt (sigma 2.55 codes, 1.7% of f0), 41 to 50 at ss_cold (3.58 codes,
+    1.9%) and 9 to 13 at ff_hot (1.41 codes, 0.9%), with LSBs of 0.43 to
+    0.73%; 3 sigma about each corner's mean reaches code 56 at ss_cold
+    and 7 at ff_hot. The stacked XNTD also raised f0 at code 32 by 4% at
+    tt and 8% at ss_cold (selamp_blk), which the codes take up. cf_selamp's
+    layout follows (XPTN1, XPTN2 beside XPT, XNTD1 to XNTD3 between the
+    halves of XT2), 30 um wider.
 ## Benches and tools (ngspice, d_cosim, signoff)
 
 14. **d_cosim ran with no logic** ("Unable to open input file", "mismatched
@@ -181,6 +208,22 @@ extracted layout.
 18. **cal_cosim took 7 minutes for 5.9 ms** with `tran 20n`: the step cap.
     *Fix:* tmax 1 us.
 
+44. **The search bench's operating points failed at ss_cold.** With the
+    code changed by `alter` after a power-up at code 32, the operating
+    point of a distant code failed gmin and source stepping on 4 of the 8
+    samples at ss_cold, and on one sample it converged to a wrong state
+    (lag -328 degrees). *Fix:* a 10 GOhm shunt on every node in that deck
+    (`.option rshunt=1e10`): every sample converges at the three corners,
+    and at tt and ff_hot the codes equal those with 100 GOhm. A power-up
+    transient for every trial code also works, at three times the CPU.
+45. **Two benches saw different dies under the same sample number.** The
+    search bench first had its own static harness with ten kit buffers
+    ahead of cf_top, and its codes over the 8 samples at ss_cold did not
+    match the calibration bench's sample by sample. *Cause:* the kit draws
+    mismatch device by device in netlist order, so a different harness
+    shifts every draw. *Fix:* the search bench uses the chain's harness
+    (cf_harness.inc with cf_static.inc), as the offset and calibration
+    benches do, so sample k is the same die in all three.
 ## Corners, the output reference, the drawn core (later work)
 
 19. **OUT clipped at ss_cold** (review C1; chain, ss_cold, schematic): the
