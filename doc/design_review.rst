@@ -3,7 +3,9 @@ Design review table
 
 One row for each finding of the plan's reviews (R1 to R15, the later cases
 C1 to C6, B1 to B5 on the revised budgets, D1 to D5 on a worked noise
-budget, and E1 to E4 found in the runs): the failing case in short, its severity, the fix or the reason for
+budget, F1 to F3 and G1 to G5 from the reading of the drawn core's netlists
+and the plan's second generation of cf_selamp, and E1 to E4 found in the
+runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -87,9 +89,9 @@ Findings R1 to R15
    * - R10
      - DC at the comparator input acts like latch offset
      - medium
-     - counted in the lock budget with the latch offset
-     - comparator-input DC over the samples; a chain run with 25 mV in series
-     - closed: on a copy with 25 mV in series at the comparator's + input (chain tt, extracted core) the calibration gave code 33 against 32 and f0 20.11 against 19.95 kHz (lock 0.55% against 0.23%); the offset bench prints cmp_dc_mv, the DC between the comparator's inputs at the operating point (modulators held), for every sample (README): over the 8 samples at tt it reads -17.8 to 22.1 mV (offset --samples 8, extracted core; -21.9 to 14.7 mV on the draw before the harness change of doc/failures.md 36), so sample 6 lies above the 20 mV that the budget allows at 3 sigma together with the latch offset; by the 25 mV run it moves the lock by about 0.3%, well inside the 2% row
+     - counted in the lock budget at first; the comparator is now AC-coupled and reset at CHQ's fall, so it decides on the change of the followers' output over half a period (F2)
+     - cmp_residue over the 8 samples at the three corners; the calibration bench over the samples at ss_cold
+     - closed by F2. The first run of this row (a copy with 25 mV in series at the comparator's + input, chain tt, extracted core) moved the calibration from code 32 to 33 and f0 from 19.95 to 20.11 kHz, 0.8% or one code; it was booked as "about 0.3%", which was wrong. Over the 8 samples at tt the followers' DC read -17.8 to 22.1 mV (3 sigma about 42 mV, about 1% of lock)
    * - R11
      - LPF resistors' noise and area uncounted
      - medium
@@ -296,3 +298,65 @@ Own findings from the runs, E1 to E4
      - the LPF's k from 2.2 to 2.3, C2 trimmed back to 200 Hz (doc/failures.md 41)
      - chain at the three corners; chain ss_cold with gear at 1e-4
      - closed: fs_gain_db 38.65 / 35.89 / 39.19 dB and gain 38.49 / 37.51 / 39.35 dB at tt / ss_cold / ff_hot in CI
+
+Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - F1
+     - the 8 samples at tt spread the code over 20 to 41 (sigma about 6 codes, 5% of f0) and ss_cold locked at code 50: a 2-sigma die pins at 63 there (the chain over the samples at ss_cold ended sample 2 at 63 with cal_fail and 30.64 dB)
+     - high
+     - the ITUNE path's mirrors grown as stacked groups of equal units; DAC unit 40 um2, K0 107, a 15-unit diode (doc/failures.md 43)
+     - search bench over the 8 samples at the three corners (row search_margin, at least 3 LSB from both ends; row search_lsb, at most 0.8%); calibration bench over the 8 samples at ss_cold (rows cal_lock, cal_fail)
+     - closed: codes 23 to 29 (tt), 41 to 50 (ss_cold), 9 to 13 (ff_hot), sigma 1.7%, 1.9% and 0.9% of f0, LSB 0.43 to 0.73% (search, extracted core); 3 sigma about each corner's mean reaches codes 7 to 56
+   * - F2
+     - the comparator saw the followers' DC: -17.8 to 22.1 mV over the 8 samples, about 1% of lock at 3 sigma, 2.0 to 2.3% with one LSB
+     - high
+     - the comparator AC-coupled (0.5 pF) and reset to VOCM in the quarter period after each decision, released at CHQ's fall: it compares the samples at CHQ's fall and rise, so the DC cancels and the 20 kHz sample doubles (doc/failures.md 42)
+     - cmp_residue over the 8 samples at the three corners (row cmp_residue, mean plus and minus 3 sigma within 15 mV); calibration bench over the samples
+     - closed: residue mean plus and minus 3 sigma -6.0 to 6.2 mV at tt, -5.7 to 5.2 mV at ss_cold, -6.3 to 7.8 mV at ff_hot (schematic), the same within 0.05 mV at +40 and -40 mV of DC
+   * - F3
+     - at ss_cold the NMOS cascodes of n1 and n2 reach VDS of 0.001 and 0.000 V at the peaks beyond +-4 mV and n1, n2 sit 85 and 70 mV under VCM1, VCM2: the compression of the ends (E2); with mismatch fs_gain_db 34.44 dB on one sample
+     - high
+     - the stack budgeted at ss_cold 1.14 V and centred; part of cf_selamp's second generation
+     - selamp_op at ss_cold and the crossings; chain at ss_cold with trap and gear; the chain over the samples at ss_cold
+     - open: cf_selamp's second generation (signoff/pending: crossings)
+   * - G1
+     - the revised comparator line (15 mV at 3 sigma) contradicted the measured DC (3 sigma about 42 mV): the lock sum came to 2.54%
+     - high
+     - the line holds once the DC is cancelled before the latch (F2)
+     - as F2
+     - closed with F2: the residue's 3 sigma is under 8 mV at every corner
+   * - G2
+     - modulation indices sized at tt; at ss_fastpass the test swing over nUT is 1.28 times tt's, so the 0.5% designs read 0.8 to 1.2% there, and with that crossing's 1.10% LSB the lock sum is 2.49%
+     - medium
+     - m sized at the largest swing over nUT of any corner or crossing; part of cf_selamp's second generation
+     - gm_dc at the crossings; search at the crossings (LSB)
+     - open for the second generation; the present cell's g change is the review_B5 item in signoff/pending
+   * - G3
+     - a degenerated converter at V_half 0.26 V does not fit a 1.14 V stack at -20 C, and its g moves by 0.11 of its current
+     - medium
+     - dropped from the plan's families
+     - none needed
+     - closed
+   * - G4
+     - the 59 raw noise figure counted the sources at their old target; at the kit's factors and real currents the cell reads about 69 raw at 21 uA
+     - medium
+     - each candidate's hand budget at the measured factors (doc/noise.md)
+     - selamp_noise breakdown; the candidates' budgets
+     - open: cf_selamp's second generation
+   * - G5
+     - "the CMFB trims at most a fifth" leaves 0.6 to 0.73 uA of standing current a side against g3's 1.16 to 1.54 uA peaks, so the cascodes cut off on every negative peak
+     - high
+     - outputs straight onto n1 and n2 through their own cascodes, or the standing sources counted in power and noise; part of cf_selamp's second generation
+     - selamp_op at full scale at ss_cold and the crossings; stab.cmfb_pm_deg
+     - open: cf_selamp's second generation
