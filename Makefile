@@ -96,6 +96,12 @@ crossings: rtl layout
 	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b || status=1; \
 	done; done; exit $$status
 
+# the calibration over the 8 samples at tt and ff_hot, outside CI
+# (ss_cold runs in CI; doc/records.md); a missed row exits 1 after the table
+cal_records: rtl layout pex
+	-$(SIGNOFF) sim signoff/chopfront.toml cal --corner tt,ff_hot --samples 8 --out build/cal_records
+	tclsh tools/cal_table.tcl build/cal_records/spec/cal
+
 # the model's lock drift over temperature with the code held, outside CI
 # (parameters from the model bench at tt and five temperatures; doc/records.md)
 drift: model
