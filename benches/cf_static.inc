@@ -1,7 +1,7 @@
 * cf_static.inc: static levels on the logic nodes, for AC analyses around the harness
 VSCHI b_chi 0 0
 VSCHQ b_chq 0 0
-VSCAL b_cal 0 0
+VSCAL b_cal 0 {cal*vdd}
 VSCMP b_cmpclk 0 0
 VS0 b_c0 0 {b0*vdd}
 VS1 b_c1 0 {b1*vdd}

@@ -172,28 +172,92 @@ proc ac_run {dir name circuit control names {start ""}} {
     return [run_deck $dir ${name}_p [powered_deck $dir $name $circuit $control $start] $names]
 }
 
-# The calibration's criterion as a trim search: n2 (the followers' outputs
-# fp, fn of cf_top) lags the thermocouple by 90 degrees at 20 kHz at lock;
-# a bit is kept while f0 is low (more lag). CIRCUIT is a command prefix that
-# returns the circuit for a code, with the modulators held and VTC ac 1.
-proc search_code {dir circuit} {
-    set control {
-.control
-ac lin 3 1 20k
-let ph = cph(v(xtop.fp) - v(xtop.fn))*180/pi
-let lag = ph[2] - ph[0]
-let lag = lag - 360*(lag gt 0) + 360*(lag le -360)
-echo "lag_deg = $&lag"
-.endc}
+# AC on the calibration's test path: the thermocouple's ac off and 1 V ac
+# on the bench reference VREFS, which cf_refdiv divides onto TP - TN when
+# CAL is high (vtest/vref = 3.96 mV / 0.6 V). Note that VREFS also moves
+# every other tap (VCMI, VCM1, VCM2, VOREF), which the chopped test input of
+# the calibration does not.
+set test_stimulus "alter @vtc\[acmag\]=0\nalter @vrefs\[acmag\]=1\n"
+set test_ratio [expr {3.96e-3 / 0.6}]
+
+# The chopper's differential output per volt on VREFS must be the test
+# divider's ratio within 20%; anything else means that CAL was not high or
+# the stimulus did not reach the core through the test path.
+proc check_test_path {ratio} {
+    if {![string is double -strict $ratio] || abs($ratio / $::test_ratio - 1) > 0.2} {
+        error "test path: xtop.ap - xtop.an is $ratio a volt on VREFS, not about $::test_ratio (is CAL high?)"
+    }
+    return $ratio
+}
+
+# Successive approximation of the 6-bit code: a bit is kept while the lag
+# at 20 kHz exceeds 90 degrees (f0 low). LAG is a command prefix that
+# returns the lag in degrees (negative) for a code.
+proc successive_approximation {lag} {
     set code 0
     for {set bit 32} {$bit >= 1} {set bit [expr {$bit / 2}]} {
         set trial [expr {$code + $bit}]
-        set lag [dict get [ac_run $dir search$trial [{*}$circuit $trial] $control {lag_deg}] lag_deg]
-        if {$lag < -90} {
+        set degrees [{*}$lag $trial]
+        if {![string is double -strict $degrees]} {
+            error "lag at code $trial is not a number: $degrees"
+        }
+        if {$degrees < -90} {
             set code $trial
         }
     }
     return $code
+}
+
+# The calibration's criterion as a trim search: the followers' outputs fp,
+# fn of cf_top lag the chopped test input by 90 degrees at 20 kHz at lock,
+# read against 1 Hz. CIRCUIT is a command prefix that returns the circuit
+# for a code with the modulators held, CAL high, the thermocouple as VTC
+# and the bench reference as VREFS. NAME heads the decks' names.
+proc search_code {dir circuit {name search}} {
+    return [successive_approximation [list search_lag $dir $circuit $name]]
+}
+
+proc search_lag {dir circuit name code} {
+    set control ".control\n$::test_stimulus"
+    append control {ac lin 3 1 20k
+let ph = cph(v(xtop.fp) - v(xtop.fn))*180/pi
+let lag = ph[2] - ph[0]
+let lag = lag - 360*(lag gt 0) + 360*(lag le -360)
+let tin = mag(v(xtop.ap) - v(xtop.an))
+let test_in = tin[2]
+echo "lag_deg = $&lag"
+echo "test_in = $&test_in"
+.endc}
+    set figures [ac_run $dir $name$code [{*}$circuit $code] $control {lag_deg test_in}]
+    if {[catch {check_test_path [dict get $figures test_in]} message]} {
+        error "search at code $code: $message"
+    }
+    return [dict get $figures lag_deg]
+}
+
+# Chopped gain from the core's own gain at 20 kHz (chopper outputs to the
+# followers) and the LPF's DC gain: a square wave's fundamental is 4/pi of
+# it, and the demodulator's average of a sine is 2/pi of its peak.
+proc chopped_gain {core lpf} {
+    foreach value [list $core $lpf] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "gain $value is no positive number"
+        }
+    }
+    return [expr {8 / acos(-1)**2 * $core * $lpf}]
+}
+
+# The usual thermocouple input filter on the board, 1 kOhm more in each
+# lead and 100 nF across INP - INN, put into the harness's lead lines
+proc board_filter {circuit} {
+    foreach {line filtered} [list "RTP tcp inp 700" "RTP tcp bp 700\nRBP bp inp 1k" \
+                                  "RTN vcmi inn 300" "RTN vcmi bn 300\nRBN bn inn 1k"] {
+        set pattern "^[join $line {\s+}]\\s*\$"
+        if {[regsub -line -all $pattern $circuit $filtered circuit] != 1} {
+            error "board filter: the circuit has no single line \"$line\""
+        }
+    }
+    return "$circuit\nCBOARD inp inn 100n\n"
 }
 
 # The whole front end in the bench harness, with the calibration logic
@@ -208,9 +272,9 @@ proc circuit {logic} {
 }
 
 # AC circuit at a code: modulators held, supply ramped for a power-up
-# operating point, 1 V ac on the thermocouple
-proc static_circuit {title code} {
-    set text "* $title, code $code\n.param nclk=1"
+# operating point, 1 V ac on the thermocouple, CAL at the level cal (0 or 1)
+proc static_circuit {title code {cal 0}} {
+    set text "* $title, code $code\n.param nclk=1 cal=$cal"
     for {set k 0} {$k < 6} {incr k} {
         append text " b$k=[expr {($code >> $k) & 1}]"
     }

@@ -1,6 +1,6 @@
 * noise: input noise estimate, .noise of the unchopped front end at 20 kHz times pi/(2 sqrt 2)
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 cal=0
 VDD vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 VREFS vrefs 0 {vref}
 RREF vrefs vref 1k
@@ -11,12 +11,13 @@ VTC tcp vcmi dc 0 ac 1
 RTP tcp inp 700
 RTN vcmi inn 300
 
-* static digital pins through kit cells: CHI high, CHQ high, CAL low, CMPCLK low
+* static digital pins through kit cells: CHI high, CHQ high, CAL at cal, CMPCLK low
 VHI hi 0 {vdd}
 VLO lo 0 0
+VCAL scal 0 {cal*vdd}
 XBCHI chi hi vdd 0 sg13g2_buf_1
 XBCHQ chq hi vdd 0 sg13g2_buf_1
-XBCAL cal lo vdd 0 sg13g2_buf_1
+XBCAL cal scal vdd 0 sg13g2_buf_1
 XBCMP cmpclk lo vdd 0 sg13g2_buf_1
 VC0 s0 0 {b0*vdd}
 VC1 s1 0 {b1*vdd}

@@ -34,21 +34,22 @@ set circuit [string range $text [string length $title] $at]
 set control [string range $text [expr {$at + 1}] [expr {$end + 5}]]
 set head "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $stdcells\n"
 
-# tuning code
-proc with_code {circuit code} {
+# tuning code and CAL; the search runs on the test path with CAL high
+proc with_code {circuit code cal} {
     set bits ".param"
     for {set k 0} {$k < 6} {incr k} {
         append bits " b$k=[expr {($code >> $k) & 1}]"
     }
+    append bits " cal=$cal"
     if {[regsub -line -all {^\.param b0=.*$} $circuit $bits circuit] != 1} {
         error "the deck has no single .param b0=... b5=... line"
     }
     return $circuit
 }
 if {$search} {
-    set circuit "$head[with_code $circuit 0]"
-    set code [search_code $dir [list apply {{text code} {with_code $text $code}} $circuit]]
-    set circuit [with_code $circuit $code]
+    set circuit "$head[with_code $circuit 0 1]"
+    set code [search_code $dir [list apply {{text code} {with_code $text $code 1}} $circuit]]
+    set circuit [with_code $circuit $code 0]
     set circuit [string range $circuit [string length $head] end]
 }
 

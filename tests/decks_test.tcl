@@ -67,6 +67,61 @@ check "not a raw file" {raw_last_voltages $raw} "error: *not an ngspice ASCII ra
 file delete $raw
 check "missing raw" {raw_last_voltages $raw} "error: couldn't open*"
 
+# successive approximation on a resonator whose lag passes -90 degrees
+# between codes 37 and 38 (8.8 degrees a code, as at tt); the ends and a
+# garbled lag
+proc resonator_lag {lock code} { expr {-90 - 8.8 * ($lock + 0.5 - $code)} }
+check "search known code" {successive_approximation {resonator_lag 37}} 37
+check "search code 0" {successive_approximation {resonator_lag -5}} 0
+check "search code 63" {successive_approximation {resonator_lag 70}} 63
+check "garbled lag" {successive_approximation {apply {code {return "-9x"}}}} "error: lag at code 32 is not a number*"
+
+# the test path's ratio: 3.96 mV / 0.6 V passes, half of it, none (CAL low)
+# and a garbled value fail
+check "test path ratio" {format %.5f [check_test_path 6.63e-3]} 0.00663
+check "test path halved" {check_test_path 3.3e-3} "error: test path:*"
+check "test path off" {check_test_path 2e-6} "error: test path:*"
+check "test path garbled" {check_test_path abc} "error: test path:*"
+
+# search_code through a stand-in for ac_run: the stimulus must be on VREFS
+# with CAL high, and a search with CAL low must fail
+rename ac_run real_ac_run
+proc ac_run {dir name circuit control names} {
+    regexp {code (\d+)} $circuit -> code
+    if {![regexp {^search(_filter_)?\d+$} $name]} { error "deck name $name" }
+    set on [expr {[string match "*cal=1*" $circuit] && [string match {*alter @vrefs\[acmag\]=1*} $control]
+        && [string match {*alter @vtc\[acmag\]=0*} $control]}]
+    return [dict create lag_deg [resonator_lag 41 $code] test_in [expr {$on * 6.63e-3}]]
+}
+proc fake_circuit {cal code} { return "* search, code $code\n.param cal=$cal\n" }
+check "search through the test path" {search_code . {fake_circuit 1}} 41
+check "search with CAL low" {search_code . {fake_circuit 0}} "error: search at code 32: test path:*"
+check "search decks' names" {search_code . {fake_circuit 1} search_filter_} 41
+rename ac_run {}
+rename real_ac_run ac_run
+
+# chopped gain, 8/pi^2 times the core's and the LPF's gains (the offset
+# bench's tt figures); zero and garbled gains fail
+check "chopped gain" {format %.3f [chopped_gain 45.0041 2.30226]} 83.984
+check "chopped gain zero" {chopped_gain 0 2.3} "error: gain 0 is no positive number"
+check "chopped gain garbled" {chopped_gain 45 2.3.1} "error: gain 2.3.1 is no positive number"
+
+# static_circuit carries CAL and the code, and the board filter finds the
+# harness's two lead lines in it; a circuit without them fails
+set stdcells /kit/stdcells.spice
+set vdd 1.2
+array set env {SIGNOFF_HEADER /run/header.spice SIGNOFF_NETLIST /run/cells.spice}
+set text [static_circuit "search" 37 1]
+check "static CAL and code" {string match "*.param nclk=1 cal=1 b0=1 b1=0 b2=1 b3=0 b4=0 b5=1\n*" $text} 1
+check "static CAL source" {string match "*VSCAL b_cal 0 {cal\*vdd}*" $text} 1
+set board [board_filter $text]
+check "board leads" {regexp {RTP tcp bp 700\nRBP bp inp 1k\n} $board} 1
+check "board return lead" {regexp {RTN vcmi bn 300\nRBN bn inn 1k\n} $board} 1
+check "board capacitor" {regexp {\nCBOARD inp inn 100n\n} $board} 1
+check "board old lines gone" {regexp {RTP tcp inp|RTN vcmi inn} $board} 0
+check "board without leads" {board_filter "RTP tcp inp 700\n"} "error: board filter: the circuit has no single line \"RTN vcmi inn 300\""
+check "board twice" {board_filter $board} "error: board filter:*"
+
 if {$failures} {
     puts "decks_test: $failures failures"
     exit 1
