@@ -11,7 +11,7 @@ BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw 
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 CROSSING_BENCHES := selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift noise_records transfer plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending blocks crossings drift noise_records transfer board plots clean
 
 all: rtl layout pex model
 
@@ -116,6 +116,12 @@ transfer: rtl layout pex
 	@for c in $(TRANSFER_CORNERS); do echo "== $$c"; \
 	  grep -E '^(lpf_lag_ms|vin_mv|step_at_mv|large_at_mv|step_worst_db) ' build/transfer/$$c/spec/transfer/$$c/run.log || exit 1; \
 	done
+
+# the offset transient and a 1 mV step with the thermocouple's board filter
+# across the pins and without it, at tt on the extracted core, outside CI
+# (doc/datasheet.md, Conditions)
+board: rtl layout pex
+	$(SIGNOFF) sim signoff/chopfront.toml board --corner tt --samples 0 --out build/board
 
 # the datasheet's curves (gnuplot) from a whole signoff run and the records
 plots: model
