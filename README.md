@@ -83,10 +83,10 @@ sources (`--samples 8` for the mismatch samples), with the options of
 | ring-down: Q, n2 swing (mV peak to peak) | - | 9.87, 34.6 | 9.81, 26.6 | 9.65, 34.7 | chain | extracted |
 | calibrated code, cal_fail | - | 32, 0 | 50, 0 | 23, 0 | chain | extracted |
 | supply power after calibration (uW) | <= 40 at tt | 36.44 | 30.76 | 47.03 (row at tt only) | chain | extracted |
-| input offset, worst of 8 samples (uV) | <= 25 | 9.34 (sample 2) | - | - | offset, --samples 8 | extracted |
-| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.68 (sample 5) | - | - | offset, --samples 8 | extracted |
-| input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.27 | 2.22 | 2.43 | offset | extracted |
-| offset shift, no mismatch (uV) | <= 30 | 0.61 | 1.47 | 0.41 | offset | extracted |
+| input offset, worst of 8 samples (uV) | <= 25 | 9.57 (sample 2) | - | - | offset, --samples 8 | extracted |
+| offset shift 1.14 -> 1.32 V, worst of 8 (uV) | <= 30 | 0.69 (sample 5) | - | - | offset, --samples 8 | extracted |
+| input offset, no mismatch (uV) | <= 25 (5 at tt, stretch) | 3.32 | 2.30 | 2.39 | offset | extracted |
+| offset shift, no mismatch (uV) | <= 30 | 0.62 | 1.52 | 0.41 | offset | extracted |
 | shift with 20 mV at 1 MHz on VDD (uV) | 5 (stretch) | 0.34 | - | - | ripple | extracted |
 | input noise, estimate (nV/rtHz) | <= 60 | **231.3** (missed) | **248.5** (missed) | **236.8** (missed) | noise | extracted |
 | LPF loop phase margin (deg) | >= 45 | 74.1 | 79.0 | 69.2 | stab | extracted |
@@ -115,32 +115,69 @@ about 1 dB on the chain's 1.25 mV/ms ramp; the large-signal headroom of
 cf_selamp at ss_cold is open (doc/crossings.md, selamp_op).
 
 The offset bench loads the code found by a trim search on the calibration's
-own criterion (n2 lags the input by 90 degrees at 20 kHz, AC with the
-modulators held), then powers the front end up with that code, waits 4 ms,
-averages OUT - VOREF over 20 chopping periods (1 ms) and refers it to the
-input by an AC gain estimate of the same run, then steps the supply (1 ms
-settling) to the other ends. At tt with no mismatch the search gives code
-32 and the calibration of the chain bench code 32.
+own criterion, reached the way the calibration reaches the core: CAL high,
+1 V ac on the bench reference VREFS, which the test divider puts onto
+TP - TN, and the modulators held (AC). A bit is kept while fp - fn at
+20 kHz lags its own phase at 1 Hz by more than 90 degrees. The bench then
+powers the front end up with that code, waits 4 ms, averages OUT - VOREF
+over 20 chopping periods (1 ms) and refers it to the input by a gain
+estimate, then steps the supply (1 ms settling) to the other ends. The
+estimate is (8/pi^2) times the core's gain at 20 kHz from the chopper's
+outputs (ap, an) to the followers on the test path, times the LPF's DC
+gain at 1 Hz. Both are ratios of the front end's own nodes, so a board
+filter across the pins moves neither the code nor the estimate (board
+record in doc/datasheet.md). At tt with no mismatch the search gives code
+32 and the calibration of the chain bench code 32; at ss_cold 49 against
+the chain's 50, and at ff_hot 23 against 23.
+
+The former search and estimate took both from a 20 kHz tone on the
+thermocouple with CAL low. At tt the new ones give the same code and
+38.34 dB against 38.48, so the offset now reads 1.7% more (3.32 uV against
+3.27; offset, tt, extracted core); at ss_cold the code is again 49 and the
+estimate 0.30 dB lower, at ff_hot the code 23 and the estimate 0.14 dB
+higher. A 1 mV step on the thermocouple reads 38.45 dB on the transient
+(board record, tt, extracted core), so at tt the new estimate sits 0.11 dB
+under the chopped gain and the former one 0.03 dB over it.
+
+Two things move the estimate, both measured on copies of the bench's gain
+decks (extracted core) with 1 uA ac between xtop.tn and xtop.tp in place
+of the ac on VREFS. With CAL high the demodulator is open and the
+followers drive no LPF, which raises the core's gain at 20 kHz against CAL
+low by 1.2% at tt, 0.7% at ss_cold and 2.0% at ff_hot. The ac on VREFS
+also moves every other tap of cf_refdiv (VCMI, VCM1, VCM2, VOREF), while
+the calibration's test input is a chopped DC, and this lowers the core's
+gain against the drive of TP - TN alone by 2.9% at tt, 4.1% at ss_cold,
+0.4% at ff_hot and 1.5 to 5.3% over the 8 samples at tt. It also moves the
+lag, by -0.8, -0.9 and -0.6 degrees at the three corners and by -2.7 to
++0.95 degrees over the samples (a code is about 8.8 degrees at tt). That
+moved sample 2 from code 41 to 42, and over the samples it lowers the
+estimate against the former one by 0.02 to 0.39 dB, so their offsets read
+up to 4.6% more (sample 4). The ripple bench uses the same search and
+estimate; its 0.34 uV above comes from the former estimate and was not
+rerun.
+
 Settling: with the supply held, the worst sample's output of an earlier
 draw (sample 7, code 42) moved by 0.37 uV (input-referred) between the 4-5 ms window and 6.5-7 ms
 (a 7 ms record of the same deck). The bench prints settle_uv, the largest
-difference between a window's two halves, input-referred: 1.53 uV at tt,
-2.02 at ss_cold, 0.23 at ff_hot (offset runs above, no mismatch), all of it
+difference between a window's two halves, input-referred: 1.56 uV at tt,
+2.09 at ss_cold, 0.22 at ff_hot (offset runs above, no mismatch), all of it
 in the windows that follow a supply step (1 ms after the ramp), so dvos_uv
 is good to about 2 uV of its 30; the first window, which gives vos_uv, moved
-0.03, 0.33 and 0.04 uV between its halves.
+0.03, 0.35 and 0.03 uV between its halves.
 
 Offset samples (`offset --samples 8`, tt, extracted core; code from the
-search, signed offset, shift, and the DC at the comparator's inputs with
-the modulators held, which acts as latch offset in the calibration):
+search, signed offset, shift, gain estimate, and the DC at the
+comparator's inputs with the modulators held and CAL low, kept as a
+record):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| code | 37 | 41 | 32 | 35 | 34 | 34 | 20 | 37 |
-| vos (uV) | -1.74 | -9.34 | 5.37 | 8.49 | -0.50 | 4.05 | -2.55 | -6.68 |
-| dvos (uV) | 0.61 | 0.62 | 0.40 | 0.55 | 0.68 | 0.66 | 0.64 | 0.52 |
-| settle_uv | 1.50 | 1.54 | 1.46 | 1.44 | 1.51 | 1.58 | 1.58 | 1.50 |
-| cmp_dc (mV) | 8.66 | -17.83 | 0.23 | -15.04 | -8.28 | 22.10 | -4.06 | 18.68 |
+| code | 37 | 42 | 32 | 35 | 34 | 34 | 20 | 37 |
+| vos (uV) | -1.76 | -9.57 | 5.50 | 8.88 | -0.51 | 4.06 | -2.62 | -6.74 |
+| dvos (uV) | 0.61 | 0.66 | 0.41 | 0.57 | 0.69 | 0.66 | 0.65 | 0.52 |
+| gain_est (dB) | 38.66 | 38.56 | 38.38 | 38.43 | 38.43 | 38.27 | 37.72 | 38.64 |
+| settle_uv | 1.51 | 1.57 | 1.49 | 1.50 | 1.54 | 1.58 | 1.62 | 1.51 |
+| cmp_dc (mV) | 8.66 | -17.82 | 0.23 | -15.04 | -8.28 | 22.10 | -4.06 | 18.68 |
 
 These eight are a new draw of the same seed: the bench's kit cells take
 their mismatch draws before the core's devices, and the harness change of
@@ -263,7 +300,9 @@ Outside CI: `make blocks` (the design-review block benches and the
 over-range bench at tt), `make crossings` (`doc/crossings.md`), the records
 `make drift`, `make noise_records RECORD_S=10` (the model's) and `make
 transfer` (OUT at 21 inputs over the range on the transistors), all three in
-`doc/records.md`, and `make plots` (the datasheet's curves from a whole
+`doc/records.md`, `make board` (the offset bench's transient and a 1 mV
+step with and without the thermocouple's board filter, in
+`doc/datasheet.md`), and `make plots` (the datasheet's curves from a whole
 `signoff run` and those records; needs gnuplot).
 
 ## Tools this project needs
@@ -285,7 +324,8 @@ whole runs: trap at reltol 1e-3 against gear at 1e-4 moved the chain's gain by
 0.007 dB and left the code, calibration time and power unchanged; the offset
 bench read -5.011, -1.728 and -1.620 uV against gear's -4.985, -1.716 and
 -1.601 (the architecture's "CI time"). On the extracted core at tt the
-offset bench reads -3.27 uV with trap at 1e-3 (-3.37 with k = 2.2) and read
+offset bench reads -3.32 uV with trap at 1e-3 (-3.27 with the former gain
+estimate from the thermocouple, -3.37 with k = 2.2 and that estimate) and read
 -3.53 uV with gear at 1e-3 in an earlier run (doc/failures.md 29); its
 window's mean moved by 0.02 uV between reltol 1e-3, 1e-4, 1e-5 and 1e-6 in
 the ripple study of doc/failures.md 37. Trap stopped once ("timestep too

@@ -116,9 +116,10 @@ noise: input noise estimate, .noise of the unchopped front end at 20 kHz times p
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so this is an estimate: the modulators are held (CHI and CHQ
-high, CAL low), the code is found by the calibration's criterion (n2 lags
-the input by 90 degrees at 20 kHz), and the noise is read at the followers'
-outputs, not at OUT, which the LPF attenuates by 80 dB at 20 kHz.
+high), the code is found by the calibration's criterion on the test path
+(search_code in decks.tcl, with the deck's cal = 1), and the noise is then
+read with CAL low, from the thermocouple to the followers' outputs, not at
+OUT, which the LPF attenuates by 80 dB at 20 kHz.
 
 ## `benches/opamp_dc.sp`
 
@@ -235,20 +236,49 @@ takes each vector MSB first.
 
 cf_static.inc: static levels on the logic nodes, for AC analyses around the harness
 
-CHI and CHQ low hold both modulators in their crossed phase; CAL and CMPCLK
-low; the deck sets the code bits with .param b0..b5 (0 or 1).
+CHI and CHQ low hold both modulators in their crossed phase; CMPCLK low;
+the deck sets CAL with .param cal and the code bits with .param b0..b5 (0
+or 1). Note that CAL high also opens the demodulator, as cf_clkdrv holds
+the PQ phases low during calibration.
 
 ## `benches/offset.tcl`
 
-offset: input offset with this sample's calibrated code loaded (mode offset), or its shift under supply ripple (mode ripple)
+offset: input offset with this sample's calibrated code loaded (mode offset), its shift under supply ripple (mode ripple), or with a board filter at the pins (mode board)
 
-The code is found by a trim search on the calibration's own criterion: the
-phase of n2 at 20 kHz, 90 degrees behind the input at lock (AC runs with the
-modulators held). Another ngspice run then powers the front end up with that
-code loaded through the logic's code_load and reads OUT - VOREF. Every deck
+The code is found by a trim search on the calibration's own criterion, and
+the search reaches the core the way the calibration does. CAL is high, so
+cf_chopin's selector takes TP and TN from cf_refdiv, and 1 V ac on the
+bench reference VREFS reaches TP - TN through the test divider (6.6 mV a
+volt) and the input modulator; the modulators are held in their crossed
+phase (CHI and CHQ low) and the thermocouple carries no ac. A bit is kept
+while fp - fn at 20 kHz lags its own phase at 1 Hz by more than 90 degrees
+(f0 low). Every search run also reads xtop.ap - xtop.an at 20 kHz and
+fails unless it is the divider's ratio within 20%, so a search with CAL
+low stops. Another ngspice run then powers the front end up with that code
+loaded through the logic's code_load and reads OUT - VOREF. Every deck
 instantiates the same kit devices in the same order, so the mismatch draws
 of a sample are the same in all of them (the logic in d_cosim runs only in
 the first analysis of a process, hence separate runs).
+
+Each output is referred to the input by gain_est_db, from one AC deck at
+the found code: (8/pi^2) times the core's own gain at 20 kHz on the test
+path, |fp - fn| / |ap - an| with CAL high (core_gain), times the LPF's DC
+gain, |OUT - VOREF| / |dp - dn| at 1 Hz with CAL low and 1 V ac on the
+thermocouple (lpf_gain). Both are ratios of the front end's own nodes, so
+a filter or any other source at the pins moves neither (mode board shows
+it). With CAL high the demodulator is open, so core_gain is that of
+followers that drive no LPF (1.2% more than with CAL low at tt). Note
+that the ac on VREFS also moves VCMI, VCM1, VCM2 and VOREF, which the
+calibration's chopped DC test input does not. On the extracted core at tt
+this reads as 2.9% less core gain and 0.78 degrees more lag than a drive
+of TP - TN alone, and over the 8 samples as 1.5 to 5.3% less gain and
+from 2.7 degrees more to 0.95 degrees less lag (copies of the gain decks
+of `offset --samples 8` with 1 uA ac between xtop.tn and xtop.tp in place
+of the ac on VREFS). Also printed: lock_phase_deg (the lag at 20 kHz from
+-90 degrees), cmp_dc_mv (the DC between the comparator's inputs, fp - fn,
+with CAL low and the modulators held; a record only, as the comparator is
+to be AC-coupled), settle_uv (the largest change between the halves of a
+window, input-referred).
 
 Timing: 4 ms from power-up to the first window; each window 1 ms (20
 chopping periods); a supply step is a 50 us ramp followed by 1 ms before its
@@ -257,15 +287,25 @@ whichever of 1.14 V and 1.32 V it is not (dvos_uv = |v(1.32) - v(1.14)|).
 Mode ripple: two runs with the same window (2 to 3 ms after power-up), one
 on a quiet supply and one with 20 mV at 1 MHz on VDD from power-up
 (ripple_uv, the difference); the two settle alike, so the difference needs
-less wait than a figure of its own. The
-rippled run uses gear at reltol 1e-5 and a 0.05 us step cap: the shift is
-the ripple rectified in the LPF's op-amp, about 15 uV at OUT, which the
-configuration's reltol of 1e-3 does not resolve (doc/failures.md 37). Each output is referred to the input by
-gain_est_db, (8/pi^2) times n2's followers at 20 kHz times the LPF's DC
-gain, from an AC run at the loaded code. Also printed: lock_phase_deg (n2's
-phase at 20 kHz from -90 degrees), cmp_dc_mv (the DC between the
-comparator's inputs, fp - fn, at that run's operating point), settle_uv
-(the largest change between the halves of a window, input-referred).
+less wait than a figure of its own. The rippled run uses gear at reltol
+1e-5 and a 0.05 us step cap: the shift is the ripple rectified in the
+LPF's op-amp, about 15 uV at OUT, which the configuration's reltol of 1e-3
+does not resolve (doc/failures.md 37).
+
+Mode board (bench `board`, `make board`; no row reads it) runs the search,
+the gain estimate and the transient twice, with the thermocouple's leads
+alone and with the usual board filter across the pins, 1 kOhm more in each
+lead and 100 nF across INP - INN (board_filter in decks.tcl). Each variant
+uses the code its own search finds. The transient is that of mode offset,
+followed by a step back to the corner's supply (1 ms), a zero-input
+window, 1 mV on the thermocouple (50 us ramp) and a window 8 ms later,
+when the LPF has settled to about 0.1%. tran_gain_db is the difference of
+the last two windows over 1 mV, and tran_settle_pct the change between the
+halves of the last window in per cent of that difference. Every figure is
+printed with _leads or _filter appended, and the filter's change (filter
+minus leads) of code, gain_est_db, vos_signed_uv, dvos_uv and tran_gain_db
+as NAME_change. Its two transients (20.2 ms each) took 8.5 and 10.0
+minutes of ngspice analysis time at tt.
 
 ## `benches/model.tcl`
 
@@ -312,5 +352,7 @@ runs from them (ac_run in decks.tcl with powerup_first set; the offset
 bench's AC runs try a plain .op first).
 NAME=VALUE replaces the deck's ".param NAME=..." in the power-up run only:
 a hold capacitor of a loop-gain bench would keep its node at zero there.
-With -search the deck's tuning code (its ".param b0=... b5=..." line) is
-first found by the calibration's criterion (search_code in decks.tcl).
+With -search the deck's tuning code (its ".param b0=... b5=... cal=..."
+line) is first found by the calibration's criterion on the test path
+(search_code in decks.tcl) with cal = 1, and the deck then runs with the
+code found and cal = 0.

@@ -44,6 +44,21 @@ devices and passives, 1.14 V, −20 C) and ff_hot (fast, 1.32 V, 85 C). "Extract
 (cf_chopin, cf_selamp, cf_chopout) from its layout with capacitance, the
 other blocks as schematics.
 
+The rows were judged with the thermocouple as that source, its 700 Ohm
+and 300 Ohm leads straight on the pins. A board filter as usual before a
+thermocouple input, 1 kOhm more in each lead and 100 nF across INP and
+INN, changes neither the offset nor the gain measurably. At tt without
+mismatch the input offset reads −3.321 µV without the filter and
+−3.322 µV with it (a change of 0.001 µV), its shift from 1.14 to 1.32 V
+0.620 and 0.618 µV, and the chopped gain from a 1 mV step on the
+thermocouple, read against the zero-input window before it, 38.450 and
+38.448 dB (a change of −0.002 dB). The trim search finds code 32 and the
+gain estimate that refers the offset to the input is 38.34 dB with and
+without the filter, as both are taken from the core's own nodes. Run:
+`make board` (`signoff sim signoff/chopfront.toml board --corner tt
+--samples 0`, the offset bench's mode board), extracted core. Mismatch
+samples were not run with the filter.
+
 ## Results
 
 Runs: `signoff sim signoff/chopfront.toml BENCH --corner C` (and
@@ -58,9 +73,9 @@ logic rows from their own benches. Min and max are over the three corners.
 | calibration time (ms) | ≤ 8 | 5.59 | 5.59 | 5.59 | chain, extracted |
 | resonance error after calibration (%) | ≤ 2 | 0.11 (ff_hot) | 0.26 | 0.26 | chain, extracted |
 | supply power after calibration (µW) | ≤ 40 at tt | 30.8 (ss_cold) | 36.4 | 47.0 (ff_hot, not a limit there) | chain, extracted |
-| input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.22 (ss_cold) | 3.27 | 3.27 | offset, extracted |
-| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.34 | - | offset --samples 8, extracted |
-| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.68 | - | offset --samples 8, extracted |
+| input offset, no mismatch (µV) | ≤ 25 (5 at tt, stretch) | 2.30 (ss_cold) | 3.32 | 3.32 | offset, extracted |
+| input offset, worst of 8 mismatch samples (µV) | ≤ 25 | - | 9.57 | - | offset --samples 8, extracted |
+| offset shift 1.14 to 1.32 V, worst of 8 (µV) | ≤ 30 | - | 0.69 | - | offset --samples 8, extracted |
 | shift with 20 mV at 1 MHz on VDD (µV) | ≤ 5 (stretch) | - | 0.34 | - | ripple, extracted (rippled run at reltol 1e-5) |
 | input noise at 10 Hz, estimate (nV/√Hz) | ≤ 60 | 231.3 (tt) | 231.3 | 248.5 (ss_cold) | noise, extracted (missed) |
 | LPF's own noise at 10 Hz, referred to the input (nV/√Hz) | not in the row | - | 31.7 | - | lpf_ac (schematic), 2666 nV/√Hz at OUT divided by the chain's gain at tt |
@@ -77,7 +92,8 @@ baseband, unchopped: 31.7 nV/√Hz referred to the input at tt, which adds in
 power to the estimate (block bench lpf_ac at tt, `.noise` of cf_lpf at 10 Hz).
 
 The calibrated code is 32 at tt, 50 at ss_cold and 23 at ff_hot, with
-cal_fail low; over the eight mismatch samples at tt it spans 25 to 42.
+cal_fail low. Over the eight mismatch samples at tt the offset bench's trim
+search finds codes 20 to 42 (offset --samples 8, extracted).
 
 ## Curves
 
