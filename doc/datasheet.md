@@ -44,6 +44,21 @@ devices and passives, 1.14 V, −20 C) and ff_hot (fast, 1.32 V, 85 C). "Extract
 (cf_chopin, cf_selamp, cf_chopout) from its layout with capacitance, the
 other blocks as schematics.
 
+The rows were judged with the thermocouple as that source, its 700 Ohm
+and 300 Ohm leads straight on the pins. A board filter as usual before a
+thermocouple input, 1 kOhm more in each lead and 100 nF across INP and
+INN, changes neither the offset nor the gain measurably. At tt without
+mismatch the input offset reads −3.321 µV without the filter and
+−3.322 µV with it (a change of 0.001 µV), its shift from 1.14 to 1.32 V
+0.620 and 0.618 µV, and the chopped gain from a 1 mV step on the
+thermocouple, read against the zero-input window before it, 38.450 and
+38.448 dB (a change of −0.002 dB). The trim search finds code 32 and the
+gain estimate that refers the offset to the input is 38.34 dB with and
+without the filter, as both are taken from the core's own nodes. Run:
+`make board` (`signoff sim signoff/chopfront.toml board --corner tt
+--samples 0`, the offset bench's mode board), extracted core. Mismatch
+samples were not run with the filter.
+
 ## Results
 
 The figures below are those of the last `signoff run` of each
@@ -99,7 +114,8 @@ baseband, unchopped: 31.7 nV/√Hz referred to the input at tt, which adds in
 power to the estimate (block bench lpf_ac at tt, `.noise` of cf_lpf at 10 Hz).
 
 The calibrated code is 32 at tt, 50 at ss_cold and 23 at ff_hot, with
-cal_fail low; over the eight mismatch samples at tt it spans 25 to 42.
+cal_fail low. Over the eight mismatch samples at tt the offset bench's trim
+search finds codes 20 to 42 (offset --samples 8, extracted).
 
 ## Curves
 
