@@ -9,3 +9,5 @@ VS2 b_c2 0 {b2*vdd}
 VS3 b_c3 0 {b3*vdd}
 VS4 b_c4 0 {b4*vdd}
 VS5 b_c5 0 {b5*vdd}
+* test-path injection across TP - TN, zero unless an AC deck alters it
+ITEST xtop.tn xtop.tp dc 0

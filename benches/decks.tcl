@@ -172,22 +172,27 @@ proc ac_run {dir name circuit control names {start ""}} {
     return [run_deck $dir ${name}_p [powered_deck $dir $name $circuit $control $start] $names]
 }
 
-# AC on the calibration's test path: the thermocouple's ac off and 1 V ac
-# on the bench reference VREFS, which cf_refdiv divides onto TP - TN when
-# CAL is high (vtest/vref = 3.96 mV / 0.6 V). Note that VREFS also moves
-# every other tap (VCMI, VCM1, VCM2, VOREF), which the chopped test input of
-# the calibration does not.
-set test_stimulus "alter @vtc\[acmag\]=0\nalter @vrefs\[acmag\]=1\n"
-set test_ratio [expr {3.96e-3 / 0.6}]
+# AC on the calibration's test path: the thermocouple's ac off and 1 uA ac
+# injected across TP - TN, which cf_chopin's selector passes on while CAL
+# is high. The injection sees the divider's own resistance, as the chopped
+# test voltage does, and moves no other tap of cf_refdiv (an ac on VREF
+# would move VCMI, VCM1 and VCM2 too and shift the lag by up to 3 degrees).
+set test_stimulus "alter @vtc\[acmag\]=0\nalter @itest\[acmag\]=1e-6\n"
+set test_current 1e-6
 
-# The chopper's differential output per volt on VREFS must be the test
-# divider's ratio within 20%; anything else means that CAL was not high or
-# the stimulus did not reach the core through the test path.
-proc check_test_path {ratio} {
-    if {![string is double -strict $ratio] || abs($ratio / $::test_ratio - 1) > 0.2} {
-        error "test path: xtop.ap - xtop.an is $ratio a volt on VREFS, not about $::test_ratio (is CAL high?)"
+# The chopper's differential output per ampere must be about the test
+# divider's 10 kOhm between TP and TN (within a factor of 2 over the
+# corners); far less means that CAL was not high and the selector passed
+# nothing of the injection.
+proc check_test_path {volts} {
+    if {![string is double -strict $volts]} {
+        error "test path: xtop.ap - xtop.an is no number: $volts"
     }
-    return $ratio
+    set ohms [expr {$volts / $::test_current}]
+    if {$ohms < 5e3 || $ohms > 20e3} {
+        error "test path: xtop.ap - xtop.an is [format %.4g $ohms] Ohm times the injected current, not about 10 kOhm (is CAL high?)"
+    }
+    return $ohms
 }
 
 # Successive approximation of the 6-bit code: a bit is kept while the lag
@@ -212,7 +217,7 @@ proc successive_approximation {lag} {
 # fn of cf_top lag the chopped test input by 90 degrees at 20 kHz at lock,
 # read against 1 Hz. CIRCUIT is a command prefix that returns the circuit
 # for a code with the modulators held, CAL high, the thermocouple as VTC
-# and the bench reference as VREFS. NAME heads the decks' names.
+# and the injection across TP - TN as ITEST. NAME heads the decks' names.
 proc search_code {dir circuit {name search}} {
     return [successive_approximation [list search_lag $dir $circuit $name]]
 }

@@ -34,6 +34,9 @@ XBD5 d5 s5 vdd 0 sg13g2_buf_1
 
 .include cells/cf_lpf.spice
 .include cells/cf_top.spice
+* test-path injection across TP - TN for the code search, zero otherwise
+ITEST xtop.tn xtop.tp dc 0
+
 XTOP vdd 0 inp inn vcmi out vocm voref vref ibias chi chq cal cmpclk
 + d5 d4 d3 d2 d1 d0 cmp cf_top
 CLOAD out 0 10p

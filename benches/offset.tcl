@@ -42,28 +42,32 @@ proc search_circuit {filter code} {
     return $text
 }
 
-# chopped gain estimate at the found code: the core's own gain on the test
-# path times the LPF's DC gain with CAL low, as in operation
+# chopped gain estimate at the found code: the lock's phase on the test
+# path, then, with CAL low as in operation, the core's own gain at 20 kHz
+# (the chopper's outputs to the followers, which no filter before the pins
+# moves) and the LPF's DC gain. With CAL high the demodulator is open and
+# the core's gain reads about 1% high.
 set gain_control ".control\n$test_stimulus"
 append gain_control {ac lin 3 1 20k
 let ph = cph(v(xtop.fp) - v(xtop.fn))*180/pi
 let lag = ph[2] - ph[0]
 let lag = lag - 360*(lag gt 0) + 360*(lag le -360)
 let lock_deg = lag + 90
-let hcore = mag(v(xtop.fp) - v(xtop.fn))/mag(v(xtop.ap) - v(xtop.an))
-let core_gain = hcore[2]
-echo "core_gain = $&core_gain"
 echo "lock_phase_deg = $&lock_deg"
 alter @vscal[dc]=0
-alter @vrefs[acmag]=0
+alter @itest[acmag]=0
 alter @vtc[acmag]=1
 op
 * DC at the comparator's inputs (the followers), modulators held
 let cmp_dc = (v(xtop.fp) - v(xtop.fn))*1e3
 echo "cmp_dc_mv = $&cmp_dc"
-ac lin 1 1 1
+ac lin 3 1 20k
+let hcore = mag(v(xtop.fp) - v(xtop.fn))/mag(v(xtop.ap) - v(xtop.an))
+let core_gain = hcore[2]
 let hlpf = mag(v(out) - v(voref))/mag(v(xtop.dp) - v(xtop.dn))
-echo "lpf_gain = $&hlpf"
+let lpf_gain = hlpf[0]
+echo "core_gain = $&core_gain"
+echo "lpf_gain = $&lpf_gain"
 .endc}
 
 proc gain_estimate {name filter code} {

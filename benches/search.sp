@@ -19,8 +19,8 @@ VTC tcp vcmi 0
 * belongs to the plot that was current and each analysis starts a new one.
 * The code goes onto the static bit sources by alter, without a reset.
 
-* AC on the reference: with CAL high the test divider puts it onto TP - TN
-alter @vrefs[acmag]=1
+* 1 uA ac across TP - TN, which the selector passes on while CAL is high
+alter @itest[acmag]=1e-6
 
 * successive approximation as cf_cal runs it: a bit stays set while f0 is
 * low, i.e. while the followers lag the test input by more than 90 degrees

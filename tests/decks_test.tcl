@@ -76,22 +76,23 @@ check "search code 0" {successive_approximation {resonator_lag -5}} 0
 check "search code 63" {successive_approximation {resonator_lag 70}} 63
 check "garbled lag" {successive_approximation {apply {code {return "-9x"}}}} "error: lag at code 32 is not a number*"
 
-# the test path's ratio: 3.96 mV / 0.6 V passes, half of it, none (CAL low)
-# and a garbled value fail
-check "test path ratio" {format %.5f [check_test_path 6.63e-3]} 0.00663
-check "test path halved" {check_test_path 3.3e-3} "error: test path:*"
+# the test path: 1 uA across about 10 kOhm passes (9.9 mV), a quarter of
+# it, four times it, none (CAL low) and a garbled value fail
+check "test path ratio" {format %.0f [check_test_path 9.9e-3]} 9900
+check "test path a quarter" {check_test_path 2.5e-3} "error: test path:*"
+check "test path four times" {check_test_path 40e-3} "error: test path:*"
 check "test path off" {check_test_path 2e-6} "error: test path:*"
 check "test path garbled" {check_test_path abc} "error: test path:*"
 
-# search_code through a stand-in for ac_run: the stimulus must be on VREFS
-# with CAL high, and a search with CAL low must fail
+# search_code through a stand-in for ac_run: the stimulus must be the
+# injection across TP - TN with CAL high, and a search with CAL low must fail
 rename ac_run real_ac_run
 proc ac_run {dir name circuit control names} {
     regexp {code (\d+)} $circuit -> code
     if {![regexp {^search(_filter_)?\d+$} $name]} { error "deck name $name" }
-    set on [expr {[string match "*cal=1*" $circuit] && [string match {*alter @vrefs\[acmag\]=1*} $control]
+    set on [expr {[string match "*cal=1*" $circuit] && [string match {*alter @itest\[acmag\]=1e-6*} $control]
         && [string match {*alter @vtc\[acmag\]=0*} $control]}]
-    return [dict create lag_deg [resonator_lag 41 $code] test_in [expr {$on * 6.63e-3}]]
+    return [dict create lag_deg [resonator_lag 41 $code] test_in [expr {$on * 9.9e-3}]]
 }
 proc fake_circuit {cal code} { return "* search, code $code\n.param cal=$cal\n" }
 check "search through the test path" {search_code . {fake_circuit 1}} 41
