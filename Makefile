@@ -49,6 +49,9 @@ unit:
 	tclsh tests/drift_test.tcl $(MODEL_VVP)
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/transfer_test.tcl
+	tclsh tests/search_test.tcl
+	tclsh tests/cal_test.tcl
+	tclsh tests/cal_table_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/results_test.tcl
 	@mkdir -p build/gen
 	tclsh tools/gen_idac.tcl > build/gen/cf_idac.spice
