@@ -11,7 +11,7 @@ BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw 
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 CROSSING_BENCHES := search selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings cal_records drift noise_records transfer board plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings cal_records offset_next drift noise_records transfer board plots clean
 
 all: rtl layout pex model
 
@@ -104,6 +104,11 @@ crossings: rtl layout
 cal_records: rtl layout pex
 	-$(SIGNOFF) sim signoff/chopfront.toml cal --corner tt,ff_hot --samples 8 --out build/cal_records
 	tclsh tools/cal_table.tcl build/cal_records/spec/cal
+
+# the offset over the 8 samples at tt with the code one above the search's,
+# where the calibration lands on about half the samples (doc/records.md)
+offset_next: rtl layout pex
+	$(SIGNOFF) sim signoff/chopfront.toml offset_next --corner tt --samples 8 --out build/offset_next
 
 # the model's lock drift over temperature with the code held, outside CI
 # (parameters from the model bench at tt and five temperatures; doc/records.md)

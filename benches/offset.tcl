@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# offset: input offset with this sample's calibrated code loaded (mode offset), its shift under supply ripple (mode ripple), or with a board filter at the pins (mode board)
+# offset: input offset with the calibration's code loaded
 
 set mode [lindex $argv 0]
-if {$mode ni {offset ripple board}} {
-    puts stderr "usage: offset.tcl offset|ripple|board"
+if {$mode ni {offset next ripple board}} {
+    puts stderr "usage: offset.tcl offset|next|ripple|board"
     exit 2
 }
 foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF PDK_ROOT} {
@@ -214,10 +214,16 @@ if {$mode eq "board"} {
 }
 
 set code [search_code $dir [list search_circuit 0]]
+
+# mode next: one code above the search's, where the calibration's large
+# test swing and its comparator put about half the samples
+if {$mode eq "next"} {
+    set code [expr {min($code + 1, 63)}]
+}
 set result [gain_estimate gain 0 $code]
 set gain [dict get $result gain]
 
-if {$mode eq "offset"} {
+if {$mode in {offset next}} {
     set runs [list tran [transient tran $code [loaded_circuit $code "VDD vdd 0 pwl($pwl)" $input 0] $windows $t 1u ""]]
 } else {
     # the same window without and with the ripple, each settled from
@@ -243,7 +249,7 @@ puts "lpf_gain = [dict get $result lpf_gain]"
 puts "lock_phase_deg = [dict get $result lock_phase_deg]"
 puts "cmp_dc_mv = [dict get $result cmp_dc_mv]"
 puts "settle_uv = $settle"
-if {$mode eq "offset"} {
+if {$mode in {offset next}} {
     dict for {name value} [offsets [dict get $runs tran] $gain] {
         puts "$name = $value"
     }
