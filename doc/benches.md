@@ -6,6 +6,24 @@ Each deck opens with one line; this page holds the rest of its description
 (through `benches/powerup.tcl`); the others are block benches for the design
 review (`make blocks`) and the analog configurations' rows.
 
+## `benches/cal.sp`
+
+cal: calibration from reset, then the ring-down with the clock stopped
+
+The chain's harness with the logic in d_cosim and zero input: power-up,
+reset released at 70 us, the calibration (cal_done about 5.66 ms), then the
+clock stops at 5.75 ms and the resonator rings down. f0 and Q are read as
+the chain reads them, from the zeros of d(fp - fn)/dt over three cycles
+from 0.5 ms after the stop, where n2 swings under 10 mV peak to peak.
+Prints t_cal_ms, code and cal_fail at the stop, f0_err_pct (and
+f0_signed_pct), f0_khz, q_ring and ring_pp_mv. It runs 6.6 ms, about a
+third of the chain. CI runs it over the 8 samples at ss_cold, where the
+tuning range is tightest (rows cal_lock, cal_fail); `make cal_records`
+runs tt and ff_hot and tabulates them with `tools/cal_table.tcl`. Sample k
+is the same die as in the chain, offset and search benches, because all of
+them use the same harness. Its short test (tests/cal_test.tcl) reads known
+damped sines.
+
 ## `benches/cal_cosim.sp`
 
 cal_cosim: cf_cal (SystemVerilog, Icarus) in d_cosim, logic alone
@@ -29,7 +47,7 @@ cal_en low), then code_final_b, cal_fail_b, t_cal_ms_b, code_ok_b.
 
 ## `benches/chain.sp`
 
-chain: whole front end from power-up, calibration, gains from one input ramp, ring-down f0
+chain: the whole front end from power-up
 
 Power-up and calibration with the input at zero (cal_done about 5.66 ms);
 from t0 = 5.7 ms the thermocouple voltage ramps up at 1.25 mV/ms to
@@ -76,7 +94,7 @@ ron_low_kohm, ron_high_kohm: the same at 0.43 V and 0.88 V.
 
 ## `benches/clkdrv_tr.sp`
 
-clkdrv_tr: cf_clkdrv transient (development bench): dead times, edges, skew
+clkdrv_tr: cf_clkdrv dead times, edges and skew
 
 CHI, CHQ: 20 kHz squares in quadrature (5 ns edges) through kit buffers,
 CHI high 5 to 30 us, CHQ 17.5 to 42.5 us, again 50 us later; CAL high from
@@ -96,7 +114,7 @@ read at the first CHQ edges after 50 us, once CAL has fallen.
 
 ## `benches/cmp_residue.sp`
 
-cmp_residue: cf_sacomp's residue at the decision after its reset, at +-40 mV of input DC
+cmp_residue: what the comparator adds at its decision after the reset
 
 cf_sacomp alone, driven as in the chip. INP and INN come from sources
 through 64 kOhm, the followers' output resistance (an AC current into
@@ -130,7 +148,7 @@ the common mode just before the release).
 
 ## `benches/gm_dc.sp`
 
-gm_dc: DC transfer of the g2 and g3 transconductors inside cf_selamp (R2),
+gm_dc: DC transfer of g2 and g3 inside cf_selamp
 
 measured without changing the cell: top-level sources are tied to the
 flattened inner nets xdut.n1p/xdut.n1n and xdut.n2p/xdut.n2n.  For g2 the
@@ -144,14 +162,14 @@ real cf_bias, cf_idac, cf_refdiv.
 
 ## `benches/lpf_ac.sp`
 
-lpf_ac: cf_lpf DC gain, corner, attenuation at 40 kHz, output offset from the input CM, output noise at 10 Hz
+lpf_ac: cf_lpf gain, corner, offset and noise
 
 Inputs around the followers' common mode 0.70 V, VOREF 0.55 V through the
 20 kOhm of its divider tap; OUT and FB joined as in cf_top.
 
 ## `benches/noise.sp`
 
-noise: input noise estimate, .noise of the unchopped front end at 20 kHz times pi/(2 sqrt 2)
+noise: input noise estimate from .noise of the unchopped front end
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so this is an estimate: the modulators are held (CHI and CHQ
@@ -197,9 +215,30 @@ the mean of two whole clock periods, both edges and a reset each), i_off_na (sup
 late in the precharge phase, CLK low, in nA); then the same decisions at
 CM 0.5 V and 0.8 V: ok_cm050, ok_cm080, t_dec_ns_cm050, t_dec_ns_cm080.
 
+## `benches/search.sp`
+
+search: the calibration's code by its own criterion, AC through the test path
+
+The chain's harness with static logic levels (cf_static.inc): modulators
+held, CAL high, 1 uA ac injected across TP - TN. A successive
+approximation in the control section sets the code on the static bit
+sources by alter and keeps a bit while fp - fn at 20 kHz lags its 1 Hz
+phase by more than 90 degrees, as cf_cal does with its comparator. At the
+found code it also reads the lag at the next code and the lag's slope
+against ln f, which give lsb_pct, the step of f0 from the code to the next
+in per cent. Prints code, margin_lsb (the distance to code 0 or 63) and
+lsb_pct; it runs through powerup.tcl, which gives the first operating
+point from a power-up transient. Each new code's operating point needs a
+10 GOhm shunt on every node at ss_cold (doc/failures.md 44). CI runs it
+over the 8 samples at the three corners (rows search_margin, search_lsb).
+It ignores the calibration's test swing and its comparator, and over the
+samples the calibration lands on the search's code or the next one up
+(calibration bench). Its short test (tests/search_test.tcl) runs it on a
+resonator of known f0 at every code.
+
 ## `benches/selamp_ac.sp`
 
-selamp_ac: AC of cf_selamp from the thermocouple to n2 and to OUTP-OUTN at
+selamp_ac: f0, Q and peak gain of cf_selamp at codes 0, 32 and 63
 
 codes 0, 32, 63 (reviews R1, R3, R5), with the real cf_bias, cf_idac and
 cf_refdiv.  Prints f0, peak gain and Q, and the hand formulas beside them:
@@ -217,7 +256,7 @@ selamp_blk: cf_selamp alone at mid code, AC from the thermocouple to n2: f0, Q a
 
 ## `benches/selamp_noise.sp`
 
-selamp_noise: input-referred noise of cf_selamp alone at 20 kHz, with a
+selamp_noise: input-referred noise of cf_selamp alone at 20 kHz
 
 breakdown.  Thermocouple (700/300 Ohm leads, low lead to VCMI) into INP/INN,
 .noise from Vtc to OUTP-OUTN (the followers' outputs), real cf_bias, cf_idac
@@ -235,7 +274,7 @@ generator (device total in V/rtHz); the sums below square them.
 
 ## `benches/selamp_op.sp`
 
-selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz
+selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 is nearest 20 kHz (typed out by tools/gen_selamp_op.tcl)
 
 Typed out by tools/gen_selamp_op.tcl from the cell's device list.
 
@@ -279,6 +318,10 @@ takes each vector MSB first.
 
 cf_static.inc: static levels on the logic nodes, for AC analyses around the harness
 
+It also holds ITEST, a current source across TP - TN with no DC and no ac
+unless an AC deck alters its ac magnitude (the test-path stimulus of the
+search benches).
+
 CHI and CHQ low hold both modulators in their crossed phase; CMPCLK low;
 the deck sets CAL with .param cal and the code bits with .param b0..b5 (0
 or 1). Note that CAL high also opens the demodulator, as cf_clkdrv holds
@@ -286,42 +329,50 @@ the PQ phases low during calibration.
 
 ## `benches/offset.tcl`
 
-offset: input offset with this sample's calibrated code loaded (mode offset), its shift under supply ripple (mode ripple), or with a board filter at the pins (mode board)
+offset: input offset with the calibration's code loaded
 
 The code is found by a trim search on the calibration's own criterion, and
 the search reaches the core the way the calibration does. CAL is high, so
-cf_chopin's selector takes TP and TN from cf_refdiv, and 1 V ac on the
-bench reference VREFS reaches TP - TN through the test divider (6.6 mV a
-volt) and the input modulator; the modulators are held in their crossed
+cf_chopin's selector takes TP and TN from cf_refdiv, and 1 uA ac is
+injected across TP - TN (ITEST in cf_static.inc), where it sees the test
+divider's own resistance as the chopped test voltage does and reaches the
+core through the input modulator. The modulators are held in their crossed
 phase (CHI and CHQ low) and the thermocouple carries no ac. A bit is kept
 while fp - fn at 20 kHz lags its own phase at 1 Hz by more than 90 degrees
 (f0 low). Every search run also reads xtop.ap - xtop.an at 20 kHz and
-fails unless it is the divider's ratio within 20%, so a search with CAL
-low stops. Another ngspice run then powers the front end up with that code
-loaded through the logic's code_load and reads OUT - VOREF. Every deck
-instantiates the same kit devices in the same order, so the mismatch draws
-of a sample are the same in all of them (the logic in d_cosim runs only in
-the first analysis of a process, hence separate runs).
+fails unless it is about the divider's 10 kOhm times the injected current,
+so a search with CAL low stops. An ac on the bench reference would reach
+TP - TN too, but it also moves VCMI, VCM1, VCM2 and VOREF, which the
+calibration's chopped DC does not; on the extracted core at tt that moved
+the lag by 0.8 degrees and the core's gain by 2.9%, and over the 8 samples
+by up to 2.7 degrees and 5.3% (one sample's code moved by one). Another
+ngspice run then powers the front end up with that code loaded through the
+logic's code_load and reads OUT - VOREF. Every deck instantiates the same
+kit devices in the same order, so the mismatch draws of a sample are the
+same in all of them and in the chain and calibration benches (the logic in
+d_cosim runs only in the first analysis of a process, hence separate
+runs).
 
 Each output is referred to the input by gain_est_db, from one AC deck at
-the found code: (8/pi^2) times the core's own gain at 20 kHz on the test
-path, |fp - fn| / |ap - an| with CAL high (core_gain), times the LPF's DC
-gain, |OUT - VOREF| / |dp - dn| at 1 Hz with CAL low and 1 V ac on the
-thermocouple (lpf_gain). Both are ratios of the front end's own nodes, so
-a filter or any other source at the pins moves neither (mode board shows
-it). With CAL high the demodulator is open, so core_gain is that of
-followers that drive no LPF (1.2% more than with CAL low at tt). Note
-that the ac on VREFS also moves VCMI, VCM1, VCM2 and VOREF, which the
-calibration's chopped DC test input does not. On the extracted core at tt
-this reads as 2.9% less core gain and 0.78 degrees more lag than a drive
-of TP - TN alone, and over the 8 samples as 1.5 to 5.3% less gain and
-from 2.7 degrees more to 0.95 degrees less lag (copies of the gain decks
-of `offset --samples 8` with 1 uA ac between xtop.tn and xtop.tp in place
-of the ac on VREFS). Also printed: lock_phase_deg (the lag at 20 kHz from
--90 degrees), cmp_dc_mv (the DC between the comparator's inputs, fp - fn,
-with CAL low and the modulators held; a record only, as the comparator is
-to be AC-coupled), settle_uv (the largest change between the halves of a
-window, input-referred).
+the found code with CAL low as in operation: (8/pi^2) times the core's own
+gain at 20 kHz, |fp - fn| / |ap - an| from the chopper's outputs to the
+followers (core_gain), times the LPF's DC gain, |OUT - VOREF| / |dp - dn|
+at 1 Hz (lpf_gain), both with 1 V ac on the thermocouple. Both are ratios
+of the front end's own nodes, so a filter or any other source at the pins
+moves neither (mode board shows it). With CAL high the demodulator is
+open and the followers drive no LPF, which reads about 1% more core gain,
+so the estimate is not taken on the test path. Also printed:
+lock_phase_deg (the lag at 20 kHz from -90 degrees, on the test path),
+cmp_dc_mv (the DC between the comparator's inputs, fp - fn, with CAL low
+and the modulators held, a record only, as the comparator is AC-coupled),
+settle_uv (the largest change between the halves of a window,
+input-referred).
+
+Mode next (bench `offset_next`, `make offset_next`; no row reads it) loads
+the code one above the search's. The calibration itself decides at the
+test swing with its comparator, and over the samples it lands on the
+search's code or the next one up, so the two modes bracket the offset of
+the calibrated code.
 
 Timing: 4 ms from power-up to the first window; each window 1 ms (20
 chopping periods); a supply step is a 50 us ramp followed by 1 ms before its

@@ -1,0 +1,96 @@
+# CI and simulation settings
+
+CI (`.ci/run`) installs what is missing, calls `make test` and prints the
+CPU time of the whole run (user plus system of it and its children) and its
+wall time. The budget is 200 CPU-minutes, no run over 30, because a machine
+may have 2 cores. `make test` builds everything from source, runs the short
+tests of the project's scripts and the kit-rule measurement, then `signoff
+run` whole on each configuration in `signoff/`, and prints
+`signoff/pending`.
+
+## CPU time
+
+`.ci/run` prints the CPU time of the whole run (user plus system of it and
+its children) and its wall time. The last run of this code on a fresh clone
+with 8 cores: 9916 s of CPU (165 CPU-minutes) and 2369 s of wall time.
+Budget: 200 CPU-minutes, no run over 30. The previous code (before the
+ripple bench's two runs at reltol 1e-5 and the LPF's k = 2.3) took 110 to
+114 CPU-minutes in three runs. Of the rise, the ripple bench accounts for
+13.6 CPU-minutes; the chain took 17.4 CPU-minutes a corner against 12.8
+then, and the offset runs 6.2 to 7.1 against 4.7 to 5.1. Whether that part
+comes from the LPF's new values or from the host's speed on the day was
+not separated. Before the
+harness change of doc/failures.md 36, four runs of one code took 172 to
+202 CPU-minutes, the host's speed moving the figure by up to 8%.
+
+CPU time of each run in CPU-minutes (ngspice's analysis time in that CI run;
+the rows marked "earlier" are user time of `signoff sim ... --corner C` from
+a run before the harness change, with up to 11 runs side by side):
+
+| bench | tt | ss_cold | ff_hot | runs in CI |
+|---|---|---|---|---|
+| chain (23.45 ms simulated, step cap 0.5 us) | 17.5 | 17.4 | 17.4 | 3 |
+| offset (9.1 ms) | 6.3 nominal, 6.2 to 7.1 a sample | - | - | 9 (tt and its 8 samples) |
+| ripple: quiet run (3 ms, trap at 1e-3) and rippled run (3 ms, gear at 1e-5, step 0.05 us) | 2.1 + 17.8 | - | - | 1 |
+| model: its runs (AC and the 1.3 ms transient) | 0.9 | 0.8 | 0.9 | 3, and 3 more for the planted fault |
+| noise (seven AC runs from power-up), earlier | 1.3 | 1.4 | 1.3 | 3 |
+| stab, earlier | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
+| model (three AC runs, the model, the transient), earlier | 1.9 | 2.0 | 2.0 | 3, and 3 more for the planted fault |
+| flow (one thread), earlier | 1.5 | - | - | 1 |
+| logic (Icarus), earlier | 0.4 | - | - | 1, and 1 more for the planted fault |
+
+The transients add up to 135 CPU-minutes of the 165; the rest is the
+build, the drawn cells' configurations, the AC benches, the flow and the
+unit tests. The model bench was first written with a
+second input level (-1 mV after +1 mV); a single +2 mV level from power-up
+reads the same gain at tt (38.104 against 38.082 dB, the first run's second
+level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset
+wait was tried (3.5 ms to the first window, 0.5 ms after each supply step,
+`offset --samples 8` at tt, earlier draw): sample 7 read 14.04 uV against 13.73 and dvos_uv 3.9 to
+4.3 uV against 0.5 to 0.7, because the windows after the steps had not
+settled (settle_uv 3.5 uV), so the offset bench keeps 4 ms and 1 ms.
+
+
+## Simulation settings
+
+`[spice] options = "method=trap reltol=1e-3 rshunt=1e12"`. Compared at tt on
+whole runs: trap at reltol 1e-3 against gear at 1e-4 moved the chain's gain by
+0.007 dB and left the code, calibration time and power unchanged; the offset
+bench read -5.011, -1.728 and -1.620 uV against gear's -4.985, -1.716 and
+-1.601 (the architecture's "CI time"). On the extracted core at tt the
+offset bench reads -3.32 uV with trap at 1e-3 (-3.27 with the former gain
+estimate from the thermocouple, -3.37 with k = 2.2 and that estimate) and read
+-3.53 uV with gear at 1e-3 in an earlier run (doc/failures.md 29); its
+window's mean moved by 0.02 uV between reltol 1e-3, 1e-4, 1e-5 and 1e-6 in
+the ripple study of doc/failures.md 37. Trap stopped once ("timestep too
+small" at the thermocouple node) where the input overdrove the amplifier at
+ss_cold; the chain bench caps its step at 0.5 us, with which it runs to the
+end at every corner (with the earlier harness, a cap of 0.2 us took 1545 to 1661 s of CPU a corner
+against 1160 to 1274 s, and read fs_gain_db 35.545 dB at ss_cold against
+35.516, the lock 0.23, 0.22 and 0.07% against 0.26, 0.18 and 0.11%, and the
+gain within 0.003 dB), and the offset bench ramps each supply step over 50 us:
+all three corners and all eight samples ran to the end. That the chain runs
+to the end at ss_cold is not robust: two other forms of the harness stopped
+there (doc/failures.md 38); gear at reltol 1e-3 ran one of them at every
+corner (`signoff sim signoff/chopfront.toml chain`, extracted core, on a
+copy with `.option method=gear`). The chain's full-scale gain at ss_cold
+moves with the method: with k = 2.2 it read 35.52 dB with trap at 1e-3,
+35.44 with gear at 1e-3 and 35.48 with gear at 1e-4, a margin inside the
+methods' difference, so the LPF's gain went to k = 2.3 (doc/failures.md
+41), which reads 35.89 dB with trap.
+Three benches set their own method after the configuration's line:
+sacomp_tr runs gear at reltol 1e-4, because trap inverts the latch's
+regeneration (doc/failures.md 39); selamp_ac takes its operating points from
+a 1 ms transient in gear at 1e-4; the ripple bench's rippled run uses gear
+at reltol 1e-5, because the shift it measures is about 15 uV at OUT and the
+integration error at 1e-3 or 1e-4 is larger (doc/failures.md 37).
+xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
+rshunt gives the bodies of the extracted poly resistors a DC path.
+
+The extracted core is simulated from `build/pex/` (`make pex`): Magic's
+extraction of each drawn cell (`signoff extract` through the cell's own
+analog configuration) with parallel fingers merged into one instance with
+m = N by `tools/mergefingers.tcl`; nets and capacitances are Magic's. Magic
+writes every finger as its own device (459 in cf_selamp against the
+schematic's 114), which doubled a run's time.
+
