@@ -8,6 +8,34 @@ tests of the project's scripts and the kit-rule measurement, then `signoff
 run` whole on each configuration in `signoff/`, and prints
 `signoff/pending`.
 
+## Model, logic bench and flow
+
+The real-number model (`model/cf_model.sv`) reads like the block diagram:
+input modulator, the resonator as a second-order low-pass section whose f0,
+Q and peak gain follow the code, followers, demodulator, the LPF's biquad
+and the comparator with its offset. It runs with the real `cf_cal` in
+Icarus. Its parameters come from transistor AC runs at the same corner
+(`benches/model.tcl`), never from a typed table; the model row compares its
+chopped gain with the transistors' at the code its own calibration finds
+(`model/README.md`). The logic bench (`model/tb_logic.sv`) calibrates the
+model from f0 errors across the tuning range and checks the code, the time,
+cal_fail at both ends, code_load and a reset during calibration; the reset
+test (`model/tb_reset.sv`) drives the inputs as d_cosim does and counts
+unknown outputs. `flow/run.tcl` takes cf_cal through the kit's stock
+OpenROAD flow and times it at the slow and fast corners (`flow/README.md`).
+
+## Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy:
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/opamp_miller_half.patch | half of the op-amp's Miller capacitor deleted | stab_lpf (36.2 deg at ff_hot; two of the three corners under 45) |
+| tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (15.9 / 4.1 / 13.2 dB at tt / ss_cold / ff_hot) |
+| tests/faults/cal_tie_keeps.patch | a 2-2 vote tie keeps the bit | logic (errors = 1) |
+| tests/faults/chopin_gate_phase.patch | a switch gate drawn on the wrong phase bus | LVS of cf_chopin |
+
+
 ## CPU time
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and

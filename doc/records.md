@@ -38,6 +38,76 @@ chopped gain is 28.29 dB against 38.17 dB at that temperature's own code
 (`cf_system +code=32` and `+code=42` on the 85 C parameters). The model's f0 comes from the transistors' AC
 runs at each temperature; its tuning law is fitted to codes 0, 32 and 63.
 
+## Calibration and its code over the mismatch samples
+
+The calibration bench (`benches/cal.sp`, extracted core) runs the
+calibration from reset with the logic in d_cosim and reads the ring-down.
+CI runs it over the 8 samples at ss_cold; `make cal_records` runs tt and
+ff_hot (`tools/cal_table.tcl` prints the table). The search bench
+(`benches/search.sp`, extracted core, CI at the three corners) gives the
+code of the same dies by the calibration's criterion on small signals. The
+runs below are `signoff sim signoff/chopfront.toml cal --corner C
+--samples 8` and `... search --corner C --samples 8` on this design.
+
+| corner | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | calibrated code | 28 | 24 | 24 | 25 | 29 | 29 | 26 | 23 |
+| tt | search's code | 28 | 24 | 23 | 25 | 29 | 29 | 25 | 23 |
+| tt | f0 error after calibration (%) | +0.04 | -0.20 | +0.24 | -0.18 | -0.33 | -0.22 | +0.15 | -0.42 |
+| tt | LSB at the search's code (%) | 0.64 | 0.63 | 0.65 | 0.62 | 0.62 | 0.61 | 0.63 | 0.73 |
+| ss_cold | calibrated code | 47 | 42 | 41 | 43 | 49 | 50 | 45 | 41 |
+| ss_cold | search's code | 47 | 42 | 41 | 43 | 49 | 50 | 44 | 41 |
+| ss_cold | f0 error after calibration (%) | -0.12 | -0.07 | -0.24 | -0.28 | +0.01 | +0.14 | +0.31 | -0.08 |
+| ss_cold | LSB at the search's code (%) | 0.43 | 0.55 | 0.59 | 0.60 | 0.53 | 0.52 | 0.54 | 0.54 |
+| ff_hot | calibrated code | 12 | 10 | 10 | 11 | 14 | 13 | 11 | 9 |
+| ff_hot | search's code | 11 | 9 | 10 | 10 | 13 | 12 | 10 | 9 |
+| ff_hot | f0 error after calibration (%) | +0.16 | +0.39 | -0.06 | +0.16 | +0.16 | +0.49 | +0.31 | -0.07 |
+| ff_hot | LSB at the search's code (%) | 0.67 | 0.69 | 0.63 | 0.64 | 0.63 | 0.62 | 0.63 | 0.64 |
+
+No sample ends in cal_fail, and the worst lock is 0.42% at tt, 0.31% at
+ss_cold and 0.49% at ff_hot; the rings were read at 5.4 to 8.5 mV peak to
+peak. Every sample keeps at least 9 codes from either end (ff_hot sample
+8 at code 9). Where the two codes differ, the calibration sits one code
+above the search, on 2 of 8 samples at tt, 1 at ss_cold and 6 at ff_hot:
+it decides at the test swing, where g2 and g3 are slightly compressed (f0
+a little low), and with its comparator's residue, which the small-signal
+search leaves out. The search's mean code and spread (sigma 2.55, 3.58 and
+1.41 codes, or 1.7%, 1.9% and 0.9% of f0) put 3 sigma of each corner at
+codes 7 to 56.
+
+## Offset over the mismatch samples
+
+The offset bench (`offset --samples 8`, tt, extracted core) loads the
+search's code; `make offset_next` loads the code one above, where the
+calibration lands on some samples (above). Offsets in uV, signed.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| search's code | 27 | 24 | 23 | 25 | 29 | 29 | 25 | 23 |
+| vos at the search's code | -11.3 | -9.25 | -4.62 | -1.53 | -3.30 | 1.72 | -11.7 | -13.6 |
+| vos one code above | -11.2 | -9.23 | -4.62 | -1.52 | -3.36 | 1.69 | -11.6 | -13.6 |
+| dvos at the search's code | 0.56 | 0.62 | 0.72 | 0.63 | 0.55 | 0.52 | 0.69 | 0.68 |
+
+One code moves the offset by 0.06 uV at most, so the calibrated code and
+the search's give the same offset row. The offset bench's search runs
+each trial from its own power-up operating point, and on sample 1 it
+lands one code under the search bench's (27 against 28); the calibration
+gives 28.
+
+Block figures from `make blocks` on the cells before the tuning path and
+the DAC were grown (schematic; `--schematic`, as these benches probe
+devices by name). They were not repeated on the present cells; the search
+at the corners and the crossings has the present tuning (above and
+`doc/crossings.md`).
+
+| block bench | figures |
+|---|---|
+| selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold (operating point from a 1 ms transient): f0 13.07 / 17.75 / 21.99 kHz, Q 9.71 / 9.71 / 9.72; LSB at 20 kHz 0.80% (tt), 0.82% (ff_hot), 0.68% (ss_cold) |
+| gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.1% and g3 6.3% (tt), 2.5% and 2.6% (ff_hot), 86% and 89% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.39% (tt), 1.43% / 1.35% (ss_cold), 0.49% / 0.50% (ff_hot) |
+| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the configuration's trap at reltol 1e-3; with gear at 1e-4 (doc/crossings.md: ss_cold from `make crossings`, tt from a scratch copy of its configuration with a tt corner) 16.9 mV at tt (code 31) and -90.8 mV at ss_cold (code 48) |
+| lpf_ac | DC gain 2.303, corner 199.8 Hz; output offset -0.27 mV at input CM 0.70 V (op-amp CMRR); output noise 2666 nV/rtHz at 10 Hz (31.7 referred to the input) |
+
+
 ## Noise records
 
 `make noise_records RECORD_S=10` runs the model, noise and lpf_ac benches
