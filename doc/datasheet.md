@@ -156,10 +156,11 @@ calibration criterion gives).
 
 f0 error with the code held after a calibration at each temperature (model
 with parameters from transistor AC runs at tt and five temperatures,
-extracted core; `doc/records.md`). The lock holds within 2% over about
-−10 to +12 K around the calibration's temperature, so a channel that sees
-larger changes must calibrate again (pulse rst_n) or load a code for its
-temperature.
+extracted core; `doc/records.md`; recorded on the cells before the tuning
+path and the DAC were grown, not repeated). The lock holds within 2% for
+about 21 K either side of the calibration's temperature, so a channel that
+sees larger changes must calibrate again (pulse rst_n) or load a code for
+its temperature.
 
 ![noise](plots/noise.png)
 
