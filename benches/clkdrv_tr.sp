@@ -47,10 +47,11 @@ meas tran pq2h max v(pq2) from = 5u to = 44u
 meas tran ri1 when v(chi) = $&vh fall = 1
 meas tran ri2 when v(cmprst) = $&vh rise = 1
 meas tran rf1 when v(chq) = $&vh fall = 1
-meas tran rf2 when v(cmprst) = $&vh fall = 1
+meas tran rf2 when v(cmprst) = $&vh fall = 2
 meas tran rsth min v(cmprst) from = 31u to = 42u
-meas tran rstl1 max v(cmprst) from = 0 to = 29.9u
-meas tran rstl2 max v(cmprst) from = 42.6u to = 110u
+meas tran rstl1 max v(cmprst) from = 2.5u to = 29.9u
+meas tran rstl2 max v(cmprst) from = 42.6u to = 44.9u
+meas tran rsth2 min v(cmprst) from = 45.6u to = 110u
 meas tran qq integ i(vdut) from = 52u to = 102u
 let dead_i_r_ns = (a2 - a1) * 1e9
 let dead_i_f_ns = (b2 - b1) * 1e9
@@ -64,7 +65,7 @@ let pq_hold_ok = (pq1h lt 0.1) * (pq2h lt 0.1)
 let q_pc = -qq * 1e12
 let rst_on_ns = (ri2 - ri1) * 1e9
 let rst_off_ns = (rf2 - rf1) * 1e9
-let rst_ok = (rsth gt v90) * (rstl1 lt v10) * (rstl2 lt v10) * (ri2 gt ri1) * (rf2 gt rf1)
+let rst_ok = (rsth gt v90) * (rstl1 lt v10) * (rstl2 lt v10) * (rsth2 gt v90) * (ri2 gt ri1) * (rf2 gt rf1)
 echo "dead_i_r_ns = $&dead_i_r_ns"
 echo "dead_i_f_ns = $&dead_i_f_ns"
 echo "dead_q_r_ns = $&dead_q_r_ns"

@@ -15,12 +15,15 @@ XqB1 PQ1B PQ1 VDD VSS sg13g2_inv_2
 XqB2 PQ2B PQ2 VDD VSS sg13g2_inv_2
 * ---- CALB ----
 XcINV CALB CAL VDD VSS sg13g2_inv_1
-* ---- comparator reset: CAL and CHQ and not CHI, the quarter period that
-* follows a decision and ends at CHQ's fall ----
-XrN CMPRST CALB qb CHI VDD VSS sg13g2_nor3_1 ; drives two small gates and an inverter
+* ---- comparator reset: while calibrating, the quarter period after a
+* decision (CHQ and not CHI), ending at CHQ's fall; outside calibration held
+* on, so the comparator's gates never float ----
+XrA rq CHQ ib VDD VSS sg13g2_nand2_1 ; low in the quarter period after a decision (CHQ high, CHI low)
+XrB CMPRST CAL rq VDD VSS sg13g2_nand2_1 ; reset in that quarter while calibrating, and held on outside calibration
 * estimated wire loads until drawn
 Cw_ib ib VSS 2f
 Cw_qb qb VSS 2f
+Cw_rq rq VSS 2f
 Cw_PI1 PI1 VSS 10f
 Cw_PI1B PI1B VSS 10f
 Cw_PI2 PI2 VSS 10f

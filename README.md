@@ -158,7 +158,7 @@ above and the datasheet's.
 | cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.3 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |
 | cf_refdiv | cells/cf_refdiv.spice | VSS VREF CAL TP TN VCMI VCM1 VCM2 VOREF | rppd strings: VCM1 0.50 V, VCM2 0.45 V, VCMI 0.30 V, VOREF 0.55 V (low-impedance string), test input 3.96 mV (open when CAL = 0) |
 | cf_bias | cells/cf_bias.spice | VDD VSS IBIAS IB_SEL IB_OPA IREF | cascoded mirrors of the PTAT input current; the IREF branch as stacked unit groups for matching |
-| cf_clkdrv | cells/cf_clkdrv.spice | VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB CMPRST | non-overlapping phases from kit cells at transistor level; PQ phases held low during calibration; CMPRST = CAL and CHQ and not CHI, the comparator's reset |
+| cf_clkdrv | cells/cf_clkdrv.spice | VDD VSS CHI CHQ CAL PI1 PI1B PI2 PI2B PQ1 PQ1B PQ2 PQ2B CALB CMPRST | non-overlapping phases from kit cells at transistor level; PQ phases held low during calibration; CMPRST, the comparator's reset: CHQ and not CHI while CAL is high, held high otherwise |
 | cf_cal | rtl/cf_cal.sv, rtl/cf_cal_cosim.sv | clk rst_n cmp code_load code_in[5:0] -> chop_i chop_q cal_en cmp_clk code[5:0] cal_done cal_fail | I and Q clocks from the 80 kHz clock, successive approximation (4 decisions a bit), code load, cal_fail on codes 0 and 63 |
 
 ## Tools this project needs

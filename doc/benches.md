@@ -107,8 +107,8 @@ calb_ok (CALB low while CAL high), pq_hold_ok (PQ1 and PQ2 both low while
 CAL is high: the demodulator open during calibration), q_pc (supply charge
 a 50 us period, pC), rst_ok (CMPRST, the comparator's reset, high from
 CHI's fall at 30 us to CHQ's fall at 42.5 us, the one window with CAL and
-CHQ high and CHI low, and low before it and through the rest of the run,
-after CAL has fallen too), rst_on_ns (CHI's fall to CMPRST's rise) and
+CHQ high and CHI low, low at the other times while CAL is high, and held
+high once CAL has fallen at 45 us), rst_on_ns (CHI's fall to CMPRST's rise) and
 rst_off_ns (CHQ's fall to CMPRST's fall), 50% points. The Q dead times are
 read at the first CHQ edges after 50 us, once CAL has fallen.
 

@@ -84,9 +84,9 @@ extracted layout.
     decision read one sample of fp - fn, the 20 kHz signal and the DC
     together. *Fix:* the comparator is AC-coupled and reset. 0.5 pF of
     cap_cmim couples fp, fn to the latch's gates gp, gn, and two small
-    transmission gates tie gp, gn to VOCM while CMPRST = CAL and CHQ and
-    not CHI is high (one kit NOR3 in cf_clkdrv): the quarter period after
-    a decision, released at CHQ's fall. The decision at CHQ's next rise,
+    transmission gates tie gp, gn to VOCM while CMPRST is high, which in
+    calibration is the quarter period after a decision (CHQ and not CHI),
+    released at CHQ's fall, and outside calibration always (item 46). The decision at CHQ's next rise,
     25 us later, sees s(rise) - s(fall): the DC cancels, the 20 kHz sample
     doubles with the same sign (cf_cal keeps F0_LOW_LEVEL = 0), and after
     calibration nothing toggles. Sampling fp - fn on capacitors at both
@@ -128,6 +128,19 @@ extracted layout.
     cal_fail, 5.59 ms, lock 0.26% (f0 19.949 kHz), gain 38.49 dB,
     fs_gain_db 38.65 dB, 36.44 uW (765 s of analysis).
 
+46. **The chain stopped at ff_hot with trap after the comparator became
+    AC-coupled** ("timestep too small" with trouble at the thermocouple's
+    node tcp, at a clock edge 12.71 ms into the run; CI run, extracted
+    core). With a 0.4 us step cap, or 10 pF on VCMI in place of 2 pF, it
+    stopped at 9.81 ms instead; with the earlier comparator on the same
+    cells it ran to the end (12.2 CPU-minutes), and gear at reltol 1e-3
+    ran too (15.3). *Cause:* after calibration the reset was open, so the
+    comparator's gates gp, gn floated on their coupling capacitors with
+    only the switches' leakage to VOCM, and each chopping edge kicked
+    them. *Fix:* CMPRST is held high whenever CAL is low (two kit NAND2 in
+    cf_clkdrv in place of the NOR3), so outside calibration the gates sit
+    on VOCM through the closed switches and nothing toggles. The chain then
+    runs to the end at ff_hot with trap (13.3 CPU-minutes, gain 39.35 dB).
 43. **The tuning range did not hold over mismatch.** Over the 8 samples
     at tt the trim search spread the code over 20 to 41 (sigma about 6
     codes, 5% of f0), and ss_cold locked at code 50, so a 2-sigma die
