@@ -113,9 +113,31 @@ after the demodulator adds its resistors' and op-amp's noise in the
 baseband, unchopped: 31.7 nV/√Hz referred to the input at tt, which adds in
 power to the estimate (block bench lpf_ac at tt, `.noise` of cf_lpf at 10 Hz).
 
-The calibrated code is 32 at tt, 50 at ss_cold and 23 at ff_hot, with
-cal_fail low. Over the eight mismatch samples at tt the offset bench's trim
-search finds codes 20 to 42 (offset --samples 8, extracted).
+## Calibration
+
+The calibration applies the test voltage TP - TN (3.96 mV at VREF = 0.6 V)
+through the input modulator, and a successive approximation sets the 6-bit
+code so that the followers lag its fundamental by 90 degrees. The
+comparator is AC-coupled: its gates are tied to VOCM in the quarter period
+after each decision and released at CHQ's fall, so at the next CHQ rise it
+compares the two samples half a period apart. The followers' DC (up to
+about 42 mV at 3 sigma of mismatch) cancels and the 20 kHz sample doubles.
+Outside calibration its gates stay tied to VOCM and nothing toggles. The
+DAC gives ITUNE = IREF/15 x (107 + code).
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| calibrated code, no mismatch | 25 | 44 | 11 | chain, extracted |
+| calibrated code over 8 samples | 23 to 29 | 41 to 50 | 9 to 14 | cal, extracted (`doc/records.md`) |
+| lock after calibration over 8 samples, worst (%) | 0.42 | 0.31 | 0.49 | cal, extracted |
+| step of f0 a code at the calibrated code, 8 samples (%) | 0.61 to 0.73 | 0.43 to 0.60 | 0.62 to 0.69 | search, extracted |
+| comparator's residue, mean +- 3 sigma over 8 samples (mV) | -6.0 to 6.2 | -5.7 to 5.2 | -6.3 to 7.8 | cmp_residue, schematic |
+
+No sample ends at code 0 or 63 (cal_fail), and every one keeps 9 codes or
+more from either end. Against the comparator's residue, a 1% error of f0
+moves the doubled sample by about 74 mV at the test swing. The ss_fastpass
+and ff_slowpass crossings (slow transistors with fast passives, and the
+reverse) fall outside the tuning range (`doc/crossings.md`).
 
 ## Curves
 
@@ -128,8 +150,10 @@ noise_records RECORD_S=10` and `make transfer`.
 
 f0 against the tuning code at each corner: the points are the transistors'
 AC runs at codes 0, 32 and 63 (model bench, extracted core), the lines the
-model's law through them. 20 kHz lies inside the range at every corner, with
-13 codes to spare at the top at ss_cold and 23 at the bottom at ff_hot.
+model's law through them. This plot was made on the cells before the
+tuning path and the DAC changed (then 74 + code units, now 107 + code of a
+smaller unit) and was not renewed; the present codes are in the
+calibration table above.
 
 ![gain against input](plots/gain_input.png)
 
@@ -139,7 +163,8 @@ the calibration (chain bench, extracted core), and the slope of each
 0.5 mV step with the LPF settled (points; transfer bench, extracted core,
 `doc/records.md`). The points come from a record made with the LPF's gain
 at k = 2.2 and sit about 0.39 dB under what the present k = 2.3 gives; the
-segments are the present chain. At ss_cold the chain bench's end segments
+segments come from the chain run before the comparator and the tuning
+changed (the present chain's figures are in the results table). At ss_cold the chain bench's end segments
 sit 1.6 dB under its centre; on the transfer bench's slower ramp, settled, the steps
 at ss_cold span 36.67 to 37.10 dB. The LPF's settling explains the chain's
 centre reading there, not its ends: a large-signal effect in the core with
@@ -149,8 +174,11 @@ a time constant of milliseconds lowers them on the chain's faster ramp
 ![offset samples](plots/offset_samples.png)
 
 Input offset and its shift from 1.14 to 1.32 V over the eight mismatch
-samples at tt (offset bench, extracted core, each with the code its own
-calibration criterion gives).
+samples at tt (offset bench, extracted core, each with the code that the
+calibration's criterion gives on small signals; recorded on the cells
+before the comparator and the tuning changed, not repeated, as the plot
+needs the records of `make plots`; the present samples are in
+`doc/records.md`).
 
 ![lock drift](plots/lock_drift.png)
 
