@@ -33,6 +33,24 @@ still fails stands in `signoff/pending` (crossings).
 
 ## Results
 
+**The calibration's code, bench search.** The search bench (the
+calibration's criterion, AC through the test path, schematic, no mismatch)
+on the present cells, whose tuning path and DAC were grown for the
+locked corners' mismatch (doc/failures.md 43): `signoff sim
+sweeps/crossings.toml search --corner C --samples 0`; the ss_cold column
+is the locked corner's CI run over the 8 samples.
+
+| figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|
+| code | 41 to 50 (8 samples, extracted) | 10 | **0** | **63** |
+| LSB at the code (%) | 0.43 to 0.60 (8 samples, extracted) | 0.62 | 0.80 | 0.40 |
+
+The two passive crossings need f0 to move by a factor of about 1.75
+between them at one code (selamp_ac below, code 32: 25.92 against 14.85
+kHz), and six bits with an LSB of 0.8% or less span about 1.5, so the
+search pins at code 0 at ss_fastpass and at 63 at ff_slowpass. The
+tables below are from the earlier cells.
+
 **cf_selamp, bench selamp_ac.** Target: 20 kHz between f0 at code 0 and at
 code 63 with 3 LSB to spare at each end, an LSB of at most 0.8% of f0 near
 20 kHz, Q near 10. The bench takes each operating point from a 1 ms
