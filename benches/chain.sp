@@ -24,6 +24,11 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 .csparam pvdd={vdd} pvref={vref} ct0={t0} ct1={t1} cup_rate={up_rate} cdown_rate={down_rate} cpeak={peak}
 .csparam ctstop={tstop} ctend={tend}
 
+* gear for this deck: with the configuration's trap the run stopped with
+* "timestep too small" at a chopping edge on the ramp, at ss_cold or ff_hot
+* depending on small changes of the circuit (doc/failures.md 38, 46)
+.option method=gear
+
 .control
 tran 0.5u $&ctend 0 0.5u
 

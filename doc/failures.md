@@ -140,7 +140,18 @@ extracted layout.
     them. *Fix:* CMPRST is held high whenever CAL is low (two kit NAND2 in
     cf_clkdrv in place of the NOR3), so outside calibration the gates sit
     on VOCM through the closed switches and nothing toggles. The chain then
-    runs to the end at ff_hot with trap (13.3 CPU-minutes, gain 39.35 dB).
+    ran to the end at ff_hot with trap (13.3 CPU-minutes, gain 39.35 dB)
+    and at tt (code 26, lock 0.11%, fs_gain_db 38.88 dB), but stopped at
+    ss_cold at 22.09 ms, 2 ms after the input passed -5 mV. With a
+    0.25 us step cap trap ran at ss_cold (fs_gain_db 35.71 dB, 15.9
+    CPU-minutes); gear at reltol 1e-3 with the 0.5 us cap ran at tt and
+    ss_cold (38.82 and 35.60 dB, 16.9 and 17.1 CPU-minutes) and, on the
+    earlier comparator, at ff_hot. Which harness or cell change stops trap
+    cannot be told in advance, so the chain now sets gear for itself. Its
+    fs_gain_db at ss_cold is 0.2 dB under the earlier cells' 35.89 dB
+    with trap (35.69 dB with trap on these cells), inside the row by 0.1
+    dB: the ends compress at ss_cold (review F3), which cf_selamp's next
+    generation must mend.
 43. **The tuning range did not hold over mismatch.** Over the 8 samples
     at tt the trim search spread the code over 20 to 41 (sigma about 6
     codes, 5% of f0), and ss_cold locked at code 50, so a 2-sigma die
