@@ -66,11 +66,16 @@ check "README" {expr {[slurp_file [file join $tmp README.md]] eq $expected}} 1
 check "second run" {results} ok
 check "README unchanged" {expr {[slurp_file [file join $tmp README.md]] eq $expected}} 1
 set datasheet [slurp_file [file join $tmp doc datasheet.md]]
-check "datasheet results" {string match "*| ripple | Shift with ripple on VDD (stretch) | at most 5 | uV | 7.2 | - | - | stretch missed | schematic |*" $datasheet} 1
+check "datasheet results" {string match "*| ripple | Shift with ripple on VDD (stretch) | at most 5 | uV | 7.2 | - | - | stretch missed | extracted blk, rest schematic |*" $datasheet} 1
 check "datasheet views" {string match "*| pad | yes | yes | not run | not run | not run | top | 10.0 * |*" $datasheet} 1
 if {[slurp_file [file join $tmp README.md]] ne $expected} {
     puts "got:\n[slurp_file [file join $tmp README.md]]"
 }
+
+# extracted cells named only where the bench simulates them
+set demo [dict create library {cells {blk pad}} cells {blk {extracted pex/blk.spice} pad {layout gds/pad.gds}} benches {deck {} own {cell {pad}}}]
+check "deck sees the extracted cell" {extracted_cells $demo deck} blk
+check "command without it" {extracted_cells $demo own} {}
 
 # the status column, row by row
 cd $tmp

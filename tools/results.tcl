@@ -184,6 +184,21 @@ proc status_of {run row} {
     return [list "not measured" $text]
 }
 
+# The cells with an extracted netlist ([[cell]] extracted) that the bench
+# simulates: a command bench's own cell list, a deck every library cell.
+# signoff says "schematic" for a bench in which any cell has no layout.
+proc extracted_cells {config bench} {
+    set used [dict get $config library cells]
+    if {[dict exists $config benches $bench cell]} {
+        set used [dict get $config benches $bench cell]
+    }
+    set drawn {}
+    foreach name $used {
+        if {[dict exists $config cells $name extracted]} { lappend drawn $name }
+    }
+    return $drawn
+}
+
 proc netlist_text {run config row words} {
     set bench [lindex [split [dict get $row figure] .] 0]
     set commands [note_of $run spec "commands that simulate no corner: "]
@@ -193,6 +208,8 @@ proc netlist_text {run config row words} {
             lappend names extracted
         } elseif {$word eq "configured" && [string first "$bench (" $commands] >= 0} {
             lappend names "command, no corner"
+        } elseif {$word eq "schematic" && [set drawn [extracted_cells $config $bench]] ne ""} {
+            lappend names "extracted [join $drawn {, }], rest schematic"
         } else {
             lappend names $word
         }
@@ -297,9 +314,9 @@ Rows marked own are the project's own, and the others are the locked
 specification's. A dash marks a corner at which the row does not run, and
 none a row that the run did not measure. The netlist is signoff's word for
 the row's runs. Extracted is the layout's extraction, and schematic means
-that some cell of the bench has no layout (the drawn cells of a models
-configuration are still simulated as extracted, as the views table shows).
-Configured means that every cell came from its configured netlist.
+that some cell of the bench has no layout; where the bench also simulates
+drawn cells from their extraction, they are named. Configured means that
+every cell came from its configured netlist.
 "
     return $text
 }
