@@ -48,16 +48,16 @@ The rows were judged with the thermocouple as that source, its 700 Ohm
 and 300 Ohm leads straight on the pins. A board filter as usual before a
 thermocouple input, 1 kOhm more in each lead and 100 nF across INP and
 INN, changes neither the offset nor the gain measurably. At tt without
-mismatch the input offset reads −3.321 µV without the filter and
-−3.322 µV with it (a change of 0.001 µV), its shift from 1.14 to 1.32 V
-0.620 and 0.618 µV, and the chopped gain from a 1 mV step on the
-thermocouple, read against the zero-input window before it, 38.450 and
-38.448 dB (a change of −0.002 dB). The trim search finds code 32 and the
-gain estimate that refers the offset to the input is 38.34 dB with and
-without the filter, as both are taken from the core's own nodes. Run:
-`make board` (`signoff sim signoff/chopfront.toml board --corner tt
---samples 0`, the offset bench's mode board), extracted core. Mismatch
-samples were not run with the filter.
+mismatch the input offset reads −3.237 µV without the filter and
+−3.238 µV with it, its shift from 1.14 to 1.32 V 0.608 and 0.605 µV, and
+the chopped gain from a 1 mV step on the thermocouple, read against the
+zero-input window before it, 38.366 and 38.365 dB. The trim search finds
+code 25 with and without the filter, and the gain estimate that refers the
+offset to the input reads 38.462 and 38.459 dB, as both come from the
+front end's own nodes. Run: `make board` (`signoff sim
+signoff/chopfront.toml board --corner tt --samples 0`, the offset bench's
+mode board), extracted core. Mismatch samples were not run with the
+filter.
 
 ## Results
 
