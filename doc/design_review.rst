@@ -59,9 +59,9 @@ Findings R1 to R15
    * - R5
      - tuning range: ss_cold needs x1.3, the code pins at 63 with cal_done high
      - high
-     - K0, Iu from the measured f0 spread; cal_fail on 0 and 63
-     - selamp_ac f0 at codes 0 and 63; chain prints code and cal_fail
-     - closed at the three corners: codes in the README, cal_fail 0; f0 14.87 to 24.96 kHz (tt), 16.38 to 26.27 kHz (ff_hot); selamp_ac's own .op fails at ss_cold (the chain's calibration there lands inside the range)
+     - K0, Iu from the measured f0 spread; cal_fail on 0 and 63; later sized for corners and 3 sigma of mismatch (F1)
+     - search bench over the 8 samples at the three corners (rows search_margin, search_lsb); calibration bench over the samples (rows cal_lock, cal_fail); chain prints code and cal_fail
+     - closed at the three corners with mismatch (F1): codes 23 to 29, 41 to 50 and 9 to 14 over the samples, no cal_fail; the passive crossings fall outside (signoff/pending: crossings)
    * - R6
      - only a weak-inversion g keeps f0 still over temperature
      - medium
@@ -257,9 +257,9 @@ Worked noise budget, D1 to D5
    * - D5
      - the tuning must span corners and mismatch (about x1.8)
      - medium
-     - the built DAC spans x1.68 at tt (14.87 to 24.96 kHz) with the corners' codes inside
-     - f0 at codes 0 and 63; chain codes
-     - the mismatch samples' codes come from the offset bench's search (README)
+     - the ITUNE path's mismatch cut to about 2% of f0 so that six bits with an LSB under 0.8% span the three corners and 3 sigma (F1); the crossings of passives against transistors stay outside
+     - search bench over the samples at the three corners; search at the crossings
+     - closed for the locked corners (F1); the crossings stay listed (signoff/pending: crossings)
 
 Own findings from the runs, E1 to E4
 ------------------------------------
