@@ -17,7 +17,8 @@ XqB2 PQ2B PQ2 VDD VSS sg13g2_inv_2
 XcINV CALB CAL VDD VSS sg13g2_inv_1
 * ---- comparator reset: while calibrating, the quarter period after a
 * decision (CHQ and not CHI), ending at CHQ's fall; outside calibration held
-* on, so the comparator's gates never float ----
+* on. During rst_n low (CAL high, CHQ low) the comparator's gates float until
+* the first CHQ fall; no decision comes before 28 resets. ----
 XrA rq CHQ ib VDD VSS sg13g2_nand2_1 ; low in the quarter period after a decision (CHQ high, CHI low)
 XrB CMPRST CAL rq VDD VSS sg13g2_nand2_1 ; reset in that quarter while calibrating, and held on outside calibration
 * estimated wire loads until drawn

@@ -4,8 +4,9 @@ Design review table
 One row for each finding of the plan's reviews (R1 to R15, the later cases
 C1 to C6, B1 to B5 on the revised budgets, D1 to D5 on a worked noise
 budget, F1 to F3 and G1 to G5 from the reading of the drawn core's netlists
-and the plan's second generation of cf_selamp, and E1 to E4 found in the
-runs): the failing case in short, its severity, the fix or the reason for
+and the plan's second generation of cf_selamp, V1 to V4 from the review of
+the AC-coupled comparator and the grown tuning path, and E1 to E4 found in
+the runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -360,3 +361,53 @@ Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5
      - outputs straight onto n1 and n2 through their own cascodes, or the standing sources counted in power and noise; part of cf_selamp's second generation
      - selamp_op at full scale at ss_cold and the crossings; stab.cmfb_pm_deg
      - open: cf_selamp's second generation
+
+The AC-coupled comparator and the grown tuning path, V1 to V4
+-------------------------------------------------------------
+
+One reader who had no part in the change took the specification, the plan
+and the built cells after they were built, worked the cases below through
+them by hand and with short runs on a scratch copy (operating points of
+cf_bias, cf_idac and the ITUNE path at codes 0, 32 and 63 at the three
+corners; cmp_residue with a 0.2 V half-sine between release and decision at
+ss_cold), and found these faults. It found to hold: the reset's release two
+clock periods before every decision, including a slot's first; the doubled,
+DC-free decision up to 90 degrees of detuning; the reset switches at VOCM
+0.65 and 0.72 V at ss_cold (residue -0.10 to +1.66 mV with the half-sine);
+the kickback and the release's injection; start-up with CAL low; the
+stacked mirrors' headroom; the ITUNE-tracking top sources at code 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - V1
+     - at ff_hot the DAC's units run under VDSsat: the diode XR at VDS = VGS = 67.5 mV against 130 mV, cs at 93 to 111 mV, so the output group's ratio to the diode is 8.09 against 107/15 = 7.13 at code 0 (+13%, +2.4% at tt and ss_cold) and the span 1.53 against 1.59; ff_hot's codes sit about 12 lower than the ratio alone would put them, which widens the corners' spread of codes from about 22 to about 34
+     - medium
+     - none in this release: the three corners still keep 9 codes or more from either end over the samples; the units' VDS (a denser XCB, so that cs sits above vg, or a replica cascode) goes with the DAC's next centring, which cf_selamp's second generation needs for its own g
+     - an operating-point deck of cf_idac and cf_bias at the three corners, codes 0 and 63 (VDS - VDSsat, the group ratios), then the search bench at the three corners
+     - open (signoff/pending: review_V1_V2)
+   * - V2
+     - the step at the major carry (31 to 32) exceeds the LSB line at 3 sigma: with 40 um2 units at gm/ID 29 (tt) and 35 (ss_cold) the carry's sigma is 0.14 and 0.17 LSB, so the step reaches about 0.86% and 0.90% of f0 against 0.8%, and the DNL alone 0.26 to 0.31% against the budget's 0.2% for settling and DNL; search_lsb reads the step at the calibrated code only, so it cannot see the carry; the lock row still closes (0.86 + 0.1 + 0.5 + settling under 1.9%)
+     - medium
+     - none in this release, for the reason of V1; with V1 mended, K0 and the diode raised by about 1.25 (3 sigma step about 0.7%), or the two MSBs as three unary segments
+     - a DC deck of cf_idac with mismatch (32 samples or more at tt and ss_cold): the step at every carry in mean LSB
+     - open (signoff/pending: review_V1_V2)
+   * - V3
+     - the span's 3 sigma rests on 8-sample sigmas: at ff_hot the samples give 0.9% of f0, the Pelgrom estimate at the operating point 1.3 to 1.5%, which puts ff_hot's 3 sigma low end at code 3.5 to 4.4 rather than 7 (still 3 LSB or more)
+     - low
+     - the larger of the two sigmas stated (doc/failures.md 43); V1's mend raises ff_hot's codes
+     - the search bench at ff_hot with 32 samples or more
+     - answered in doc/failures.md 43
+   * - V4
+     - while rst_n is low cal_en is high and CHQ low, so CMPRST is low and the comparator's gates float from power-up until the first reset window (about 100 us in the benches, the whole reset in silicon)
+     - low
+     - none: 28 resets come before the first decision; the cell's comment and doc/failures.md 46 say so (they first said the gates never float); holding the reset on during rst_n needs cal_en registered on the first clock, a change of cf_cal left for a later release
+     - the cal bench (every sample calibrates)
+     - answered; not mended

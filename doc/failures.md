@@ -139,7 +139,10 @@ extracted layout.
     only the switches' leakage to VOCM, and each chopping edge kicked
     them. *Fix:* CMPRST is held high whenever CAL is low (two kit NAND2 in
     cf_clkdrv in place of the NOR3), so outside calibration the gates sit
-    on VOCM through the closed switches and nothing toggles. The chain then
+    on VOCM through the closed switches and nothing toggles. (While rst_n
+    is low, cal_en is high and CHQ low, so the gates still float from
+    power-up until the first reset window, about 100 us in the benches;
+    the first decision comes 28 resets later.) The chain then
     ran to the end at ff_hot with trap (13.3 CPU-minutes, gain 39.35 dB)
     and at tt (code 26, lock 0.11%, fs_gain_db 38.88 dB), but stopped at
     ss_cold at 22.09 ms, 2 ms after the input passed -5 mV. With a
@@ -175,7 +178,11 @@ extracted layout.
     tt (sigma 2.55 codes, 1.7% of f0), 41 to 50 at ss_cold (3.58 codes,
     1.9%) and 9 to 13 at ff_hot (1.41 codes, 0.9%), with LSBs of 0.43 to
     0.73%; 3 sigma about each corner's mean reaches code 56 at ss_cold
-    and 7 at ff_hot. The stacked XNTD also raised f0 at code 32 by 4% at
+    and 7 at ff_hot. From each device's gm/ID at the operating point the
+    Pelgrom sigma agrees with the samples at tt and ss_cold, but at ff_hot
+    it is 1.3 to 1.5% of f0 against the samples' 0.9%, which puts ff_hot's
+    3 sigma low end at code 3.5 to 4.4, still 3 LSB from code 0. ff_hot
+    sits low because the DAC's units run under VDSsat there (review V1). The stacked XNTD also raised f0 at code 32 by 4% at
     tt and 8% at ss_cold (selamp_blk), which the codes take up. cf_selamp's
     layout follows (XPTN1, XPTN2 beside XPT, XNTD1 to XNTD3 between the
     halves of XT2), 30 um wider.
