@@ -20,6 +20,11 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .csparam pvdd={vdd} ctstop={tstop} ctend={tend}
 
+* gear, as in the chain: with trap one sample at ss_cold stopped with
+* "timestep too small" during the supply ramp (doc/failures.md 46), and
+* trap can invert the comparator's regeneration (doc/failures.md 39)
+.option method=gear
+
 .control
 tran 0.5u $&ctend 0 0.5u
 

@@ -150,7 +150,9 @@ extracted layout.
     CPU-minutes); gear at reltol 1e-3 with the 0.5 us cap ran at tt and
     ss_cold (38.82 and 35.60 dB, 16.9 and 17.1 CPU-minutes) and, on the
     earlier comparator, at ff_hot. Which harness or cell change stops trap
-    cannot be told in advance, so the chain now sets gear for itself. Its
+    cannot be told in advance, so the chain now sets gear for itself. The
+    calibration bench followed: in the CI run with the held reset its
+    sample 3 at ss_cold stopped with trap 10.5 us into the supply ramp. Its
     fs_gain_db at ss_cold is 0.2 dB under the earlier cells' 35.89 dB
     with trap (35.69 dB with trap on these cells), inside the row by 0.1
     dB: the ends compress at ss_cold (review F3), which cf_selamp's next
