@@ -106,12 +106,20 @@ moves with the method: with k = 2.2 it read 35.52 dB with trap at 1e-3,
 35.44 with gear at 1e-3 and 35.48 with gear at 1e-4, a margin inside the
 methods' difference, so the LPF's gain went to k = 2.3 (doc/failures.md
 41), which reads 35.89 dB with trap.
-Three benches set their own method after the configuration's line:
-sacomp_tr runs gear at reltol 1e-4, because trap inverts the latch's
-regeneration (doc/failures.md 39); selamp_ac takes its operating points from
-a 1 ms transient in gear at 1e-4; the ripple bench's rippled run uses gear
-at reltol 1e-5, because the shift it measures is about 15 uV at OUT and the
-integration error at 1e-3 or 1e-4 is larger (doc/failures.md 37).
+Five benches set their own method after the configuration's line. The
+chain and the calibration bench run gear at reltol 1e-3, because trap
+stopped with "timestep too small" at a chopping edge or in the supply ramp
+at ss_cold or ff_hot, depending on small changes of the circuit
+(doc/failures.md 38, 46); gear reads the function row at ss_cold about
+0.1 dB lower than trap (35.60 against 35.71 dB with a 0.25 us step cap, on
+the present cells) and costs about a third more. sacomp_tr runs gear at
+reltol 1e-4, because trap inverts the latch's regeneration
+(doc/failures.md 39); selamp_ac takes its operating points from a 1 ms
+transient in gear at 1e-4; the ripple bench's rippled run uses gear at
+reltol 1e-5, because the shift it measures is about 15 uV at OUT and the
+integration error at 1e-3 or 1e-4 is larger (doc/failures.md 37). The
+search bench adds a 10 GOhm shunt on every node, without which the
+operating points of distant codes fail at ss_cold (doc/failures.md 44).
 xmu (trap's damping) is not used: 0.4 lowered the ring-down Q by about 10%.
 rshunt gives the bodies of the extracted poly resistors a DC path.
 
