@@ -316,7 +316,7 @@ Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5
    * - F1
      - the 8 samples at tt spread the code over 20 to 41 (sigma about 6 codes, 5% of f0) and ss_cold locked at code 50: a 2-sigma die pins at 63 there (the chain over the samples at ss_cold ended sample 2 at 63 with cal_fail and 30.64 dB)
      - high
-     - the ITUNE path's mirrors grown as stacked groups of equal units; DAC unit 40 um2, K0 107, a 15-unit diode (doc/failures.md 43)
+     - the ITUNE path's mirrors grown as stacked groups of equal units; DAC unit 40 um2, K0 105, a 15-unit diode (doc/failures.md 43)
      - search bench over the 8 samples at the three corners (row search_margin, at least 3 LSB from both ends; row search_lsb, at most 0.8%); calibration bench over the 8 samples at ss_cold (rows cal_lock, cal_fail)
      - closed: codes 23 to 29 (tt), 41 to 50 (ss_cold), 9 to 13 (ff_hot), sigma 1.7%, 1.9% and 0.9% of f0, LSB 0.43 to 0.73% (search, extracted core); 3 sigma about each corner's mean reaches codes 7 to 56
    * - F2

@@ -152,7 +152,7 @@ above and the datasheet's.
 | cf_chopin | cells/cf_chopin.spice, layout/cf_chopin.py | VDD VSS INP INN TP TN CAL CALB P1 P1B P2 P2B OUTP OUTN | input selector (CAL takes TP, TN) and chopper, CMOS transmission gates; drawn |
 | cf_selamp | cells/cf_selamp.spice, layout/cf_selamp.py | VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE | resonator: PMOS input quad folded into regulated cascodes; g2, g3 V-to-I converters into gain cells tuned by ITUNE through a stacked mirror, g4 = g/10; CMFB1 on n1, CMFB2 on n2; 24 pF floating on each; PMOS followers; drawn |
 | cf_chopout | cells/cf_chopout.spice, layout/cf_chopout.py | VDD VSS INP INN P1 P1B P2 P2B OUTP OUTN | demodulator on CHQ phases, transmission gates (W = 3 um); drawn |
-| cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/15 x (107 + code), sunk from ITUNE; each bit one device of 2^k unit fingers of 40 um^2 |
+| cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/15 x (105 + code), sunk from ITUNE; each bit one device of 2^k unit fingers of 40 um^2 |
 | cf_sacomp | cells/cf_sacomp.spice | VDD VSS INP INN CLK RST VCM OUT | StrongARM latch on 0.5 pF coupling capacitors whose gate side is tied to VCM while RST is high, so it decides on the change of INP - INN since RST fell; two kit inverters, NOR SR latch |
 | cf_opamp | cells/cf_opamp.spice | VDD VSS INP INN OUT IB | two-stage Miller op-amp, NMOS input pair of 7000 um^2 a device |
 | cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.3 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |

@@ -123,7 +123,7 @@ after each decision and released at CHQ's fall, so at the next CHQ rise it
 compares the two samples half a period apart. The followers' DC (up to
 about 42 mV at 3 sigma of mismatch) cancels and the 20 kHz sample doubles.
 Outside calibration its gates stay tied to VOCM and nothing toggles. The
-DAC gives ITUNE = IREF/15 x (107 + code).
+DAC gives ITUNE = IREF/15 x (105 + code).
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ noise_records RECORD_S=10` and `make transfer`.
 f0 against the tuning code at each corner: the points are the transistors'
 AC runs at codes 0, 32 and 63 (model bench, extracted core), the lines the
 model's law through them. This plot was made on the cells before the
-tuning path and the DAC changed (then 74 + code units, now 107 + code of a
+tuning path and the DAC changed (then 74 + code units, now 105 + code of a
 smaller unit) and was not renewed; the present codes are in the
 calibration table above.
 

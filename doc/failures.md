@@ -174,7 +174,7 @@ extracted layout.
     area), XPTN two groups of four (8), XNTD three groups of six (18). The
     DAC's unit went from 10 to 40 um2 (the step at the major carry within
     about 40% of an LSB at 3 sigma), and K0 and the diode from 74 and 12
-    to 107 and 15 units, which puts the codes of the three corners where
+    to 105 and 15 units, which puts the codes of the three corners where
     3 sigma of each corner's spread stays 3 LSB inside both ends. The
     search bench (extracted core, 8 samples) now reads codes 23 to 29 at
     tt (sigma 2.55 codes, 1.7% of f0), 41 to 50 at ss_cold (3.58 codes,
