@@ -94,6 +94,30 @@ proc run_deck {dir name text names} {
     return $result
 }
 
+# A transient deck (CIRCUIT, then CONTROL) with the configuration's method;
+# where trap stops at an edge with "timestep too small", the same deck again
+# with gear, the method of the chain and cal decks. Returns the figures and
+# gear (0 or 1); any other failure is an error.
+proc tran_run {dir name circuit control names} {
+    lassign [try_deck $dir $name "$circuit\n$control" $names] status result
+    if {$status eq "ok"} {
+        return [dict replace $result gear 0]
+    }
+    set log ""
+    if {![catch {open [file join $dir $name.log]} f]} {
+        set log [read $f]
+        close $f
+    }
+    if {![string match -nocase "*timestep too small*" $log]} {
+        error $result
+    }
+    lassign [try_deck $dir ${name}_gear "$circuit\n.option method=gear\n$control" $names] status result
+    if {$status ne "ok"} {
+        error $result
+    }
+    return [dict replace $result gear 1]
+}
+
 # Node voltages at the last point of an ngspice ASCII raw file, as a dict
 # from "v(node)" to the value; a device's inner nodes (names with #) are left
 # out. A file that is not such a raw file fails.

@@ -103,8 +103,8 @@ puts $f "temp_c $env(SIGNOFF_TEMP)"
 close $f
 
 # the model calibrates itself with cf_cal, then gives its chopped gain at +-vin
-set uv [expr {$vin * 1e6}]
-if {[catch {exec -ignorestderr vvp -n $system +params=$params +seed=1 +vin_uv=$uv 2>@1} log]} {
+set vin_uv [expr {$vin * 1e6}]
+if {[catch {exec -ignorestderr vvp -n $system +params=$params +seed=1 +vin_uv=$vin_uv 2>@1} log]} {
     puts stderr "model.tcl: the model run failed: $log"
     exit 1
 }

@@ -101,30 +101,39 @@ proc loaded_circuit {code supply input filter} {
 proc transient {name code circuit windows tend tmax accuracy} {
     global dir mode
     set tran "* offset $mode, code $code loaded\n.param nclk=[expr {int($tend / 12.5e-6) + 4}]\n$circuit"
-    append tran $accuracy
-    append tran ".save v(out) v(voref)\n.control\ntran 0.5u $tend 0 $tmax\nlet vo = v(out) - v(voref)\n"
+    set control ".save v(out) v(voref)\n.control\ntran 0.5u $tend 0 $tmax\nlet vo = v(out) - v(voref)\n"
     set names {}
     foreach {window span} $windows {
         lassign $span a b
         set m [expr {($a + $b) / 2}]
-        append tran "meas tran $window avg vo from=$a to=$b\n"
-        append tran "meas tran ${window}a avg vo from=$a to=$m\n"
-        append tran "meas tran ${window}b avg vo from=$m to=$b\n"
-        append tran "echo \"$window = \$&$window\"\necho \"${window}_early = \$&${window}a\"\necho \"${window}_late = \$&${window}b\"\n"
+        append control "meas tran $window avg vo from=$a to=$b\n"
+        append control "meas tran ${window}a avg vo from=$a to=$m\n"
+        append control "meas tran ${window}b avg vo from=$m to=$b\n"
+        append control "echo \"$window = \$&$window\"\necho \"${window}_early = \$&${window}a\"\necho \"${window}_late = \$&${window}b\"\n"
         lappend names $window ${window}_early ${window}_late
     }
-    append tran "rusage all\n.endc\n.end\n"
-    return [run_deck $dir $name $tran $names]
+    append control "rusage all\n.endc\n.end\n"
+    if {$accuracy ne ""} {
+        return [run_deck $dir $name "$tran\n$accuracy$control" $names]
+    }
+    if {[catch {tran_run $dir $name $tran $control $names} result]} {
+        puts stderr $result
+        exit 1
+    }
+    if {[dict get $result gear]} {
+        puts "${name}_gear = 1"
+    }
+    return $result
 }
 
 # referred to the input by a gain estimate
-proc uv {volts gain} { return [expr {$volts / $gain * 1e6}] }
+proc input_microvolts {volts gain} { return [expr {$volts / $gain * 1e6}] }
 
 # the largest change between a window's halves, input-referred
 proc settling {out windows gain} {
     set settle 0
     foreach {name span} $windows {
-        set drift [expr {abs([uv [dict get $out ${name}_late] $gain] - [uv [dict get $out ${name}_early] $gain])}]
+        set drift [expr {abs([input_microvolts [dict get $out ${name}_late] $gain] - [input_microvolts [dict get $out ${name}_early] $gain])}]
         set settle [expr {max($settle, $drift)}]
     }
     return $settle
@@ -171,11 +180,11 @@ if {$mode eq "board"} {
 # offset at each supply from one run's windows, referred by its gain estimate
 proc offsets {out gain} {
     global at
-    set vos [uv [dict get $out w0] $gain]
-    set v114 [uv [dict get $out [dict get $at 1.14]] $gain]
-    set v132 [uv [dict get $out [dict get $at 1.32]] $gain]
-    return [dict create vos_signed_uv $vos vos_114_uv $v114 vos_132_uv $v132 \
-        vos_uv [expr {abs($vos)}] dvos_uv [expr {abs($v132 - $v114)}]]
+    set vos [input_microvolts [dict get $out w0] $gain]
+    set vos_low [input_microvolts [dict get $out [dict get $at 1.14]] $gain]
+    set vos_high [input_microvolts [dict get $out [dict get $at 1.32]] $gain]
+    return [dict create vos_signed_uv $vos vos_114_uv $vos_low vos_132_uv $vos_high \
+        vos_uv [expr {abs($vos)}] dvos_uv [expr {abs($vos_high - $vos_low)}]]
 }
 
 if {$mode eq "board"} {
@@ -254,6 +263,6 @@ if {$mode in {offset next}} {
         puts "$name = $value"
     }
 } else {
-    set shift [expr {[uv [dict get $rippled w0] $gain] - [uv [dict get $quiet w0] $gain]}]
+    set shift [expr {[input_microvolts [dict get $rippled w0] $gain] - [input_microvolts [dict get $quiet w0] $gain]}]
     puts "ripple_uv = [expr {abs($shift)}]"
 }

@@ -123,6 +123,44 @@ check "board old lines gone" {regexp {RTP tcp inp|RTN vcmi inn} $board} 0
 check "board without leads" {board_filter "RTP tcp inp 700\n"} "error: board filter: the circuit has no single line \"RTN vcmi inn 300\""
 check "board twice" {board_filter $board} "error: board filter:*"
 
+# tran_run through a stand-in for try_deck: a trap stop ("timestep too
+# small" in the log) runs the deck again with gear; a stop for another
+# reason, or a gear run that stops too, fails
+set tmp [file join [pwd] build decks_tran]
+file delete -force $tmp
+file mkdir $tmp
+rename try_deck real_try_deck
+proc try_deck {dir name text names} {
+    lappend ::decks $name
+    set gear [string match "*\n.option method=gear\n.control*" $text]
+    set f [open [file join $dir $name.log] w]
+    if {[string match *gear* $::plan] && !$gear} {
+        puts $f "doAnalyses: TRAN:  Timestep too small; time = 0.00833751"
+    } elseif {$::plan eq "other"} {
+        puts $f "Error: no such vector vo"
+    }
+    close $f
+    if {$::plan eq "ok" || ($::plan eq "gear" && $gear)} {
+        return [list ok [dict create w0 [lindex {-1.67628e-3 -1.67437e-3} $gear]]]
+    }
+    return [list failed "$name: stopped"]
+}
+set plan ok; set decks {}
+check "tran, trap" {dict get [tran_run $tmp tran "* c\n" ".control\n" {w0}] w0} -1.67628e-3
+check "tran, trap, one deck" {set decks} {tran}
+check "tran, trap, no gear" {dict get [tran_run $tmp tran "* c\n" ".control\n" {w0}] gear} 0
+set plan gear; set decks {}
+check "tran, gear after a trap stop" {dict get [tran_run $tmp tran "* c\n" ".control\n" {w0}] w0} -1.67437e-3
+check "tran, both decks" {set decks} {tran tran_gear}
+check "tran, gear flagged" {dict get [tran_run $tmp tran "* c\n" ".control\n" {w0}] gear} 1
+set plan other
+check "tran, other stop fails" {tran_run $tmp tran "* c\n" ".control\n" {w0}} "error: tran: stopped"
+set plan gear_stops
+check "tran, gear stops too" {tran_run $tmp tran "* c\n" ".control\n" {w0}} "error: tran_gear: stopped"
+rename try_deck {}
+rename real_try_deck try_deck
+file delete -force $tmp
+
 if {$failures} {
     puts "decks_test: $failures failures"
     exit 1
