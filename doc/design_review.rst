@@ -62,7 +62,7 @@ Findings R1 to R15
      - high
      - K0, Iu from the measured f0 spread; cal_fail on 0 and 63; later sized for corners and 3 sigma of mismatch (F1)
      - search bench over the 8 samples at the three corners (rows search_margin, search_lsb); calibration bench over the samples (rows cal_lock, cal_fail); chain prints code and cal_fail
-     - closed at the three corners with mismatch (F1): codes 23 to 29, 41 to 50 and 9 to 14 over the samples, no cal_fail; the passive crossings fall outside (signoff/pending: crossings)
+     - closed at the three corners with mismatch (F1): calibrated codes 20 to 29, 36 to 48 and 7 to 14 over the samples, no cal_fail; the passive crossings fall outside (signoff/pending: crossings)
    * - R6
      - only a weak-inversion g keeps f0 still over temperature
      - medium
@@ -318,7 +318,7 @@ Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5
      - high
      - the ITUNE path's mirrors grown as stacked groups of equal units; DAC unit 40 um2, K0 105, a 15-unit diode (doc/failures.md 43)
      - search bench over the 8 samples at the three corners (row search_margin, at least 3 LSB from both ends; row search_lsb, at most 0.8%); calibration bench over the 8 samples at ss_cold (rows cal_lock, cal_fail)
-     - closed: codes 23 to 29 (tt), 41 to 50 (ss_cold), 9 to 13 (ff_hot), sigma 1.7%, 1.9% and 0.9% of f0, LSB 0.43 to 0.73% (search, extracted core); 3 sigma about each corner's mean reaches codes 7 to 56
+     - closed: codes 20 to 29 (tt), 36 to 48 (ss_cold), 7 to 13 (ff_hot), sigma 2.2%, 2.6% and 1.4% of f0, LSB 0.54 to 0.73% (search, extracted core, CI run); 3 sigma about each corner's mean reaches codes 3.6 to 55.3; the calibration over the samples locks within 0.44% with no cal_fail at the three corners (doc/records.md)
    * - F2
      - the comparator saw the followers' DC: -17.8 to 22.1 mV over the 8 samples, about 1% of lock at 3 sigma, 2.0 to 2.3% with one LSB
      - high
@@ -388,9 +388,9 @@ stacked mirrors' headroom; the ITUNE-tracking top sources at code 63.
      - test or run
      - status
    * - V1
-     - at ff_hot the DAC's units run under VDSsat: the diode XR at VDS = VGS = 67.5 mV against 130 mV, cs at 93 to 111 mV, so the output group's ratio to the diode is 8.09 against 107/15 = 7.13 at code 0 (+13%, +2.4% at tt and ss_cold) and the span 1.53 against 1.59; ff_hot's codes sit about 12 lower than the ratio alone would put them, which widens the corners' spread of codes from about 22 to about 34
+     - at ff_hot the DAC's units run under VDSsat: the diode XR at VDS = VGS = 67.5 mV against 130 mV, cs at 93 to 111 mV, so the output group's ratio to the diode is 8.09 against 107/15 = 7.13 at code 0 (K0 then 107, now 105) (+13%, +2.4% at tt and ss_cold) and the span 1.53 against 1.59; ff_hot's codes sit about 12 lower than the ratio alone would put them, which widens the corners' spread of codes from about 22 to about 34
      - medium
-     - none in this release: the three corners still keep 9 codes or more from either end over the samples; the units' VDS (a denser XCB, so that cs sits above vg, or a replica cascode) goes with the DAC's next centring, which cf_selamp's second generation needs for its own g
+     - none in this release: the three corners still keep 7 codes or more from either end over the samples (ff_hot sample 6 at code 7); the units' VDS (a denser XCB, so that cs sits above vg, or a replica cascode) goes with the DAC's next centring, which cf_selamp's second generation needs for its own g
      - an operating-point deck of cf_idac and cf_bias at the three corners, codes 0 and 63 (VDS - VDSsat, the group ratios), then the search bench at the three corners
      - open (signoff/pending: review_V1_V2)
    * - V2
@@ -400,9 +400,9 @@ stacked mirrors' headroom; the ITUNE-tracking top sources at code 63.
      - a DC deck of cf_idac with mismatch (32 samples or more at tt and ss_cold): the step at every carry in mean LSB
      - open (signoff/pending: review_V1_V2)
    * - V3
-     - the span's 3 sigma rests on 8-sample sigmas: at ff_hot the samples give 0.9% of f0, the Pelgrom estimate at the operating point 1.3 to 1.5%, which puts ff_hot's 3 sigma low end at code 3.5 to 4.4 rather than 7 (still 3 LSB or more)
+     - the span's 3 sigma rests on 8-sample sigmas: at ff_hot an earlier draw gave 0.9% of f0, the Pelgrom estimate at the operating point 1.3 to 1.5%, which puts ff_hot's 3 sigma low end at code 3.5 to 4.4 rather than 7 (still 3 LSB or more)
      - low
-     - the larger of the two sigmas stated (doc/failures.md 43); V1's mend raises ff_hot's codes
+     - the larger of the two sigmas stated (doc/failures.md 43); V1's mend raises ff_hot's codes; the present draw reads 1.4% at ff_hot (3 sigma low end at code 3.6)
      - the search bench at ff_hot with 32 samples or more
      - answered in doc/failures.md 43
    * - V4

@@ -39,44 +39,43 @@ Each planted fault is a patch that `signoff run` applies to a copy:
 ## CPU time
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
-its children) and its wall time. The last run of this code on a fresh clone
-with 8 cores: 9916 s of CPU (165 CPU-minutes) and 2369 s of wall time.
-Budget: 200 CPU-minutes, no run over 30. The previous code (before the
-ripple bench's two runs at reltol 1e-5 and the LPF's k = 2.3) took 110 to
-114 CPU-minutes in three runs. Of the rise, the ripple bench accounts for
-13.6 CPU-minutes; the chain took 17.4 CPU-minutes a corner against 12.8
-then, and the offset runs 6.2 to 7.1 against 4.7 to 5.1. Whether that part
-comes from the LPF's new values or from the host's speed on the day was
-not separated. Before the
-harness change of doc/failures.md 36, four runs of one code took 172 to
-202 CPU-minutes, the host's speed moving the figure by up to 8%.
+its children) and its wall time. Budget: 200 CPU-minutes, no run over 30.
+The last whole run on a fresh clone with 8 cores, before the offset
+bench's gear repeat (doc/failures.md 47): 11110 s of CPU (185
+CPU-minutes) and 1912 s of wall time; its sample 5 of the offset bench
+stopped at 8.34 of 9.1 ms, and the repeat adds about 6 CPU-minutes where
+trap stops. Nearly all of it is the whole front end's configuration: the
+drawn cells' configurations take under a minute of wall time.
 
-CPU time of each run in CPU-minutes (ngspice's analysis time in that CI run;
-the rows marked "earlier" are user time of `signoff sim ... --corner C` from
-a run before the harness change, with up to 11 runs side by side):
+ngspice's analysis time of each run in that CI run, in CPU-minutes (the
+benches without a figure print none; their wall time a run is given):
 
-| bench | tt | ss_cold | ff_hot | runs in CI |
-|---|---|---|---|---|
-| chain (23.45 ms simulated, step cap 0.5 us) | 17.5 | 17.4 | 17.4 | 3 |
-| offset (9.1 ms) | 6.3 nominal, 6.2 to 7.1 a sample | - | - | 9 (tt and its 8 samples) |
-| ripple: quiet run (3 ms, trap at 1e-3) and rippled run (3 ms, gear at 1e-5, step 0.05 us) | 2.1 + 17.8 | - | - | 1 |
-| model: its runs (AC and the 1.3 ms transient) | 0.9 | 0.8 | 0.9 | 3, and 3 more for the planted fault |
-| noise (seven AC runs from power-up), earlier | 1.3 | 1.4 | 1.3 | 3 |
-| stab, earlier | 1.0 | 1.1 | 1.1 | 3, and 3 more for the planted fault |
-| model (three AC runs, the model, the transient), earlier | 1.9 | 2.0 | 2.0 | 3, and 3 more for the planted fault |
-| flow (one thread), earlier | 1.5 | - | - | 1 |
-| logic (Icarus), earlier | 0.4 | - | - | 1, and 1 more for the planted fault |
+| bench | a run | runs in CI | in all |
+|---|---|---|---|
+| chain (23.45 ms, gear, step cap 0.5 us) | 15.9 to 16.5 | 3 | 48.5 |
+| offset (trim search, gain estimate, 9.1 ms transient) | 4.9 to 5.3 | 9 (tt and its 8 samples) | 45.4 |
+| cal (6.6 ms, gear, step cap 0.5 us) | 3.8 to 4.0 | 8 (ss_cold samples) | 30.8 |
+| ripple (quiet run, trap; rippled run, gear at 1e-5, step 0.05 us) | 16.3 | 1 | 16.3 |
+| model (AC runs and the transistors' transient) | 0.8 | 3, and 3 more for the planted fault | 4.4 |
+| search (power-up, then the successive approximation by alter) | about 0.5 of wall time | 24 (8 samples, three corners) | about 12 |
+| stab (power-up of four loops at two codes, then AC) | about 1.1 of wall time | 3, and 3 more for the planted fault | about 7 |
+| noise (its own search, then .noise) | about 1.1 of wall time | 3 | about 3.4 |
+| cmp_residue (a few clock periods) | 0.01, and about 0.2 of wall time loading the kit | 24 | about 5 |
 
-The transients add up to 135 CPU-minutes of the 165; the rest is the
-build, the drawn cells' configurations, the AC benches, the flow and the
-unit tests. The model bench was first written with a
-second input level (-1 mV after +1 mV); a single +2 mV level from power-up
-reads the same gain at tt (38.104 against 38.082 dB, the first run's second
-level not yet settled) in 1.9 CPU-minutes instead of 3.4. A shorter offset
-wait was tried (3.5 ms to the first window, 0.5 ms after each supply step,
-`offset --samples 8` at tt, earlier draw): sample 7 read 14.04 uV against 13.73 and dvos_uv 3.9 to
-4.3 uV against 0.5 to 0.7, because the windows after the steps had not
-settled (settle_uv 3.5 uV), so the offset bench keeps 4 ms and 1 ms.
+The wall times were read with the host loaded to 8 runs side by side, so
+they overstate CPU time. The flow, the logic benches, the build, the drawn
+cells' checks and the unit tests take the rest.
+
+Earlier figures: before the AC-coupled comparator, the calibration bench
+and the search bench, the run took 165 CPU-minutes (2369 s of wall
+time); before the ripple bench's two runs and the LPF's k = 2.3, 110 to
+114. Four runs of one code before the harness change of
+doc/failures.md 36 took 172 to 202 CPU-minutes, the host's speed moving the
+figure by up to 8%. A shorter offset wait was tried (3.5 ms to the first
+window, 0.5 ms after each supply step, `offset --samples 8` at tt, earlier
+draw): sample 7 read 14.04 uV against 13.73 and dvos_uv 3.9 to 4.3 uV
+against 0.5 to 0.7, because the windows after the steps had not settled
+(settle_uv 3.5 uV), so the offset bench keeps 4 ms and 1 ms.
 
 
 ## Simulation settings
@@ -96,8 +95,10 @@ ss_cold; the chain bench caps its step at 0.5 us, with which it runs to the
 end at every corner (with the earlier harness, a cap of 0.2 us took 1545 to 1661 s of CPU a corner
 against 1160 to 1274 s, and read fs_gain_db 35.545 dB at ss_cold against
 35.516, the lock 0.23, 0.22 and 0.07% against 0.26, 0.18 and 0.11%, and the
-gain within 0.003 dB), and the offset bench ramps each supply step over 50 us:
-all three corners and all eight samples ran to the end. That the chain runs
+gain within 0.003 dB), and the offset bench ramps each supply step over 50 us.
+Where its transient still stops with trap, it runs again with gear and
+prints tran_gear = 1 (sample 5 at tt in the CI run with K0 = 105;
+doc/failures.md 47). That the chain runs
 to the end at ss_cold is not robust: two other forms of the harness stopped
 there (doc/failures.md 38); gear at reltol 1e-3 ran one of them at every
 corner (`signoff sim signoff/chopfront.toml chain`, extracted core, on a
@@ -106,7 +107,7 @@ moves with the method: with k = 2.2 it read 35.52 dB with trap at 1e-3,
 35.44 with gear at 1e-3 and 35.48 with gear at 1e-4, a margin inside the
 methods' difference, so the LPF's gain went to k = 2.3 (doc/failures.md
 41), which reads 35.89 dB with trap.
-Five benches set their own method after the configuration's line. The
+Five benches set their own method after the configuration's line, and the offset bench falls back to gear where trap stops. The
 chain and the calibration bench run gear at reltol 1e-3, because trap
 stopped with "timestep too small" at a chopping edge or in the supply ramp
 at ss_cold or ff_hot, depending on small changes of the circuit

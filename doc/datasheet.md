@@ -127,14 +127,14 @@ DAC gives ITUNE = IREF/15 x (105 + code).
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| calibrated code, no mismatch | 25 | 44 | 11 | chain, extracted |
-| calibrated code over 8 samples | 23 to 29 | 41 to 50 | 9 to 14 | cal, extracted (`doc/records.md`) |
-| lock after calibration over 8 samples, worst (%) | 0.42 | 0.31 | 0.49 | cal, extracted |
-| step of f0 a code at the calibrated code, 8 samples (%) | 0.61 to 0.73 | 0.43 to 0.60 | 0.62 to 0.69 | search, extracted |
-| comparator's residue, mean +- 3 sigma over 8 samples (mV) | -6.0 to 6.2 | -5.7 to 5.2 | -6.3 to 7.8 | cmp_residue, schematic |
+| calibrated code, no mismatch | 28 | 47 | 13 | chain, extracted (CI run) |
+| calibrated code over 8 samples | 20 to 29 | 36 to 48 | 7 to 14 | cal, extracted (`doc/records.md`) |
+| lock after calibration over 8 samples, worst (%) | 0.42 | 0.44 | 0.30 | cal, extracted |
+| step of f0 a code at the search's code, 8 samples (%) | 0.63 to 0.69 | 0.54 to 0.65 | 0.63 to 0.73 | search, extracted (CI run) |
+| comparator's residue, mean +- 3 sigma over 8 samples (mV) | -6.0 to 6.2 | -5.7 to 5.2 | -6.3 to 7.8 | cmp_residue, schematic (CI run) |
 
-No sample ends at code 0 or 63 (cal_fail), and every one keeps 9 codes or
-more from either end. Against the comparator's residue, a 1% error of f0
+No sample ends at code 0 or 63 (cal_fail), and every one keeps 7 codes or
+more from either end (ff_hot sample 6 at code 7). Against the comparator's residue, a 1% error of f0
 moves the doubled sample by about 74 mV at the test swing. The ss_fastpass
 and ff_slowpass crossings (slow transistors with fast passives, and the
 reverse) fall outside the tuning range (`doc/crossings.md`).

@@ -176,15 +176,16 @@ extracted layout.
     about 40% of an LSB at 3 sigma), and K0 and the diode from 74 and 12
     to 105 and 15 units, which puts the codes of the three corners where
     3 sigma of each corner's spread stays 3 LSB inside both ends. The
-    search bench (extracted core, 8 samples) now reads codes 23 to 29 at
-    tt (sigma 2.55 codes, 1.7% of f0), 41 to 50 at ss_cold (3.58 codes,
-    1.9%) and 9 to 13 at ff_hot (1.41 codes, 0.9%), with LSBs of 0.43 to
-    0.73%; 3 sigma about each corner's mean reaches code 56 at ss_cold
-    and 7 at ff_hot. From each device's gm/ID at the operating point the
-    Pelgrom sigma agrees with the samples at tt and ss_cold, but at ff_hot
-    it is 1.3 to 1.5% of f0 against the samples' 0.9%, which puts ff_hot's
-    3 sigma low end at code 3.5 to 4.4, still 3 LSB from code 0. ff_hot
-    sits low because the DAC's units run under VDSsat there (review V1). The stacked XNTD also raised f0 at code 32 by 4% at
+    search bench (extracted core, 8 samples, CI run) now reads codes 20
+    to 29 at tt (sigma 3.27 codes, 2.2% of f0), 36 to 48 at ss_cold (4.49
+    codes, 2.6%) and 7 to 13 at ff_hot (2.14 codes, 1.4%), with LSBs of
+    0.54 to 0.73%; 3 sigma about each corner's mean reaches code 55.3 at
+    ss_cold and 3.6 at ff_hot. The Pelgrom sigma from each device's
+    gm/ID at the operating point (1.3 to 1.5% of f0 at ff_hot) matches
+    ff_hot's samples; at tt and ss_cold these samples spread more than an
+    earlier draw did (1.7 and 1.9%), and a sigma from 8 samples is known
+    to about 25%. ff_hot sits low because the DAC's units run under VDSsat
+    there (review V1). The stacked XNTD also raised f0 at code 32 by 4% at
     tt and 8% at ss_cold (selamp_blk), which the codes take up. cf_selamp's
     layout follows (XPTN1, XPTN2 beside XPT, XNTD1 to XNTD3 between the
     halves of XT2), 30 um wider.
@@ -257,6 +258,20 @@ extracted layout.
     shifts every draw. *Fix:* the search bench uses the chain's harness
     (cf_harness.inc with cf_static.inc), as the offset and calibration
     benches do, so sample k is the same die in all three.
+47. **The offset bench stopped on one sample with trap.** In the CI run
+    with K0 = 105, the offset transient of sample 5 at tt stopped at
+    8.34 ms ("timestep too small", trouble at tcp), so the offset and
+    supply_shift rows had 7 of 8 values. *Cause:* the same trap stop at a
+    chopping edge as the chain's (item 46), which moves from run to run
+    with small changes of the circuit. *Fix:* the offset transient runs
+    with the configuration's trap and, only where trap stops that way,
+    again with gear (`tran_run` in benches/decks.tcl; the bench then
+    prints tran_gear = 1). Gear on every run would cost about 11
+    CPU-minutes more in CI (25% more time points at sample 7), over the
+    budget's margin. On sample 7 trap and gear read OUT's first window
+    at -1.67628 and -1.67437 mV, 0.1% apart (scratch copies of the CI
+    run's decks).
+
 ## Corners, the output reference, the drawn core (later work)
 
 19. **OUT clipped at ss_cold** (review C1; chain, ss_cold, schematic): the

@@ -51,29 +51,32 @@ runs below are `signoff sim signoff/chopfront.toml cal --corner C
 
 | corner | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | calibrated code | 28 | 24 | 24 | 25 | 29 | 29 | 26 | 23 |
-| tt | search's code | 28 | 24 | 23 | 25 | 29 | 29 | 25 | 23 |
-| tt | f0 error after calibration (%) | +0.04 | -0.20 | +0.24 | -0.18 | -0.33 | -0.22 | +0.15 | -0.42 |
-| tt | LSB at the search's code (%) | 0.64 | 0.63 | 0.65 | 0.62 | 0.62 | 0.61 | 0.63 | 0.73 |
-| ss_cold | calibrated code | 47 | 42 | 41 | 43 | 49 | 50 | 45 | 41 |
-| ss_cold | search's code | 47 | 42 | 41 | 43 | 49 | 50 | 44 | 41 |
-| ss_cold | f0 error after calibration (%) | -0.12 | -0.07 | -0.24 | -0.28 | +0.01 | +0.14 | +0.31 | -0.08 |
-| ss_cold | LSB at the search's code (%) | 0.43 | 0.55 | 0.59 | 0.60 | 0.53 | 0.52 | 0.54 | 0.54 |
-| ff_hot | calibrated code | 12 | 10 | 10 | 11 | 14 | 13 | 11 | 9 |
-| ff_hot | search's code | 11 | 9 | 10 | 10 | 13 | 12 | 10 | 9 |
-| ff_hot | f0 error after calibration (%) | +0.16 | +0.39 | -0.06 | +0.16 | +0.16 | +0.49 | +0.31 | -0.07 |
-| ff_hot | LSB at the search's code (%) | 0.67 | 0.69 | 0.63 | 0.64 | 0.63 | 0.62 | 0.63 | 0.64 |
+| tt | calibrated code | 24 | 25 | 29 | 23 | 26 | 20 | 21 | 29 |
+| tt | search's code | 23 | 24 | 28 | 22 | 26 | 20 | 21 | 29 |
+| tt | f0 error after calibration (%) | +0.10 | +0.03 | +0.14 | -0.05 | -0.42 | -0.10 | -0.32 | -0.15 |
+| tt | LSB at the search's code (%) | 0.69 | 0.65 | 0.64 | 0.66 | 0.64 | 0.68 | 0.65 | 0.63 |
+| ss_cold | calibrated code | 41 | 43 | 48 | 39 | 46 | 36 | 38 | 48 |
+| ss_cold | search's code | 41 | 42 | 47 | 39 | 45 | 36 | 37 | 48 |
+| ss_cold | f0 error after calibration (%) | -0.26 | +0.05 | +0.04 | -0.31 | +0.44 | +0.07 | +0.20 | -0.09 |
+| ss_cold | LSB at the search's code (%) | 0.59 | 0.57 | 0.54 | 0.65 | 0.55 | 0.60 | 0.57 | 0.54 |
+| ff_hot | calibrated code | 10 | 11 | 14 | 11 | 11 | 7 | 9 | 14 |
+| ff_hot | search's code | 9 | 10 | 13 | 10 | 10 | 7 | 8 | 13 |
+| ff_hot | f0 error after calibration (%) | +0.16 | +0.30 | +0.19 | +0.18 | +0.09 | -0.25 | -0.03 | +0.08 |
+| ff_hot | LSB at the search's code (%) | 0.67 | 0.64 | 0.63 | 0.63 | 0.65 | 0.73 | 0.66 | 0.65 |
 
-No sample ends in cal_fail, and the worst lock is 0.42% at tt, 0.31% at
-ss_cold and 0.49% at ff_hot; the rings were read at 5.4 to 8.5 mV peak to
-peak. Every sample keeps at least 9 codes from either end (ff_hot sample
-8 at code 9). Where the two codes differ, the calibration sits one code
-above the search, on 2 of 8 samples at tt, 1 at ss_cold and 6 at ff_hot:
-it decides at the test swing, where g2 and g3 are slightly compressed (f0
-a little low), and with its comparator's residue, which the small-signal
-search leaves out. The search's mean code and spread (sigma 2.55, 3.58 and
-1.41 codes, or 1.7%, 1.9% and 0.9% of f0) put 3 sigma of each corner at
-codes 7 to 56.
+No sample ends in cal_fail, and the worst lock is 0.42% at tt (sample 5),
+0.44% at ss_cold (sample 5) and 0.30% at ff_hot (sample 2); the rings
+were read at 6.4 to 9.0 mV peak to peak, Q 9.5 to 10.0. Every sample keeps
+at least 7 codes from either end (ff_hot sample 6 at code 7). Where the two
+codes differ, the calibration sits one code above the search, on 4 of 8
+samples at tt, 4 at ss_cold and 7 at ff_hot: it decides at the test swing,
+where g2 and g3 are slightly compressed (f0 a little low), and with its
+comparator's residue, which the small-signal search leaves out. The
+search's mean code and spread (sigma 3.27, 4.49 and 2.14 codes, or 2.2%,
+2.6% and 1.4% of f0, tt / ss_cold / ff_hot) put 3 sigma of each corner at
+codes 3.6 (ff_hot) to 55.3 (ss_cold). These runs: ss_cold from the CI run
+of this design, tt and ff_hot from `make cal_records`; the search from the
+CI run.
 
 ## Offset over the mismatch samples
 
