@@ -411,3 +411,120 @@ stacked mirrors' headroom; the ITUNE-tracking top sources at code 63.
      - none: 28 resets come before the first decision; the cell's comment and doc/failures.md 46 say so (they first said the gates never float); holding the reset on during rst_n needs cal_en registered on the first clock, a change of cf_cal left for a later release
      - the cal bench (every sample calibrates)
      - answered; not mended
+
+Budgets for cf_selamp's second generation, S1 to S11
+----------------------------------------------------
+
+One reader who had no part in the budgets took the specification, the plan,
+the design review and doc/noise.md (hand budgets for the second generation,
+with family B in triplet cells chosen) and worked the cases below through
+them. Short scratch runs were made outside the repository, one ngspice
+thread each, with the kit's corner libraries: operating points of the
+budget's single devices at five process and temperature corners (VDSsat,
+VGS, Cgg), their drain-current noise at 20 kHz, 1 MHz and 20 MHz at tt, the
+small-signal resistance of three pseudo-resistor forms at seven corners,
+and cf_bias with cf_idac into a diode the size of XPT at codes 0, 32 and 63
+over temperature at tt, ss and ff. The stack windows, the noise sums, the
+triplet's describing function and the CMFB's needs are hand analysis on
+those figures. No candidate cell exists, so nothing below was run on one and
+no finding is verified. Each window below takes a swing a side of 0.154 V
+at tt (selamp_op) scaled by C, so 0.140 V with wcs and 0.171 V with bcs.
+
+The reader found these to hold:
+
+- the device table (noise factors at 20 kHz reproduced within 0.01, and
+  VDSsat and VGS at tt, ss -20 C and ff 85 C within 1 mV)
+- the noise table's sums (41.2 raw at 26 uA, each line within 0.1) and the
+  peak current of 0.944 I_in
+- the triplet's describing function (0.43% at most up to 0.26 V with nUT
+  28.1 mV, m = 0.61 at tt full scale)
+- the divider's noise formula (4.6 nV for eight gates at Cs 4 pF and a fixed
+  250 MOhm)
+- the tuning arithmetic as written (1.46, about 1.60 against 1.50, or a
+  sigma of 1.8% at ss_cold)
+- the CMFB's range over the code (the PMOS-to-NMOS ratio error times the
+  code span moves it by about 0.03 I_in)
+- the drift from n alone (-0.46% at -20 C, -0.52% at 85 C)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - S1
+     - the headroom column takes VDSsat at ss -20 C, the smallest. In weak inversion VDSsat is about 4 UT, so it is 123 mV (PMOS) and 131 mV (NMOS) at 85 C on every process (measured at ff and ss), against 88 and 94 mV. Family B stacks six devices between the rails, so the n1 and n2 window (hand) is 9 mV at tt, 74 at ss_cold, 12 at ss_fastpass, 37 at ff_slowpass, -25 at ff_hot (1.32 V), -205 at ff_hot_lowv and -51 at tt with 1.14 V (the supply_shift step). With no margin at all ff_hot_lowv keeps 35 mV. Family A counted alike reads +42 mV at ff_hot and about -140 at ff_hot_lowv
+     - high
+     - the headroom column redone at every corner and crossing with the 85 C VDSsat before a family is chosen. Family B needs one device fewer in each half's path, or less swing a side, to keep the margins at ff_hot and ff_hot_lowv
+     - a stack deck of each half at ff 85 C and ss -20 C, 1.14 V, then selamp_op at the three corners, the four crossings and tt at 1.14 V
+     - open: the choice of family waits on it
+   * - S2
+     - the windows of different corners do not overlap. ss_fastpass needs the common mode of n1 and n2 within 0.573 to 0.585 V and tt at 1.2 V within 0.605 to 0.614 V, so a VCM1 or VCM2 at a fixed fraction of VREF cannot sit in both. The budget's 0.58 V +- 7 mV misses tt by about 20 mV
+     - high
+     - VCM1 and VCM2 from a replica of the stack that follows the corner, with the replica's own error counted in the window
+     - the replica's output against each corner's window (hand, then selamp_op)
+     - open
+   * - S3
+     - the CMFB must hold the common mode to about 6 mV against the 0.08 I_in (0.285 uA at 26 uA) that the budget gives it, so its DC transconductance must reach about 47 uS a side while its sensor stays linear over 0.17 V a side. The present CMFB errs by 46 to 77 mV at ss_cold and ff_hot_lowv and has 29.5 degrees at ff_hot (extracted) and 14.9 to 39 degrees at the crossings. The budget gives the CMFB 0.75 uA of sensing and no gain, sensor range or phase margin
+     - high
+     - a CMFB budget (transconductance, linear range and phase margin at every corner, with the dividers' capacitance on the nodes) before the cell is built, for example with a capacitive common-mode sense
+     - stab (row stab_cmfb) at the three corners and the crossings, codes 0 and 63; selamp_op's common mode against VCM1 and VCM2
+     - open
+   * - S4
+     - the 250 MOhm on each divided gate moves with the corner. An off PMOS (w 0.3 um, l 10 um) reads 297 GOhm at tt 27 C, 3.4 GOhm at ff 85 C and 27 TOhm at ss -20 C, a back-to-back pair 93 times from tt to ff 85 C (measured). Sized at tt, the divider line becomes about 47 nV at ff_hot and the estimate about 77 nV/rtHz against 60 (hand). Sized at ff_hot, R·K·Cs is 4 to 30 s at ss_cold. The gate current (0.78 pA/um2 at ff 85 C, S4 in the budget) also shifts each gate's DC by about 0.2 mV per um2 of gate at 250 MOhm
+     - high
+     - a pseudo-resistor whose R is set by a reference current and held within about a factor of 2 over the corners, or a reset with a refresh. Its current, noise and DC shift go into the budget at ff_hot
+     - .noise of one divided gate at the three corners; noise.en_nv at ff_hot
+     - open
+   * - S5
+     - start-up. The CMFB moves 0.08 I_in, while a half whose divided gates are not at their bias is off and leaves its 0.77 I_in unbalanced, so the node sits at a rail until the gates settle through S4's resistance (seconds at ss_cold). Nothing else returns it (hand)
+     - high
+     - a reset switch on every divided gate to its bias replica, held through power-up and released before the first calibration slot
+     - a start-up run of the cell from n1 and n2 at either rail, gates at either rail, at ss_cold and ff_hot
+     - open
+   * - S6
+     - the tails of the offset pairs are not common mode. At +-2.35 nUT each outer pair sends tanh(1.175) = 0.83 of its tail's noise differentially, which adds 0.39 F_tail I_in to the sum of F·r for each half, 2.4 in all for g2, g3 and g4 with weak-inversion tails (hand). The cell then reads 46.9 raw at 26 uA (56.8 nV/rtHz estimated at ff_hot with S4's line held at 5 nV) and needs about 24 uA, not 19.1, for 49.5 raw. The 0.1 I_in that CMFB2 feeds into n2 also needs a return that the table leaves out (about 4 raw)
+     - medium
+     - the tails and the n2 return counted in doc/noise.md
+     - selamp_noise's breakdown; noise.en_nv at the three corners
+     - open
+   * - S7
+     - the tuning span takes the ITUNE mirrors as +-2% over corners. cf_bias with cf_idac reads ITUNE/IBIAS at code 32 as 1.120 at tt, 1.083 at ss -20 C 1.14 V, 1.265 at ff 85 C 1.32 V and 1.256 at ff 85 C 1.14 V (measured), which is -3.3% and +12.9% (V1). With C +-10% and 3 sigma of 2.9% (ss) and 1.4% (ff), the current must span 1.62, and about 1.70 with 3 LSB at each end. That is beyond the linear DAC's 1.50 and beyond the 1.65 of the geometric DAC that the budget names
+     - high
+     - V1 mended first, then the span taken from the DAC deck at every corner and crossing, and the DAC chosen after that
+     - the DAC deck at the corners; search bench over the 8 samples at every corner and crossing
+     - open
+   * - S8
+     - f0 follows ITUNE/(n·UT), and the budget's drift (-0.45% and -0.5%) counts n alone. With code 32 held from 27 C, ITUNE/IBIAS moves -1.8% at -20 C and +5.9% at 85 C on tt, +11.2% at 85 C on ff and +3.1% on ss (measured, same deck), so f0 moves about -2.3% and +5.4% on tt against the 2% target. The gate capacitance of the halves also sits in each divider's lower plate (about 4 pF a side if the flicker lines are met by area), and a 640 um2 PMOS's Cgg moves +3.8% at -20 C and -2.3% at 85 C (measured), about 1% of K
+     - medium
+     - the ITUNE path's drift held under about 0.5% (V1's mend, checked over temperature), and the gate capacitance counted in K and in the drift column
+     - make drift on the built cell; the DAC deck at -20, 27 and 85 C at the three processes
+     - open
+   * - S9
+     - the budget notes that the PMOS followers do not fit but counts no cost. At ss_cold OUTP would sit near 1.1 V against about 0.90 V that the quiet source allows. An NMOS follower with its bulk at VSS has a gain of about 1/n = 0.74 against the 0.95 of the gain budget (-2.2 dB, k from 2.3 to about 3.0, and the op-amp's offset scaled by (1 + k)/G), and it puts the demodulator and comparator near 0.36 to 0.51 V, under chopout_sw's 0.43 to 0.88 V (hand)
+     - medium
+     - the follower chosen with its gain, offset, power and output common mode in the budgets, then the demodulator and comparator checked at that common mode
+     - chopout_sw and sacomp_tr at the new common mode; chain at the three corners
+     - open
+   * - S10
+     - power. The chain now reads 36.44 uW at tt (doc/failures.md 45), not 35.1, so 26 uA in cf_selamp gives about 38.9 uW, over the 38 uW target with 1.1 uW to the limit. The overhead counts 0.6 uA for boosters, while each half's own regulated cascode and the folding cascodes make 14 of them (0.875 uA at the present 62.5 nA each). S6 asks for more current on top
+     - medium
+     - the base taken from the present chain and the overhead recounted
+     - chain.p_uw at tt
+     - open
+   * - S11
+     - ss_cold's 0.132 V a side is the present cell's compressed swing (XNC2P in triode). Uncompressed it is about 0.140 V, so the window is 74 mV, not 90, and ss_fastpass's is 12 mV, not 14. The triplet falls 1.62% at 0.339 V and 2.2% at 0.353 V (describing function, hand), against the 1.5% stated
+     - low
+     - swings taken from the gain at each corner, not from the compressed cell
+     - selamp_op's n2 swing on the built cell
+     - open
+
+The choice of family B does not stand as budgeted. S1 applies to family A
+as well, so the choice between the families is taken again once the
+headroom column is redone at 85 C. S4, S7 and S8 concern parts that every
+weak-inversion family shares, and they are answered before any cell is
+built.
