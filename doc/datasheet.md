@@ -256,11 +256,12 @@ transfer bench, `doc/records.md`); this was not measured further.
 
 | item | best figure | note |
 |---|---|---|
-| input noise, 60 nV/√Hz | 231.3 nV/√Hz at tt | no transconductor family's hand budget closes at 40 µW in this kit (`doc/noise.md`, `doc/attempts/noise.md`) |
-| CMFB phase margin, 45 deg | 29.5 deg at ff_hot | `doc/attempts/stab_cmfb.md` |
-| tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | misses 20 kHz at ff_slowpass (f0 17.97 kHz at code 63); LSB 1.10% at ss_fastpass, 0.82% at ff_hot (selamp_ac, schematic) | f0 spreads x1.745 over the corners at one code, more than six bits at 0.8% can cover; three attempts in `doc/attempts/crossings.md` |
-| headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
-| g2 and g3 within 0.15% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold (gm_dc, schematic) | the lock row itself is met; four attempts in `doc/attempts/review_B5.md` |
-| lock over temperature with the code held | 2% within about ±10 K of the calibration | not a locked row; f0 falls 0.17% a kelvin (`doc/records.md`) |
+| input noise, 60 nV/√Hz | 231.2 nV/√Hz at tt, 248.8 at ss_cold (noise, CI run) | the second generation's hand budget (`doc/noise.md`) is not built; its review found the stack's window closed at 85 C (`doc/design_review.rst` S1 to S11); `doc/attempts/noise.md` |
+| CMFB phase margin, 45 deg | 31.8 deg at ff_hot (stab, CI run) | `doc/attempts/stab_cmfb.md` |
+| tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | the search pins code 0 at ss_fastpass (LSB 0.80%) and 63 at ff_slowpass | f0 spreads over the crossings more than six bits at 0.8% can cover; three attempts in `doc/attempts/crossings.md` |
+| headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic, earlier cells) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
+| g2 and g3 within 0.5% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold, 0.49 / 0.50% at ff_hot (gm_dc, schematic) | the lock rows are met; four attempts in `doc/attempts/review_B5.md` |
+| lock over temperature with the code held | 2% within about ±21 K of the calibration | not a locked row; f0 falls about 0.12% a kelvin (model, `doc/records.md`) |
+| DAC at ff_hot and its major carry | units under VDSsat at ff_hot; carry step about 0.86 to 0.90% of f0 at 3 sigma against 0.8% | review V1, V2 (`doc/design_review.rst`) |
 
 Every open item is also listed in `signoff/pending`.

@@ -292,3 +292,19 @@ A reviewer should attack these first:
 
 The attempts at the noise row in the first generation are in
 `doc/attempts/noise.md`.
+
+## After the review
+
+The budget was reviewed before any cell was built (`doc/design_review.rst`,
+S1 to S11), and family B does not stand as written. The stack's windows
+were taken with VDSsat at ss -20 C, the smallest. At 85 C VDSsat is 123 mV
+(PMOS) and 131 mV (NMOS) on any process, and the n1 and n2 window of a
+six-device stack closes at ff_hot (-25 mV at 1.32 V) and at tt 1.14 V (-51
+mV), which hits family A too. The tails of the offset pairs add
+differential noise (46.9 raw at 26 uA, about 24 uA for 49.5), the ITUNE
+path itself moves -1.8% and +5.9% with temperature at tt, so the drift
+target is not met by n alone, and the code range needs a span of about
+1.70 once the DAC's corner error (review V1) is counted. The next step is
+the headroom column at every corner and crossing with the 85 C figures,
+then the choice between families again, with the CMFB, the followers, the
+pseudo-resistors' spread and start-up budgeted before the cell is drawn.

@@ -80,22 +80,28 @@ CI run.
 
 ## Offset over the mismatch samples
 
-The offset bench (`offset --samples 8`, tt, extracted core) loads the
-search's code; `make offset_next` loads the code one above, where the
-calibration lands on some samples (above). Offsets in uV, signed.
+The offset bench (`offset --samples 8`, tt, extracted core) loads the code
+of its own trim search; `make offset_next` loads the code one above, where
+the calibration lands on some samples (above). Offsets in uV, signed; the
+calibration's code from `make cal_records`. The offset runs are those of
+`signoff sim signoff/chopfront.toml offset --corner tt --samples 8` and
+`... offset_next ...` on this design (sample 5 of the first with trap, then
+gear, doc/failures.md 47).
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| search's code | 27 | 24 | 23 | 25 | 29 | 29 | 25 | 23 |
-| vos at the search's code | -11.3 | -9.25 | -4.62 | -1.53 | -3.30 | 1.72 | -11.7 | -13.6 |
-| vos one code above | -11.2 | -9.23 | -4.62 | -1.52 | -3.36 | 1.69 | -11.6 | -13.6 |
-| dvos at the search's code | 0.56 | 0.62 | 0.72 | 0.63 | 0.55 | 0.52 | 0.69 | 0.68 |
+| offset bench's code | 23 | 24 | 28 | 22 | 26 | 20 | 21 | 28 |
+| calibration's code | 24 | 25 | 29 | 23 | 26 | 20 | 21 | 29 |
+| vos at the offset bench's code | 6.93 | -1.61 | 0.06 | 2.83 | 6.31 | 15.48 | -20.78 | -15.53 |
+| vos one code above | 6.88 | -1.58 | 0.12 | 2.92 | 6.41 | 15.54 | -20.84 | -15.35 |
+| vos at the calibration's code | 6.88 | -1.58 | 0.12 | 2.92 | 6.31 | 15.48 | -20.78 | -15.35 |
+| dvos at the offset bench's code | 0.58 | 0.56 | 0.61 | 0.58 | 0.58 | 0.68 | 0.65 | 0.61 |
 
-One code moves the offset by 0.06 uV at most, so the calibrated code and
-the search's give the same offset row. The offset bench's search runs
-each trial from its own power-up operating point, and on sample 1 it
-lands one code under the search bench's (27 against 28); the calibration
-gives 28.
+The offset bench's search differs from the calibration on 5 of the 8
+samples, always by one code (the calibration decides at the test swing and
+with its comparator's residue). One code moves the offset by 0.18 uV at
+most (sample 8), so the offset at the calibration's code is 20.78 uV at
+worst (sample 7), the same as the row reads.
 
 Block figures from `make blocks` on the cells before the tuning path and
 the DAC were grown (schematic; `--schematic`, as these benches probe
