@@ -49,10 +49,10 @@ and 300 Ohm leads straight on the pins. A board filter as usual before a
 thermocouple input, 1 kOhm more in each lead and 100 nF across INP and
 INN, changes neither the offset nor the gain measurably. At tt without
 mismatch the input offset reads −3.237 µV without the filter and
-−3.238 µV with it, its shift from 1.14 to 1.32 V 0.608 and 0.605 µV, and
+−3.239 µV with it, its shift from 1.14 to 1.32 V 0.609 and 0.605 µV, and
 the chopped gain from a 1 mV step on the thermocouple, read against the
-zero-input window before it, 38.366 and 38.365 dB. The trim search finds
-code 25 with and without the filter, and the gain estimate that refers the
+zero-input window before it, 38.367 and 38.365 dB. The trim search finds
+code 27 with and without the filter, and the gain estimate that refers the
 offset to the input reads 38.462 and 38.459 dB, as both come from the
 front end's own nodes. Run: `make board` (`signoff sim
 signoff/chopfront.toml board --corner tt --samples 0`, the offset bench's
