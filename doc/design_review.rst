@@ -459,69 +459,69 @@ The reader found these to hold:
    * - S1
      - the headroom column takes VDSsat at ss -20 C, the smallest. In weak inversion VDSsat is about 4 UT, so it is 123 mV (PMOS) and 131 mV (NMOS) at 85 C on every process (measured at ff and ss), against 88 and 94 mV. Family B stacks six devices between the rails, so the n1 and n2 window (hand) is 9 mV at tt, 74 at ss_cold, 12 at ss_fastpass, 37 at ff_slowpass, -25 at ff_hot (1.32 V), -205 at ff_hot_lowv and -51 at tt with 1.14 V (the supply_shift step). With no margin at all ff_hot_lowv keeps 35 mV. Family A counted alike reads +42 mV at ff_hot and about -140 at ff_hot_lowv
      - high
-     - the headroom column redone at every corner and crossing with the 85 C VDSsat before a family is chosen. Family B needs one device fewer in each half's path, or less swing a side, to keep the margins at ff_hot and ff_hot_lowv
+     - family A in a four-device stack (NMOS cell tail, cell device, one regulated cascode under the node, an uncascoded long PMOS source unit b above it), with VDSsat at each corner's temperature (doc/noise.md, headroom). The window is 41 mV at ff_hot_lowv, 157 mV at tt with 1.14 V and 189 to 283 mV elsewhere; B6, B5 and A5 stay closed at ff_hot_lowv (-204, -31, -132 mV). NMOS cascodes are kept because the NMOS VA is 1.3 to 2.8 V (T1); the PMOS source goes uncascoded at VA about 31 V (T2). VCMI moves to 0.36 V so that the shared folding node fits at 85 C
      - a stack deck of each half at ff 85 C and ss -20 C, 1.14 V, then selamp_op at the three corners, the four crossings and tt at 1.14 V
-     - open: the choice of family waits on it
+     - answered by hand analysis on device runs T1 and T2; no stack deck or selamp_op run on a cell
    * - S2
      - the windows of different corners do not overlap. ss_fastpass needs the common mode of n1 and n2 within 0.573 to 0.585 V and tt at 1.2 V within 0.605 to 0.614 V, so a VCM1 or VCM2 at a fixed fraction of VREF cannot sit in both. The budget's 0.58 V +- 7 mV misses tt by about 20 mV
      - high
-     - VCM1 and VCM2 from a replica of the stack that follows the corner, with the replica's own error counted in the window
+     - VCM1 and VCM2 from replica stacks (tail unit, cell device and cascode under one source unit) whose node sits at each corner's window centre (0.68 V at ss_cold to 0.81 V at ff_hot); 5 mV of replica error and 8 mV of loop error counted against a 30 mV window, which every corner and crossing keeps (11 mV spare at ff_hot_lowv)
      - the replica's output against each corner's window (hand, then selamp_op)
-     - open
+     - answered by hand analysis; the replica not simulated
    * - S3
      - the CMFB must hold the common mode to about 6 mV against the 0.08 I_in (0.285 uA at 26 uA) that the budget gives it, so its DC transconductance must reach about 47 uS a side while its sensor stays linear over 0.17 V a side. The present CMFB errs by 46 to 77 mV at ss_cold and ff_hot_lowv and has 29.5 degrees at ff_hot (extracted) and 14.9 to 39 degrees at the crossings. The budget gives the CMFB 0.75 uA of sensing and no gain, sensor range or phase margin
      - high
-     - a CMFB budget (transconductance, linear range and phase margin at every corner, with the dividers' capacitance on the nodes) before the cell is built, for example with a capacitive common-mode sense
+     - a CMFB budget in doc/noise.md: a capacitive fast path onto the sources' own gates (39 and 58 uS, no DC gain, unity gain 0.3 to 0.75 MHz over corners and codes, about 60 to 65 deg) and an integrating DC path through degenerated differential-difference pairs, so that the static error is their offset (3 sigma about 8 mV) and not a ratio to a transconductance; 0.75 uA for both nodes
      - stab (row stab_cmfb) at the three corners and the crossings, codes 0 and 63; selamp_op's common mode against VCM1 and VCM2
-     - open
+     - answered by hand analysis; the margin rests on the sources' channel delay (fT about 1.4 MHz at l = 16 um), which needs stab with the NQS model; open until then
    * - S4
      - the 250 MOhm on each divided gate moves with the corner. An off PMOS (w 0.3 um, l 10 um) reads 297 GOhm at tt 27 C, 3.4 GOhm at ff 85 C and 27 TOhm at ss -20 C, a back-to-back pair 93 times from tt to ff 85 C (measured). Sized at tt, the divider line becomes about 47 nV at ff_hot and the estimate about 77 nV/rtHz against 60 (hand). Sized at ff_hot, R·K·Cs is 4 to 30 s at ss_cold. The gate current (0.78 pA/um2 at ff 85 C, S4 in the budget) also shifts each gate's DC by about 0.2 mV per um2 of gate at 250 MOhm
      - high
-     - a pseudo-resistor whose R is set by a reference current and held within about a factor of 2 over the corners, or a reset with a refresh. Its current, noise and DC shift go into the budget at ff_hot
+     - pseudo-resistors held by a replica diode at a PTAT reference current (about 0.9 nA): measured (T3) 111 / 90 / 133 MOhm at tt / ff 85 C / ss -20 C at 2 nA, a spread of 1.48, so 250 / 202 / 300 MOhm; divider line 2.4 nV at tt and 2.9 nV at ff_hot (four divided gates, Cs 6 pF); settling 4.6 to 6.9 ms, covered by the reset (S5); the NMOS cells' gate current is 7.6 pA per 160 um2 at ff 85 C (T4), 9 mV common and under 1 mV differential on each gate
      - .noise of one divided gate at the three corners; noise.en_nv at ff_hot
-     - open
+     - answered: R's spread measured on one device (T3), the rest hand analysis; the divided gate's .noise at three corners not run
    * - S5
      - start-up. The CMFB moves 0.08 I_in, while a half whose divided gates are not at their bias is off and leaves its 0.77 I_in unbalanced, so the node sits at a rail until the gates settle through S4's resistance (seconds at ss_cold). Nothing else returns it (hand)
      - high
-     - a reset switch on every divided gate to its bias replica, held through power-up and released before the first calibration slot
+     - a reset held through power-up and released before the first calibration slot closes every divided gate onto its bias replica and each source gate and DC-path node onto the replica's bias, so the nodes start from the balance of two nominal currents from either rail (about 30 us); the capacitive fast path has no DC state to latch
      - a start-up run of the cell from n1 and n2 at either rail, gates at either rail, at ss_cold and ff_hot
-     - open
+     - answered by hand analysis; the DC path's sign with a node at either rail is left to the start-up run, open
    * - S6
      - the tails of the offset pairs are not common mode. At +-2.35 nUT each outer pair sends tanh(1.175) = 0.83 of its tail's noise differentially, which adds 0.39 F_tail I_in to the sum of F·r for each half, 2.4 in all for g2, g3 and g4 with weak-inversion tails (hand). The cell then reads 46.9 raw at 26 uA (56.8 nV/rtHz estimated at ff_hot with S4's line held at 5 nV) and needs about 24 uA, not 19.1, for 49.5 raw. The 0.1 I_in that CMFB2 feeds into n2 also needs a return that the table leaves out (about 4 raw)
      - medium
-     - the tails and the n2 return counted in doc/noise.md
+     - counted: 0.689 F_tail I_tail / I_in for each outer tail of a triplet (0.77 I_in equivalent a cell in family A, 13.2 raw each for g2 and g3); the n2 return is the n2 source itself, so CMFB2 injects no current of its own; A4 reads 49.7 raw at 40 uW with them
      - selamp_noise's breakdown; noise.en_nv at the three corners
-     - open
+     - answered by hand analysis; no selamp_noise breakdown on a cell
    * - S7
      - the tuning span takes the ITUNE mirrors as +-2% over corners. cf_bias with cf_idac reads ITUNE/IBIAS at code 32 as 1.120 at tt, 1.083 at ss -20 C 1.14 V, 1.265 at ff 85 C 1.32 V and 1.256 at ff 85 C 1.14 V (measured), which is -3.3% and +12.9% (V1). With C +-10% and 3 sigma of 2.9% (ss) and 1.4% (ff), the current must span 1.62, and about 1.70 with 3 LSB at each end. That is beyond the linear DAC's 1.50 and beyond the 1.65 of the geometric DAC that the budget names
      - high
-     - V1 mended first, then the span taken from the DAC deck at every corner and crossing, and the DAC chosen after that
+     - span taken with the measured ITUNE path: 1.65 (1.73 with the ends) unmended, 1.47 between codes 3 and 60 with V1 mended to +-2%; a linear DAC with LSB <= 0.8% at code 3 spans 1.46 there and falls short by about 1%; a DAC whose six bits weight the exponent (1.008^code) spans 1.58 and covers it with 7% to spare, but not the unmended path; V1's mend first, then that DAC with its carry steps (V2) budgeted
      - the DAC deck at the corners; search bench over the 8 samples at every corner and crossing
-     - open
+     - hand analysis on the review's DAC deck; open until V1 is mended and the DAC deck and search bench run at the corners and crossings
    * - S8
      - f0 follows ITUNE/(n·UT), and the budget's drift (-0.45% and -0.5%) counts n alone. With code 32 held from 27 C, ITUNE/IBIAS moves -1.8% at -20 C and +5.9% at 85 C on tt, +11.2% at 85 C on ff and +3.1% on ss (measured, same deck), so f0 moves about -2.3% and +5.4% on tt against the 2% target. The gate capacitance of the halves also sits in each divider's lower plate (about 4 pF a side if the flicker lines are met by area), and a 640 um2 PMOS's Cgg moves +3.8% at -20 C and -2.3% at 85 C (measured), about 1% of K
      - medium
-     - the ITUNE path's drift held under about 0.5% (V1's mend, checked over temperature), and the gate capacitance counted in K and in the drift column
+     - drift column redone: n (-0.46 / -0.52%), the cells' gate capacitance in K (three 320 um2 devices, 3.6 of 22.8 pF, -0.6 / +0.4%), cap_cmim TC (0.02%) and the ITUNE path; with the path as measured -2.9% at -20 C and +5.8% at 85 C; with the path held to +-0.5% by V1's mend, -1.6% and -0.6 to +0.4%
      - make drift on the built cell; the DAC deck at -20, 27 and 85 C at the three processes
-     - open
+     - hand analysis; the 2% target is met only if the ITUNE path is flat to 0.5%, which no run shows yet, so open
    * - S9
      - the budget notes that the PMOS followers do not fit but counts no cost. At ss_cold OUTP would sit near 1.1 V against about 0.90 V that the quiet source allows. An NMOS follower with its bulk at VSS has a gain of about 1/n = 0.74 against the 0.95 of the gain budget (-2.2 dB, k from 2.3 to about 3.0, and the op-amp's offset scaled by (1 + k)/G), and it puts the demodulator and comparator near 0.36 to 0.51 V, under chopout_sw's 0.43 to 0.88 V (hand)
      - medium
-     - the follower chosen with its gain, offset, power and output common mode in the budgets, then the demodulator and comparator checked at that common mode
+     - NMOS followers with the bulk at VSS, 0.5 uA each: gain about 0.74, so the LPF's k goes from 2.3 to about 3.3 and the op-amp's offset term from 7.5 to about 9.9 uV (offset budget about 17 uV against its 15 uV target, row 25 uV); output common mode about 0.45 V
      - chopout_sw and sacomp_tr at the new common mode; chain at the three corners
-     - open
+     - budgeted by hand; chopout_sw and sacomp_tr at 0.45 V not run, open
    * - S10
      - power. The chain now reads 36.44 uW at tt (doc/failures.md 45), not 35.1, so 26 uA in cf_selamp gives about 38.9 uW, over the 38 uW target with 1.1 uW to the limit. The overhead counts 0.6 uA for boosters, while each half's own regulated cascode and the folding cascodes make 14 of them (0.875 uA at the present 62.5 nA each). S6 asks for more current on top
      - medium
-     - the base taken from the present chain and the overhead recounted
+     - base taken from the present chain (36.44 uW, cf_selamp 23.95 uA, the rest 7.70 uW), so cf_selamp may draw 26.9 uA at 40 uW and 25.3 uA at 38 uW; overhead recounted at 4.6 uA with four boosters (the cascodes are shared, 0.25 uA); A4 reads 49.7 raw at 40 uW, 51.6 at 38 uW, 48.7 with 1 uA taken from the LPF op-amp
      - chain.p_uw at tt
-     - open
+     - answered by hand analysis; the noise row does not close with margin within 40 uW
    * - S11
      - ss_cold's 0.132 V a side is the present cell's compressed swing (XNC2P in triode). Uncompressed it is about 0.140 V, so the window is 74 mV, not 90, and ss_fastpass's is 12 mV, not 14. The triplet falls 1.62% at 0.339 V and 2.2% at 0.353 V (describing function, hand), against the 1.5% stated
      - low
-     - swings taken from the gain at each corner, not from the compressed cell
+     - swings taken from the gain at each corner (0.154 V a side at tt, 0.140 V with cap_wcs, 0.171 V with cap_bcs); K is set by 0.43% at ss_fastpass's test swing; the triplet's 1.62% at ss_fastpass full scale falls on a high-gain crossing and pulls the gain window's high side by about 0.14 dB
      - selamp_op's n2 swing on the built cell
-     - open
+     - answered by hand analysis; selamp_op on the built cell not run
 
 The choice of family B does not stand as budgeted. S1 applies to family A
 as well, so the choice between the families is taken again once the

@@ -93,7 +93,7 @@ each side. With g2 = g3 a source on n2 weighs as much as one on n1, so
 with r = 1 for the input pair itself and n UT = 33.9 mV, which is 27.1 nV
 times sqrt(sum / I_in in uA). Pair tails, CMFB sensing and cascodes add
 common-mode noise only, with one exception that the first version missed
-(S6). The outer pairs of a multi-tanh cell sit at an offset, so each sends
+(review S6). The outer pairs of a multi-tanh cell sit at an offset, so each sends
 tanh(offset/2nUT) of its tail's noise differentially. For a triplet (outer
 offsets +-2.35 nUT, tails 3:2:3) that adds 0.689 F_tail I_tail / I_in for
 each outer tail. The chain gain fixes g3 = g_in/5, so the peak current
@@ -125,7 +125,7 @@ ss_fastpass's test swing, and m is then read at tt full scale.
 | triplet, 0.5% ripple (offsets 0, +-2.35 nUT, tails 3:2:3) | 3.8 | 0.612 | 1.6 | 0.43% / 1.62% |
 
 The swings are taken from the gain at each corner, not from the present
-cell's compressed output (S11). With a weak-inversion g on a PTAT current
+cell's compressed output (review S11). With a weak-inversion g on a PTAT current
 the gain goes as 1/C, so the full-scale swing a side of n1 and n2 is 0.154
 V at tt, 0.140 V with cap_wcs and 0.171 V with cap_bcs. The triplet loses
 1.62% of g at ss_fastpass's full scale (0.342 V differential). That is a
@@ -184,7 +184,7 @@ matters, and the PMOS source is the only device above the node.
 The source's unit trades F against VDSsat (T2). Unit a (F 0.73, 224 mV at
 85 C) leaves ff_hot_lowv no window, unit b (F 0.91, 183 mV) leaves 41 mV,
 and unit c (F 1.12) would leave 68 mV. We take unit b. A supply-tracking
-common mode (S2) is still needed, because the window's centre moves from
+common mode (review S2) is still needed, because the window's centre moves from
 0.68 V at ss_cold to 0.81 V at ff_hot. VCM1 and VCM2 therefore come from a
 replica stack (one cell tail unit, one cell device and one cascode under
 one source unit, at the cell's current density) whose node sits at the
@@ -223,7 +223,7 @@ and about -4% of f0 drift at 85 C).
 
 The power row allows cf_selamp 26.9 uA at 40 uW and 25.3 uA at the 38 uW
 target. The chain reads 36.44 uW at tt with cf_selamp at 23.95 uA, so the
-other blocks take 7.70 uW (S10). The overhead inside the cell is 4.6 uA:
+other blocks take 7.70 uW (review S10). The overhead inside the cell is 4.6 uA:
 bias branches and the ITUNE diode 2.0, CMFB 0.75, followers 1.0, four
 boosters 0.25, VCM replicas 0.3, divided-gate bias and pseudo-resistor
 references 0.3. Each row below spends the rest (22.3 uA at 40 uW).
@@ -269,7 +269,7 @@ tails. The source's fixed part comes from the same ITUNE mirror as the
 tails and is centred by the replica of the stack, so the loop corrects
 only mismatch and the replica's own error (about 3% of 1.66 I_in, 0.15 uA
 at n2). The review asked for about 47 uS of DC transconductance a side
-with a sensor linear over 0.17 V (S3), which a continuous-time sensor at
+with a sensor linear over 0.17 V (review S3), which a continuous-time sensor at
 sub-microampere currents cannot give. We split the loop in two.
 
 The fast path is capacitive. Each node drives the gate of its own two
@@ -303,7 +303,7 @@ channel delay, which a quasi-static model does not show. The PSP model's
 NQS variant must be used for the stab row of this loop, and the 3 pF CM
 capacitors can be raised to buy margin at the cost of settling.
 
-Start-up (S5) is handled by a reset held through power-up and released
+Start-up (review S5) is handled by a reset held through power-up and released
 before the first calibration slot. It closes three switches: every
 divided gate to its bias replica, each source gate to the replica's source
 bias, and the DC path's integrating node with it. The nodes then start
@@ -313,7 +313,7 @@ gates at their bias the halves cannot sit off, and the capacitive path
 has no DC state that could latch. The DC path must still pull the right
 way with a node at either rail, which the start-up bench checks.
 
-The pseudo-resistor on each divided gate (S4) is a long PMOS whose gate
+The pseudo-resistor on each divided gate (review S4) is a long PMOS whose gate
 follows a replica diode at a PTAT reference current. T3 reads 111 MOhm at
 tt, 90 at ff 85 C and 133 at ss -20 C (a spread of 1.48, against 93 times
 for an off PMOS in the review), since R goes as UT over the reference
@@ -330,7 +330,7 @@ their difference by under 1 mV, which is under 4 mV at the node.
 With a weak-inversion g on the PTAT current, f0 follows I_TUNE/(n UT K C).
 At one code f0 then moves with C (+-10%), n (within 1%, S3) and the ITUNE
 path's corner error. The review measured that error as -3.3% at ss -20 C
-and +12.9% at ff 85 C (V1, S7), because the DAC's units run under VDSsat
+and +12.9% at ff 85 C (review V1 and S7), because the DAC's units run under VDSsat
 when hot. With 3 sigma of mismatch (2.9% at ss_cold, 1.4% at ff_hot,
 scaled from the search records' 2.6% and 1.4%) and 6 LSB of 0.8% for the
 3-LSB ends, the span needed is:
@@ -358,7 +358,7 @@ times its present area.
 
 With the code held from a 27 C calibration, f0 moves with n (-0.46% at -20
 C, -0.52% at 85 C, S3), with the cells' gate capacitance in K and with the
-ITUNE path (S8). Each divided gate carries three 320 um2 devices, about
+ITUNE path (review S8). Each divided gate carries three 320 um2 devices, about
 3.6 pF of 22.8 pF, and a PMOS's Cgg moves +3.8% at -20 C and -2.3% at 85
 C (review), so f0 moves -0.6% and +0.4%. cap_cmim's TC adds 0.02%. The
 ITUNE path measured -1.8% at -20 C and +5.9% at 85 C at tt (review), which
@@ -371,7 +371,7 @@ mend, checked over temperature), the total is -1.6% at -20 C and -0.6% to
 
 A PMOS follower cannot sit above an n2 near 0.70 V. Its output would be
 near 1.0 V plus 0.17 V of swing. The followers become NMOS with the bulk at
-VSS (S9). Their gain is about 1/n = 0.74 against 0.973 today, which takes
+VSS (review S9). Their gain is about 1/n = 0.74 against 0.973 today, which takes
 2.4 dB from the chain. The LPF's k goes from 2.3 to about 3.3 to restore
 38.4 dB, so the op-amp's offset term grows from 7.5 to about 9.9 uV and
 the offset budget reads about 17 uV against its 15 uV target (the row is
