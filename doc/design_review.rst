@@ -5,8 +5,9 @@ One row for each finding of the plan's reviews (R1 to R15, the later cases
 C1 to C6, B1 to B5 on the revised budgets, D1 to D5 on a worked noise
 budget, F1 to F3 and G1 to G5 from the reading of the drawn core's netlists
 and the plan's second generation of cf_selamp, V1 to V4 from the review of
-the AC-coupled comparator and the grown tuning path, and E1 to E4 found in
-the runs): the failing case in short, its severity, the fix or the reason for
+the AC-coupled comparator and the grown tuning path, S1 to S11 on the
+budgets for cf_selamp's second generation, W1 to W12 on their revision, and
+E1 to E4 found in the runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -528,3 +529,140 @@ as well, so the choice between the families is taken again once the
 headroom column is redone at 85 C. S4, S7 and S8 concern parts that every
 weak-inversion family shares, and they are answered before any cell is
 built.
+
+The revised budget for cf_selamp's second generation (A4), W1 to W12
+--------------------------------------------------------------------
+
+One reader who had no part in the revision took the specification, the
+plan, the rows above and doc/noise.md as revised (family A in the
+four-device stack, A4), with the present cells, and worked the cases below
+through them. Short scratch runs were made outside the repository, one
+ngspice thread each, with the kit's corner libraries and no mismatch: a copy
+of chop_sw with VCMI at 0.30 and 0.36 V at ss_cold, tt (1.2 and 1.14 V),
+ff_hot and ff_hot_lowv; the common source of a triplet of 320 um² NMOS
+devices (outer pairs at a W/L ratio of 10.5, ideal tails 3:2:3 at the PTAT
+current) swept over the full-scale gate swing at tt, ss and ff 85 C; the
+drain-noise factor at 20 kHz and 1 MHz of a centre and an outer cell device
+at tt; the transadmittance phase of one PMOS source unit b from 0.1 to 1.5
+MHz with the kit's quasi-static and NQS models at three corners; an NMOS
+follower's operating point at each corner's window centre; a copy of
+sacomp_tr at a common mode of 0.42 and 0.35 V at ss_cold; and the cf_chopout
+path at 0.32 and 0.425 V at ss_cold. The DAC's steps come from a Monte Carlo
+of unit errors in Python with the unit sigma that V2 implies (1.76% for a
+40 um² unit). The triplet's describing function and everything else are hand
+analysis. No candidate cell exists, so nothing below was run on one and no
+finding is verified.
+
+The reader found these to hold:
+
+- the windows table as written (every limit within 1 mV of T1 and T2, for
+  example 0.695 to 0.736 V at ff_hot_lowv)
+- the noise table's sum (49.75 raw, each line within 0.1) and 27.1 nV for
+  nUT 33.9 mV
+- the triplet's describing function: g moves by 0.41% at most up to 0.26 V
+  peak differential with nUT 28.1 mV, and by 1.7% at 0.342 V
+- the comparator and the demodulator at the NMOS followers' common mode:
+  right decisions at 0.42 and 0.35 V at ss_cold (2.1 and 4.2 ns), and the
+  cf_chopout path at 0.68 and 1.45 kOhm at 0.32 and 0.425 V
+- the followers' gain of 1/n, which moves by under 1% over process and
+  temperature, and the op-amp's offset term at k = 3.3 (9.8 uV)
+- the CMFB's sign, its fast-path transconductance (58 and 39 uS), and the
+  DC path's sign with a node at either rail for a DC path with NMOS inputs
+- the input pair's tail at VCMI 0.36 V at ss_cold (0.39 V against 0.21 V)
+- the pseudo-resistors' reset injection (a few fC on 22.8 pF, about 0.2 mV
+  on a gate)
+- differential DC from the sources' and cells' mismatch, about 4 mV on n1
+  and n2 at 3 sigma with 3.9 mV um for both device types (hand)
+- the power arithmetic (26.9 uA in cf_selamp gives 39.98 uW)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - W1
+     - the window at ff_hot_lowv leaves out three terms. The cells' common source moves with the gate swing (0.342 V over K = 3.8, 90 mV differential at the gates). At ff 85 C the centre pair's source rises 15.9 mV and the outer pairs' moves from -18.9 to +29.7 mV, a span of 48.6 mV (46.8 mV at tt, scratch triplet). The tails need their 20 mV at the lowest point and the devices their 50 mV at the highest, so the stack needs 48.6 mV more. The swing is the present cell's 0.308 V at Q 9.77. At the design point (gain 50, Q 10) it is (4/pi) x 5 mV x 50 = 0.318 V, which is 0.177 V a side with cap_bcs and 0.183 V with the gain budget's Q +0.3 dB, and that takes 24 mV. The cells' gate current shifts the divided gates by 9 mV (doc/noise.md), which moves the common source too. The window at ff_hot_lowv is then about -41 mV against the 30 mV that the CMFB needs (hand). The shared folding node at 85 C keeps 6 mV of its 55 mV (0.392 to 0.398 V). tt at 1.14 V keeps about 85 mV and every other corner 120 mV or more
+     - high
+     - none within the budget as it stands. The levers, each with its cost by hand, are source unit d (+43 mV, F 1.34), doublet cells (span about 23 mV at K = 6.0, so +25 mV, 54.2 raw before W2), or less swing on n1 and n2 by moving gain into the LPF (3 dB gives about +100 mV at ff_hot_lowv, with k about 4.7 and the op-amp's term about 13 uV). The folding node also needs a reference that stays inside its range at 85 C, which a booster's own VGS (about 0.1 V there) does not give
+     - a stack deck of one triplet half with its tails, cascode and source at ff 85 C and 1.14 V over the full-scale gate swing (smallest VDS - VDSsat), then selamp_op at the three corners, the four crossings and tt at 1.14 V
+     - open
+   * - W2
+     - the shared folding node balances the pair's current (IB, PTAT) against g3's cells (ITUNE). The n1 cascode therefore carries 1.51x + 0.60 - 1 in units of I_in, x being g3's current at lock over tt's. x follows C (0.9 with cap_bcs), while the peak current of g3 and the pair (1.018 I_in at tt) does not follow C, and against the PTAT currents it grows as 1/T (1.207 I_in at -20 C), because the input is a fixed voltage. At the peak the cascode keeps 0.092 I_in at tt and 0.054 I_in at ss_cold, and at ss_fastpass it is short by 0.25 I_in, so it cuts off on each negative peak there as in G5 (hand). With the sinks on ITUNE it is worse. n2, whose cells and source all follow ITUNE, keeps 0.26 I_in or more
+     - high
+     - n1's sinks on the IB side, sized so that 0.1 I_in remains at ss_fastpass (0.95 I_in rather than 0.60), and the n1 source's fixed part split the same way (1.51 from ITUNE, the rest from IB) so that the DC path does not carry the difference over the search's codes. This adds 0.70 I_in of DC current, so at 40 uW I_in falls to 2.71 uA and the cell reads about 53.5 raw (hand)
+     - selamp_op at full scale at ss_fastpass, ss_cold and tt (smallest current of the n1 cascodes at the peaks)
+     - open
+   * - W3
+     - the replica that sets VCM1 and VCM2 (a tail unit, a cell device and a cascode under one source unit) has no defined node voltage, because a node between a sink and a source of equal nominal current goes wherever their error drives it. The window's centre is the mean of two limits, (stack minimum + VDD - source minimum)/2, which moves by half of any supply change (0.68 V at ss_cold, 0.81 V at ff_hot). No circuit for it is in the budget, so its 5 mV of error has no basis. After W1 the two limits are also no longer symmetric about the node's swing
+     - medium
+     - two replica levels (the NMOS stack's minimum with its margins and W1's excursion, and VDD less the source's VSDsat and 50 mV) averaged by a matched divider, with its error budgeted at every corner
+     - a DC deck of the replica at the corners and crossings against each corner's window from W1's stack deck
+     - open
+   * - W4
+     - VCMI at 0.36 V has three faults. cf_refdiv's main string has taps every 50 mV (0.35 or 0.40 V). Its test string centres TP and TN at VREF/2 = 0.30 V, so during the calibration the pair sits 60 mV under VCMI and the folding node at 85 C loses the 60 mV that the change bought. The input path (selector and chopper gate in series, an operating point of cf_chopin and a chop_sw copy) reads 2.84 kOhm at ss_cold and 2.08 kOhm at tt with 1.14 V against cf_chopin's 2 kOhm row, and 1.66 kOhm at ff_hot_lowv and 1.62 kOhm at tt with 1.2 V (1.96, 1.57, 1.38 and 1.29 kOhm at 0.30 V, measured). The charge into 2 pF falls a little (-0.41 and -0.60 fC against -0.45 and -0.67 fC at ss_cold and ff_hot_lowv)
+     - medium
+     - switches of W = 3 um, which take Ron to about two thirds and leave the charge times Ron, which sets the spike offset, as it is. Both strings are retapped so that VCMI and the test input's centre sit at the chosen level, and chop_sw is read at that level
+     - chop_sw at the new VCMI at the three corners and the crossings; selamp_op during the calibration at ff_hot (folding node with the test input)
+     - open
+   * - W5
+     - the lock split prices the comparator's 15 mV line at 37 mV per 1% (0.196 of 190 mV at n2). The comparator sees n2 through the followers, whose gain falls from 0.973 to 0.74, so 1% shows 28 mV and the line costs 0.53%. The linear sum is then 0.8 + 0.53 + 0.2 + 0.5 = 2.03% against the 1.9% target and the 2% row. The followers' outputs sit at 0.43 V at ss_cold and 0.71 V at ff_hot with a 40 um by 1 um device (scratch operating point), where the comparator and the demodulator work (above)
+     - medium
+     - the line restated at 11 mV, which the measured residue meets (3 sigma 7.8 mV at most, F2), and cmp_residue's limit tightened to it. A larger test input would instead raise ss_fastpass's swing beyond the one that K was set for
+     - cmp_residue over the 8 samples at the three corners against 11 mV; the calibration bench at ss_cold
+     - open
+   * - W6
+     - the offset budget with k = 3.3 sums to about 17 uV against its own 15 uV target, and the worst measured sample is 20.78 uV with k = 2.3. The op-amp's term grows by 4.3/3.3 = 1.30, which adds up to about 2.3 uV if that sample carries the whole 7.5 uV, so about 23 uV against the 25 uV row (hand)
+     - low
+     - the op-amp's input pair grown by 1.7 in area to hold its term at 7.5 uV, or the target restated
+     - offset over the 8 samples at tt on the chain with NMOS followers
+     - open
+   * - W7
+     - the specification names a binary-weighted current DAC, and the plan's cf_idac gives IOUT = Iu (K0 + code). A DAC whose bits weight the exponent is a chain of six switched mirror ratios, so it departs from both. Its nominal step is 0.8% at every code, which is the search_lsb line itself, so any mismatch takes some step over it. Built from today's 40 um² units (each ratio a base group and a switched group, 714 units in all), the carry from 31 to 32 has a sigma of 0.21% of f0 against the linear DAC's 0.10%, and 3 sigma of the largest step over codes 3 to 60 is 1.43% (Monte Carlo of unit errors). The lock sum is then about 2.5%. Holding the largest step to 0.8% at 3 sigma with a span of 1.47 (nominal LSB 0.68% or more) needs about 0.8 mm² of units. The six base ratios also add 0.94% of sigma to the ITUNE path, which the span table does not carry, and their branches are not in the overhead
+     - high
+     - the binary-weighted DAC kept. With V1 mended, the 1% that it lacks is closed by the ITUNE path's area (sigma 1.8% at ss_cold, doc/noise.md), and V2's carry fix is taken
+     - the DAC deck with mismatch (32 samples or more at tt and ss_cold, the step at every carry); the search bench over the 8 samples at every corner and crossing
+     - open
+   * - W8
+     - the fast path's margin takes the sources' delay as one pole at fT (1.4 MHz). One unit b (w 4 um, l 16 um, 0.24 uA, VSD 0.3 V) lags its low-frequency transadmittance by 31 degrees at 0.45 MHz and 42 degrees at 0.8 MHz at tt, within 1 degree at ss -20 C and ff 85 C (measured), against 18 and 30 degrees from the pole. The kit's NQS variant (rfmode 1) reads within 1 degree of the quasi-static model, so the usual model already shows the lag. Cc in series with the gate node (13 pF against 13 pF) also adds about 3.3 pF a side to the common-mode capacitance, which takes the crossovers to about 0.2 to 0.53 MHz. The margin is then about 53 degrees at 0.53 MHz and 46 degrees at the table's 0.75 MHz, not 60 to 65 (hand on the measured lag)
+     - medium
+     - crossover held under 0.5 MHz at every corner and code (the 3 pF CM capacitors raised), so that 50 degrees remain before any other pole; the stab row run with the kit's usual model
+     - stab (row stab_cmfb) at the three corners and the four crossings, codes 0 and 63
+     - open
+   * - W9
+     - the DC path's offset (3 sigma about 8 mV) is not derived. Its transconductance is 0.3 uS from tails of about 0.07 to 0.1 uA (0.35 to 0.4 uA for four tails and a mirror), so each 1% of mismatch in a tail or mirror current is 2.3 to 3.3 mV at its input. With six such currents a node, 8 mV at 3 sigma needs each within about 0.45% (about 80 um² a device in strong inversion, 500 um² in weak). The pairs are to be degenerated as in the first cut, whose inputs are PMOS. At ss_cold a PMOS sense device at a node of 0.68 V with 0.14 V of swing needs about 0.82 + 0.36 + 0.11 = 1.29 V against 1.14 V, so it cuts off on the high peaks and its compression is not symmetric (hand)
+     - medium
+     - NMOS inputs, which fit at every corner, and the tails and mirrors sized for 0.45%, with the offset stated from them
+     - a DC deck of the DC path over 32 mismatch samples at tt and ss_cold (offset at its input); selamp_op's common mode against the window
+     - open
+   * - W10
+     - the power-up reset has no source. cf_selamp and cf_top have no port for it, cf_cal has no output for it, and rst_n does not reach the analog top (V4). A power-on circuit of its own would be a self-biased block with a start-up row. Its release order also fails. While the reset holds the DC path's node and the source gates, n1 and n2 have no DC control, so the sources' 3% error (0.15 uA into 16 pF) takes them to a rail in under 0.1 ms. Released together, the nodes come back by 0.46 to 0.81 V, and each divided gate follows by that over K, 0.12 to 0.21 V of common mode, which decays through the pseudo-resistors in 4.6 to 6.9 ms. The cells' tails or devices then sit out of their headroom for most of the 5.6 ms calibration, and the first bits are decided with g wrong (hand)
+     - high
+     - a reset port from the logic (cf_cal's rst_n, covered by the logic's reset test), with the source gates and the DC path released first and the divided gates about 50 us later, once n1 and n2 sit in the window
+     - a start-up run of the cell from n1 and n2 at either rail at ss_cold and ff_hot that reads the divided gates' DC at the first decision; the logic's reset test; the calibration bench at ss_cold
+     - open
+   * - W11
+     - the noise row does not close by the budget's own figure (about 61 nV/rtHz estimated at ff_hot at 40 uW), and one term is low. The outer pairs' wide devices carry 3.06 uA in 320 um², 2.7 times S2's current per area. Their factor at 20 kHz is 1.24 at 3.6 uA and a centre device's 1.05 at 1.3 uA (measured at tt, with S2's device reproduced at 1.10), so the cells weighted by current read 1.14 rather than 1.01, which adds 1.0 raw. With W2's sinks the cell reads about 54.5 raw at 40 uW, about 67 nV/rtHz estimated at ff_hot, and W1's levers add to it
+     - high
+     - none within these budgets. Unless a structure with less standing current on n1 is found, the row stays printed as unmet with its best figure and the recorded attempts, as the specification allows
+     - selamp_noise's breakdown and noise.en_nv at the three corners on the built cell
+     - open
+   * - W12
+     - Q's damping counts the n2 source's output conductance (9% of g4) but not n1's (1.11 I_in at VA 31 V, 6% of g4, 8% with W2's sinks), which counts as much, so Q is about 9.5 if g4 is trimmed for n2 alone. Q stays within 8.5 to 11.5 at codes 0, 32 and 63 at every corner, because g2, g3, g4 and the n2 source follow ITUNE and the n1 source's share moves by under 1% of g4 over the code (hand). The chain's 39.98 uW also leaves out the exponent DAC's branches and W3's circuit
+     - low
+     - g4 trimmed for both sources' conductance, and those circuits counted in the overhead
+     - selamp_ac (Q at codes 0, 32 and 63) at the corners and crossings; chain.p_uw at tt
+     - open
+
+A4 does not stand as budgeted. W1 closes the window at ff_hot_lowv that
+chose it, W2 brings back G5's cut-off at ss_fastpass, W7 takes the lock sum
+past 2% at 3 sigma, and W10 leaves the first decisions with the cells out of
+their headroom. Before the cell is built, the windows are redone with W1's
+terms and one of its levers, the n1 balance is sized at ss_fastpass, the DAC
+stays binary-weighted, and the reset gets a source and a release order. With
+W2 and W11 the cell reads about 54.5 raw at 40 uW before W1's lever, so the
+noise row is out of reach by these budgets.
