@@ -544,7 +544,9 @@ devices (outer pairs at a W/L ratio of 10.5, ideal tails 3:2:3 at the PTAT
 current) swept over the full-scale gate swing at tt, ss and ff 85 C; the
 drain-noise factor at 20 kHz and 1 MHz of a centre and an outer cell device
 at tt; the transadmittance phase of one PMOS source unit b from 0.1 to 1.5
-MHz with the kit's quasi-static and NQS models at three corners; an NMOS
+MHz and the loop gain of n2's capacitive common-mode path (lumped, loop
+broken at Cc) with the kit's quasi-static and NQS models at three and four
+corners; an NMOS
 follower's operating point at each corner's window centre; a copy of
 sacomp_tr at a common mode of 0.42 and 0.35 V at ss_cold; and the cf_chopout
 path at 0.32 and 0.425 V at ss_cold. The DAC's steps come from a Monte Carlo
@@ -566,8 +568,8 @@ The reader found these to hold:
   cf_chopout path at 0.68 and 1.45 kOhm at 0.32 and 0.425 V
 - the followers' gain of 1/n, which moves by under 1% over process and
   temperature, and the op-amp's offset term at k = 3.3 (9.8 uV)
-- the CMFB's sign, its fast-path transconductance (58 and 39 uS), and the
-  DC path's sign with a node at either rail for a DC path with NMOS inputs
+- the CMFB's sign, the fast path's phase margin (W8), and the DC path's
+  sign with a node at either rail for a DC path with NMOS inputs
 - the input pair's tail at VCMI 0.36 V at ss_cold (0.39 V against 0.21 V)
 - the pseudo-resistors' reset injection (a few fC on 22.8 pF, about 0.2 mV
   on a gate)
@@ -610,7 +612,7 @@ The reader found these to hold:
      - chop_sw at the new VCMI at the three corners and the crossings; selamp_op during the calibration at ff_hot (folding node with the test input)
      - open
    * - W5
-     - the lock split prices the comparator's 15 mV line at 37 mV per 1% (0.196 of 190 mV at n2). The comparator sees n2 through the followers, whose gain falls from 0.973 to 0.74, so 1% shows 28 mV and the line costs 0.53%. The linear sum is then 0.8 + 0.53 + 0.2 + 0.5 = 2.03% against the 1.9% target and the 2% row. The followers' outputs sit at 0.43 V at ss_cold and 0.71 V at ff_hot with a 40 um by 1 um device (scratch operating point), where the comparator and the demodulator work (above)
+     - the lock split prices the comparator's 15 mV line at 37 mV per 1% (0.196 of 190 mV at n2). The comparator sees n2 through the followers, whose gain falls from 0.973 to 0.74, so 1% shows 28 mV and the line costs 0.53%. The linear sum is then 0.8 + 0.53 + 0.2 + 0.5 = 2.03% against the 1.9% target and the 2% row, on the split's own basis of one sample (with the doubled sample of F2 counted, the line costs 0.27%). The followers' outputs sit at 0.43 V at ss_cold and 0.71 V at ff_hot with a 40 um by 1 um device (scratch operating point), where the comparator and the demodulator work (above)
      - medium
      - the line restated at 11 mV, which the measured residue meets (3 sigma 7.8 mV at most, F2), and cmp_residue's limit tightened to it. A larger test input would instead raise ss_fastpass's swing beyond the one that K was set for
      - cmp_residue over the 8 samples at the three corners against 11 mV; the calibration bench at ss_cold
@@ -628,9 +630,9 @@ The reader found these to hold:
      - the DAC deck with mismatch (32 samples or more at tt and ss_cold, the step at every carry); the search bench over the 8 samples at every corner and crossing
      - open
    * - W8
-     - the fast path's margin takes the sources' delay as one pole at fT (1.4 MHz). One unit b (w 4 um, l 16 um, 0.24 uA, VSD 0.3 V) lags its low-frequency transadmittance by 31 degrees at 0.45 MHz and 42 degrees at 0.8 MHz at tt, within 1 degree at ss -20 C and ff 85 C (measured), against 18 and 30 degrees from the pole. The kit's NQS variant (rfmode 1) reads within 1 degree of the quasi-static model, so the usual model already shows the lag. Cc in series with the gate node (13 pF against 13 pF) also adds about 3.3 pF a side to the common-mode capacitance, which takes the crossovers to about 0.2 to 0.53 MHz. The margin is then about 53 degrees at 0.53 MHz and 46 degrees at the table's 0.75 MHz, not 60 to 65 (hand on the measured lag)
-     - medium
-     - crossover held under 0.5 MHz at every corner and code (the 3 pF CM capacitors raised), so that 50 degrees remain before any other pole; the stab row run with the kit's usual model
+     - the fast path's figures take the sources' gate capacitance at 5 fF/um², 13 pF for 42 units. Unit b at 0.24 uA sits at a VSG of about 0.47 V, in moderate inversion, and a lumped run of the n2 path (42 units as one device, Cc 13 pF, C_cm 16 pF, the loop broken at Cc with the other side's load replicated, no DC path) reads 19.8 pF. The fast path's transconductance is then about 46 uS at n2 rather than 58, its crossover 0.24 to 0.29 MHz rather than 0.58, and its margin 84 to 86 degrees at tt, ss_cold, ff_hot and ff_hot_lowv with the kit's quasi-static and NQS models alike (measured). So the margin holds. The unit's transadmittance alone lags by 31 degrees at 0.45 MHz and 42 degrees at 0.8 MHz (measured), well beyond the 18 and 30 degrees of a pole at fT, and the gate's own admittance returns most of it inside the loop, so a single-pole estimate is no basis for the margin. The DC path's zero moves to about 1.5 kHz with the 33 pF gate node
+     - low
+     - the figures restated from the run (46 uS, 0.25 MHz, 33 pF on the gate node), and the stab row run with the kit's usual model, which shows the channel's delay as the NQS variant does
      - stab (row stab_cmfb) at the three corners and the four crossings, codes 0 and 63
      - open
    * - W9
