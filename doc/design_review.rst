@@ -546,10 +546,9 @@ drain-noise factor at 20 kHz and 1 MHz of a centre and an outer cell device
 at tt; the transadmittance phase of one PMOS source unit b from 0.1 to 1.5
 MHz and the loop gain of n2's capacitive common-mode path (lumped, loop
 broken at Cc) with the kit's quasi-static and NQS models at three and four
-corners; an NMOS
-follower's operating point at each corner's window centre; a copy of
-sacomp_tr at a common mode of 0.42 and 0.35 V at ss_cold; and the cf_chopout
-path at 0.32 and 0.425 V at ss_cold. The DAC's steps come from a Monte Carlo
+corners; an NMOS follower's operating point at each corner's window centre;
+a copy of sacomp_tr at a common mode of 0.42 and 0.35 V at ss_cold; and the
+cf_chopout path at 0.32 and 0.425 V at ss_cold. The DAC's steps come from a Monte Carlo
 of unit errors in Python with the unit sigma that V2 implies (1.76% for a
 40 um² unit). The triplet's describing function and everything else are hand
 analysis. No candidate cell exists, so nothing below was run on one and no
