@@ -440,3 +440,20 @@ and area (C near 70 pF on each node and about 150 pF of dividers).
 
 The attempts at the noise row in the first generation are in
 `doc/attempts/noise.md`.
+
+## After the second review
+
+A4 was reviewed in turn (`doc/design_review.rst`, W1 to W12), and it does
+not stand as budgeted. The window at ff_hot_lowv leaves out the cells'
+common-source movement with the gate swing, the swing with cap_bcs and Q
+high, and the gate-current shift, which together take it to about -41 mV.
+n1's folding cascode runs short of current at the peaks at ss_fastpass,
+and sinks from IB that mend it put the cell at about 53.5 raw at 40 uW.
+The outer cells' flicker at 20 kHz adds 1 raw more, so A4 reads about
+54.5 raw at tt, about 67 nV/rtHz estimated at ff_hot. The exponent DAC is
+not the binary-weighted DAC that the specification asks for, and the
+power-up reset has no source in the present ports. By these budgets the
+noise row is out of reach within 40 uW with the families known so far;
+the next step is to recover the window by one of the routes W1 names and
+to size n1's folding balance, then to build the quietest cell that holds
+every other row.
