@@ -164,13 +164,14 @@ proc raw_last_voltages {path} {
 
 # A deck whose operating point is found from power-up: CIRCUIT (title line,
 # includes, elements; its supplies carry a dc value and a pwl ramp from zero)
-# is first simulated for 0.3 ms from power-up, and the last node voltages go
+# is first simulated for 0.15 ms from power-up, and the last node voltages go
 # into the returned deck as .nodeset lines ahead of CONTROL. START, when
 # given, is the circuit for the power-up run. The 0.1 us step cap keeps the
-# ramp from stopping with "timestep too small" at ss_cold.
+# ramp from stopping with "timestep too small" at ss_cold. Ngspice's .op
+# from these nodesets lands within its tolerance of the 0.3 ms run's.
 proc powered_deck {dir name circuit control {start ""}} {
     if {$start eq ""} { set start $circuit }
-    run_deck $dir ${name}_up "$start\n.control\ntran 0.1u 0.3m 0.29m 0.1u\nset filetype=ascii\nwrite ${name}_up.raw\n.endc\n.end\n" {}
+    run_deck $dir ${name}_up "$start\n.control\ntran 0.1u 0.15m 0.14m 0.1u\nset filetype=ascii\nwrite ${name}_up.raw\n.endc\n.end\n" {}
     if {[catch {raw_last_voltages [file join $dir ${name}_up.raw]} state]} {
         puts stderr "$name: $state"
         exit 1

@@ -440,7 +440,7 @@ powerup: run an AC deck from the operating point of a power-up transient of the 
 Usage, as a signoff command bench: tclsh benches/powerup.tcl DECK [-search] [NAME=VALUE ...]
 At ss_cold, gmin and source stepping find no operating point for the whole
 front end, and failing takes minutes. So every AC deck this script runs
-starts from power-up: its circuit is simulated for 0.3 ms from a supply ramp
+starts from power-up: its circuit is simulated for 0.15 ms from a supply ramp
 (the supply carries a dc value for the AC and a pwl ramp for this
 transient), the last node voltages go to ngspice as .nodeset, and the deck
 runs from them (ac_run in decks.tcl with powerup_first set; the offset

@@ -40,15 +40,17 @@ Each planted fault is a patch that `signoff run` applies to a copy:
 
 `.ci/run` prints the CPU time of the whole run (user plus system of it and
 its children) and its wall time. Budget: 200 CPU-minutes, no run over 30.
-The last whole run on a fresh clone with 8 cores, before the offset
-bench's gear repeat (doc/failures.md 47): 11110 s of CPU (185
-CPU-minutes) and 1912 s of wall time; its sample 5 of the offset bench
-stopped at 8.34 of 9.1 ms, and the repeat adds about 6 CPU-minutes where
-trap stops. Nearly all of it is the whole front end's configuration: the
+A whole run on a fresh clone with 8 cores, with the offset bench's gear
+repeat (doc/failures.md 47) and the 0.3 ms power-up, took 11650 s of CPU
+(194 CPU-minutes) and 2014 s of wall time, with short scratch runs beside
+it. The power-up of the AC benches (search, noise, stab, model) then went
+from 0.3 to 0.15 ms, which takes about 8 CPU-minutes off (doc/failures.md
+48). Nearly all of the time is the whole front end's configuration: the
 drawn cells' configurations take under a minute of wall time.
 
-ngspice's analysis time of each run in that CI run, in CPU-minutes (the
-benches without a figure print none; their wall time a run is given):
+ngspice's analysis time of each run in the run before (185 CPU-minutes,
+without the gear repeat), in CPU-minutes (the benches without a figure
+print none; their wall time a run is given):
 
 | bench | a run | runs in CI | in all |
 |---|---|---|---|

@@ -271,6 +271,22 @@ extracted layout.
     budget's margin. On sample 7 trap and gear read OUT's first window
     at -1.67628 and -1.67437 mV, 0.1% apart (scratch copies of the CI
     run's decks).
+48. **CI's CPU time near its budget again.** With the gear repeat the
+    whole run took 194 CPU-minutes against 200 (fresh clone, 8 cores).
+    *Cause:* the AC benches' power-up transients: 0.3 ms at a 0.1 us cap
+    for every search sample, every code of the noise bench's search, every
+    stab and model run, about a quarter of those benches' time. *Fix:*
+    0.15 ms. The power-up only seeds .nodeset, and ngspice's .op from it
+    lands within its tolerance of the old one: over the 24 search runs the
+    codes are the same and the LSB moves by 0.35% at most (0.537152 to
+    0.539027% at ss_cold sample 3); noise, stab_cmfb and the model row at
+    ff_hot and ss_cold read the same to every printed digit, stab_lpf at
+    tt 74.097 against 74.114 deg (`signoff sim` of those benches, scratch
+    copies). A coarser step for the ripple bench's rippled run (0.1 us in
+    place of 0.05 us) saves nothing, because gear at reltol 1e-5 takes
+    shorter steps than either cap (200110 time points both ways, the same
+    0.33313 uV); raising ngspice's DC iteration limit made the search
+    slower (32 against 20 s).
 
 ## Corners, the output reference, the drawn core (later work)
 
