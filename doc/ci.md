@@ -44,8 +44,10 @@ A whole run on a fresh clone with 8 cores, with the offset bench's gear
 repeat (doc/failures.md 47) and the 0.3 ms power-up, took 11650 s of CPU
 (194 CPU-minutes) and 2014 s of wall time, with short scratch runs beside
 it. The power-up of the AC benches (search, noise, stab, model) then went
-from 0.3 to 0.15 ms, which takes about 8 CPU-minutes off (doc/failures.md
-48). Nearly all of the time is the whole front end's configuration: the
+from 0.3 to 0.15 ms (doc/failures.md 48), and the next whole run, alone
+on the host, took 11405 s (190 CPU-minutes) and 1942 s of wall time. Runs
+of one code have moved by up to 8% with the host's speed, so the margin
+under the budget is about one such swing. Nearly all of the time is the whole front end's configuration: the
 drawn cells' configurations take under a minute of wall time.
 
 ngspice's analysis time of each run in the run before (185 CPU-minutes,

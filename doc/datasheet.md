@@ -69,43 +69,48 @@ mismatch rows give the worst of their samples.
 <!-- results: begin -->
 Written by `make results` from the reports of these runs (signoff 1.6c):
 
-- `signoff run signoff/chopfront.toml`, FAIL, with lock, liberty, arcs, reference, spec, rebuilt, goals, faults not run
+- `signoff run signoff/chopfront.toml`, OPEN
 - `signoff run signoff/cf_chopin.toml`, PASS
 - `signoff run signoff/cf_chopout.toml`, PASS
 - `signoff run signoff/cf_selamp.toml`, PASS
 
 | row | about | limit | unit | tt | ss_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|
-| gain | Chopped gain after calibration, transistors | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
-| cal_time | Calibration time from reset, transistors | at most 8 | ms | not run | not run | not run | not run | - |
-| lock | Resonance error from 20 kHz after calibration, transistors | at most 2 | % | not run | not run | not run | not run | - |
-| offset | Input offset, calibrated code loaded, extracted core, fixed-seed mismatch | at most 25 | uV | not run | not run | not run | not run | - |
-| supply_shift | Offset shift from 1.14 V to 1.32 V with the code held, transistors, fixed-seed mismatch | at most 30 | uV | not run | not run | not run | not run | - |
-| noise | Input noise at 10 Hz, estimate from .noise of the unchopped amplifier at 20 kHz times pi/(2 sqrt 2) | at most 60 | nV/rtHz | not run | not run | not run | not run | - |
-| power | Supply power after calibration | at most 40 | uW | not run | not run | not run | not run | - |
-| function_tt | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, typical | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
-| function | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, every corner | at least 35.5, at most 40.5 | dB | not run | not run | not run | not run | - |
-| stab_lpf | Phase margin of the low-pass filter's op-amp loop | at least 45 | deg | not run | not run | not run | not run | - |
-| stab_cmfb | Phase margin of the worst common-mode feedback loop of the selective amplifier | at least 45 | deg | not run | not run | not run | not run | - |
-| model | Model against transistors, chopped gain, same corner | at most 0.5 | dB | not run | not run | not run | not run | - |
-| logic | Self-checking calibration-logic bench, errors | at most 0 | - | not run | not run | not run | not run | - |
-| logic_reset | Unknown outputs after reset | at most 0 | - | not run | not run | not run | not run | - |
-| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | not run | not run | not run | not run | - |
-| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | not run | not run | not run | not run | - |
-| route | Routing violations after detailed routing | at most 0 | - | not run | not run | not run | not run | - |
-| offset_typ | Input offset at typical, no mismatch (stretch) | at most 5 | uV | not run | not run | not run | not run | - |
-| ripple | Input-referred shift with 20 mV of 1 MHz ripple on VDD (stretch) | at most 5 | uV | not run | not run | not run | not run | - |
+| gain | Chopped gain after calibration, transistors | at least 35.5, at most 40.5 | dB | 38.52 | 37.505 | 39.352 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cal_time | Calibration time from reset, transistors | at most 8 | ms | 5.5925 | 5.5925 | 5.5925 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| lock | Resonance error from 20 kHz after calibration, transistors | at most 2 | % | 0.0078608 | 0.15619 | 0.14724 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| offset | Input offset, calibrated code loaded, extracted core, fixed-seed mismatch | at most 25 | uV | 20.782 (worst of 8, sample 7) | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| supply_shift | Offset shift from 1.14 V to 1.32 V with the code held, transistors, fixed-seed mismatch | at most 30 | uV | 0.6771 (worst of 8, sample 6) | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| noise | Input noise at 10 Hz, estimate from .noise of the unchopped amplifier at 20 kHz times pi/(2 sqrt 2) | at most 60 | nV/rtHz | 231.15 | 248.78 | 236.69 | missed | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| power | Supply power after calibration | at most 40 | uW | 36.42 | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| function_tt | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, typical | at least 35.5, at most 40.5 | dB | 38.819 | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| function | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, every corner | at least 35.5, at most 40.5 | dB | 38.819 | 35.602 | 39.297 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| stab_lpf | Phase margin of the low-pass filter's op-amp loop | at least 45 | deg | 74.097 | 79.017 | 69.222 | met | extracted cf_selamp, rest schematic |
+| stab_cmfb | Phase margin of the worst common-mode feedback loop of the selective amplifier | at least 45 | deg | 47.383 | 62.026 | 31.801 | missed | extracted cf_selamp, rest schematic |
+| model | Model against transistors, chopped gain, same corner | at most 0.5 | dB | 0.094274 | 0.079895 | 0.15668 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| logic | Self-checking calibration-logic bench, errors | at most 0 | - | 0 | - | - | met | command, no corner |
+| logic_reset | Unknown outputs after reset | at most 0 | - | 0 | - | - | met | command, no corner |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 7498.8 | - | - | met | command, no corner |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.1499 | - | - | met | command, no corner |
+| route | Routing violations after detailed routing | at most 0 | - | 0 | - | - | met | command, no corner |
+| offset_typ | Input offset at typical, no mismatch (stretch) | at most 5 | uV | 3.2372 | - | - | stretch met on the schematic | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| ripple | Input-referred shift with 20 mV of 1 MHz ripple on VDD (stretch) | at most 5 | uV | 0.33313 | - | - | stretch met on the schematic | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cmp_residue (own) | Comparator's residue at the decision (latch offset, charge injection) at +-40 mV of DC on its inputs, referred to its pins, fixed-seed mismatch; 3 sigma within 15 mV holds the lock within 0.4% | at least -15, at most 15 | mV | -5.999 to 6.2066 (3sigma of 8 samples) | -5.6499 to 5.2226 (3sigma of 8 samples) | -6.3019 to 7.7545 (3sigma of 8 samples) | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| search_margin (own) | Distance of the code that the calibration's criterion picks from codes 0 and 63, every sample at every corner | at least 3 | LSB | 20 to 29 (8 values) | 15 to 27 (8 values) | 7 (worst of 8, sample 6) | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| search_lsb (own) | Step of f0 from the calibration's code to the next, as a share of f0, every sample at every corner | at most 0.8 | % | 0.63163 to 0.68815 (8 values) | 0.53903 to 0.64495 (8 values) | 0.7305 (worst of 8, sample 6) | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cal_lock (own) | Resonance error of the ring-down after a calibration from reset, transistors, fixed-seed mismatch | at most 2 | % | - | 0.43787 (worst of 8, sample 5) | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cal_fail (own) | Calibrations that end at code 0 or 63, fixed-seed mismatch | at most 0 | - | - | 0 (worst of 8, sample 1) | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
 | ron (cf_chopin, own) | On-resistance of one path (selector and chopper gate) at 0.30 V, extracted layout | at most 2 | kOhm | 1.2933 | 1.9582 | 0.96356 | met | extracted |
 | ron (cf_chopout, own) | Largest on-resistance of one path over its input range 0.43 V to 0.88 V, extracted layout | at most 20 | kOhm | 2.3825 | 13.467 | 0.95191 | met | extracted |
-| q (cf_selamp, own) | Q of the resonator from n2, the cell alone at mid code, extracted layout | at least 8.5, at most 11.5 | - | 9.7752 | 9.6723 | 9.5638 | met | extracted |
+| q (cf_selamp, own) | Q of the resonator from n2, the cell alone at mid code, extracted layout | at least 8.5, at most 11.5 | - | 9.8006 | 9.7092 | 9.5963 | met | extracted |
 
 Rows marked own are the project's own, and the others are the locked
 specification's. A dash marks a corner at which the row does not run, and
 none a row that the run did not measure. The netlist is signoff's word for
 the row's runs. Extracted is the layout's extraction, and schematic means
-that some cell of the bench has no layout (the drawn cells of a models
-configuration are still simulated as extracted, as the views table shows).
-Configured means that every cell came from its configured netlist.
+that some cell of the bench has no layout; where the bench also simulates
+drawn cells from their extraction, they are named. Configured means that
+every cell came from its configured netlist.
 <!-- results: end -->
 
 The noise row's estimate is that of the chopped amplifier alone. The LPF
@@ -211,9 +216,9 @@ Written by `make results` from the same reports as the results table.
 | cf_refdiv | yes | no | - | - | - | - | - |
 | cf_idac | yes | no | - | - | - | - | - |
 | cf_clkdrv | yes | no | - | - | - | - | - |
-| cf_chopin | yes | yes | pass | pass | pass | cf_chopin, chopfront not run | 165.2 |
-| cf_selamp | yes | yes | pass | pass | pass | cf_selamp, chopfront not run | 151986.4 |
-| cf_chopout | yes | yes | pass | pass | pass | cf_chopout, chopfront not run | 93.2 |
+| cf_chopin | yes | yes | pass | pass | pass | chopfront, cf_chopin | 165.2 |
+| cf_selamp | yes | yes | pass | pass | pass | chopfront, cf_selamp | 168689.8 |
+| cf_chopout | yes | yes | pass | pass | pass | chopfront, cf_chopout | 93.2 |
 | cf_sacomp | yes | no | - | - | - | - | - |
 | cf_opamp | yes | no | - | - | - | - | - |
 <!-- views: end -->
