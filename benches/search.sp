@@ -97,11 +97,42 @@ end
 let dlag = $lag1 - $lag0
 let dlag = dlag - 360*(dlag gt 180) + 360*(dlag le -180)
 let lsb_pct = -2*dlag/($slope0 + ($slope1))*100
+set lsb_pct = "$&lsb_pct"
+
+* lock at the code found: f0 where the followers lag the test input by 90
+* degrees; an end code counts as a failed calibration, as cal_fail does
+let t5 = floor($code/32)
+let t4 = floor($code/16) - 2*floor($code/32)
+let t3 = floor($code/8) - 2*floor($code/16)
+let t2 = floor($code/4) - 2*floor($code/8)
+let t1 = floor($code/2) - 2*floor($code/4)
+let t0 = $code - 2*floor($code/2)
+let v5 = t5*vlevel
+let v4 = t4*vlevel
+let v3 = t3*vlevel
+let v2 = t2*vlevel
+let v1 = t1*vlevel
+let v0 = t0*vlevel
+alter vs5 dc = $&v5
+alter vs4 dc = $&v4
+alter vs3 dc = $&v3
+alter vs2 dc = $&v2
+alter vs1 dc = $&v1
+alter vs0 dc = $&v0
+ac dec 400 1 100k
+let lagf = (cph(v(xtop.fp) - v(xtop.fn)) - cph(v(xtop.fp) - v(xtop.fn))[0])*180/pi
+meas ac fz when lagf=-90 cross=1
+let f0_khz = fz/1000
+let f0_err_pct = abs(fz/20k - 1)*100
+let end_code = ($code eq 0) + ($code eq 63)
 
 * figures last, after every analysis, so that no model warning written to
 * stderr during a run can land inside one of their lines
 echo "code = $code"
 echo "margin_lsb = $margin"
-echo "lsb_pct = $&lsb_pct"
+echo "lsb_pct = $lsb_pct"
+echo "f0_khz = $&f0_khz"
+echo "f0_err_pct = $&f0_err_pct"
+echo "end_code = $&end_code"
 .endc
 .end

@@ -7,7 +7,10 @@ Enz, Vittoz and Krummenacher ("A CMOS Chopper Amplifier", IEEE JSSC, June
 input and output modulators, and a calibration at start-up locks its
 resonance to the 20 kHz chopping frequency. It runs from 1.14 to 1.32 V
 and -20 to 85 C, takes +-5 mV of differential input, and gives 38 dB of
-chopped gain with 25 uV or less of offset after calibration.
+chopped gain with 25 uV or less of offset after calibration. The
+calibration does not reach 20 kHz with slow devices and passives at 85 C
+or fast ones at -20 C: there the code ends at 63 or 0 with cal_fail, and
+the lock misses 2% (`signoff/tuning.toml`, `signoff/pending`).
 
 Every analog block is a hand-written transistor netlist on the kit's
 devices (cf_idac is typed out by `tools/gen_idac.tcl`). The core that
@@ -184,7 +187,9 @@ above and the datasheet's.
   (kind models); it includes `signoff/chopfront.limits.toml`, the locked copy
   of the specification's rows. `signoff/cf_chopin.toml`, `cf_chopout.toml`,
   `cf_selamp.toml`: the drawn cells (DRC, LVS, extraction, their own rows).
-  `signoff/pending`: every open row and part.
+  `signoff/tuning.toml`: the calibration's criterion at the crossings of
+  supply and temperature that the locked corners leave out (slow and hot,
+  fast and cold). `signoff/pending`: every open row and part.
 - `benches/`: plain ngspice decks and the command benches
   (`offset.tcl`, `powerup.tcl`, `model.tcl`); what each one does is in
   `doc/benches.md`.

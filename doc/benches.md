@@ -226,11 +226,18 @@ sources by alter and keeps a bit while fp - fn at 20 kHz lags its 1 Hz
 phase by more than 90 degrees, as cf_cal does with its comparator. At the
 found code it also reads the lag at the next code and the lag's slope
 against ln f, which give lsb_pct, the step of f0 from the code to the next
-in per cent. Prints code, margin_lsb (the distance to code 0 or 63) and
-lsb_pct; it runs through powerup.tcl, which gives the first operating
-point from a power-up transient. Each new code's operating point needs a
-10 GOhm shunt on every node at ss_cold (doc/failures.md 44). CI runs it
-over the 8 samples at the three corners (rows search_margin, search_lsb).
+in per cent. Last, at the found code, an AC sweep gives f0_khz, the
+frequency where fp - fn lags by 90 degrees, and f0_err_pct, its distance
+from 20 kHz in per cent. Prints code, margin_lsb (the distance to code 0
+or 63), lsb_pct, f0_khz, f0_err_pct and end_code (1 at code 0 or 63, which
+cf_cal flags as cal_fail); it runs through powerup.tcl, which gives the
+first operating point from a power-up transient. Each new code's
+operating point needs a 10 GOhm shunt on every node at ss_cold
+(doc/failures.md 44). CI runs it over the 8 samples at the three corners
+(rows search_margin, search_lsb), and at four crossings of supply and
+temperature without mismatch from `signoff/tuning.toml` (rows
+search_lock, search_end): slow transistors and passives at 85 C and fast
+ones at -20 C, each at 1.14 and 1.32 V.
 It ignores the calibration's test swing and its comparator, and over the
 samples the calibration lands on the search's code or the next one up
 (calibration bench). Its short test (tests/search_test.tcl) runs it on a

@@ -139,7 +139,16 @@ DAC gives ITUNE = IREF/15 x (105 + code).
 | comparator's residue, mean +- 3 sigma over 8 samples (mV) | -6.0 to 6.2 | -5.7 to 5.2 | -6.3 to 7.8 | cmp_residue, schematic (CI run) |
 
 No sample ends at code 0 or 63 (cal_fail), and every one keeps 7 codes or
-more from either end (ff_hot sample 6 at code 7). Against the comparator's residue, a 1% error of f0
+more from either end (ff_hot sample 6 at code 7).
+
+The calibration fails with slow devices and passives at 85 C and with fast
+ones at -20 C. The calibration's criterion (search bench, extracted core,
+no mismatch, `signoff run signoff/tuning.toml`) ends at code 63 with f0
+3.11% low at 1.14 V and 2.37% low at 1.32 V (ss, 85 C), and at code 0
+with f0 1.66% high at 1.14 V and 1.81% high at 1.32 V (ff, -20 C), so
+cal_fail rises there. The locked corners pair slow devices with cold and
+fast ones with hot, where temperature offsets the process, and the DAC's
+span covers only them. Against the comparator's residue, a 1% error of f0
 moves the doubled sample by about 74 mV at the test swing. The ss_fastpass
 and ff_slowpass crossings (slow transistors with fast passives, and the
 reverse) fall outside the tuning range (`doc/crossings.md`).
@@ -264,6 +273,7 @@ transfer bench, `doc/records.md`); this was not measured further.
 | input noise, 60 nV/√Hz | 231.2 nV/√Hz at tt, 248.8 at ss_cold (noise, CI run) | the second generation's hand budget (`doc/noise.md`) is not built; its review found the stack's window closed at 85 C (`doc/design_review.rst` S1 to S11); `doc/attempts/noise.md` |
 | CMFB phase margin, 45 deg | 31.8 deg at ff_hot (stab, CI run) | `doc/attempts/stab_cmfb.md` |
 | tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | the search pins code 0 at ss_fastpass (LSB 0.80%) and 63 at ff_slowpass | f0 spreads over the crossings more than six bits at 0.8% can cover; three attempts in `doc/attempts/crossings.md` |
+| calibration at slow-hot and fast-cold: lock within 2%, no end code | code 63, 3.11% low at ss, 85 C, 1.14 V; code 0, 1.81% high at ff, -20 C, 1.32 V (search, CI run) | `signoff/tuning.toml`; see Calibration |
 | headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic, earlier cells) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
 | g2 and g3 within 0.5% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold, 0.49 / 0.50% at ff_hot (gm_dc, schematic) | the lock rows are met; four attempts in `doc/attempts/review_B5.md` |
 | lock over temperature with the code held | 2% within about ±21 K of the calibration | not a locked row; f0 falls about 0.12% a kelvin (model, `doc/records.md`) |
