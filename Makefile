@@ -11,7 +11,7 @@ BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw 
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 CROSSING_BENCHES := search selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings cal_records offset_next drift noise_records transfer board plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings tuning_records tuning_chains cal_records offset_next drift noise_records transfer board plots clean
 
 all: rtl layout pex model
 
@@ -99,6 +99,19 @@ crossings: rtl layout
 	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$c-$$b || status=1; \
 	done; done; exit $$status
 
+# the calibration's criterion at every crossing of supply, temperature and
+# process and at the two passive crossings, over the 8 samples, outside CI
+# (doc/records.md)
+TUNING_CORNERS := tt_cold_lowv,tt_cold,tt_hot_lowv,tt_hot,ss_cold_lowv,ss_cold,ss_hot_lowv,ss_hot,ff_cold_lowv,ff_cold,ff_hot_lowv,ff_hot,ss_fastpass,ff_slowpass
+tuning_records: rtl layout pex
+	$(SIGNOFF) sim sweeps/tuning.toml search --corner $(TUNING_CORNERS) --samples 8 --out build/tuning_records
+	cat build/tuning_records/spec/table.md
+
+# the whole chain at slow-hot and fast-cold, no mismatch, outside CI
+TUNING_CHAIN_CORNERS = ss_hot_lowv,ss_hot,ff_cold_lowv,ff_cold
+tuning_chains: rtl layout pex
+	$(SIGNOFF) sim sweeps/tuning.toml chain --corner $(TUNING_CHAIN_CORNERS) --samples 0 --out build/tuning_chains
+
 # the calibration over the 8 samples at tt and ff_hot, outside CI
 # (ss_cold runs in CI; doc/records.md); a missed row exits 1 after the table
 cal_records: rtl layout pex
@@ -109,6 +122,7 @@ cal_records: rtl layout pex
 # where the calibration lands on about half the samples (doc/records.md)
 offset_next: rtl layout pex
 	$(SIGNOFF) sim signoff/chopfront.toml offset_next --corner tt --samples 8 --out build/offset_next
+
 
 # the model's lock drift over temperature with the code held, outside CI
 # (parameters from the model bench at tt and five temperatures; doc/records.md)

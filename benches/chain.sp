@@ -24,10 +24,10 @@ VDD vdd 0 pwl(0 0 20u {vdd})
 .csparam pvdd={vdd} pvref={vref} ct0={t0} ct1={t1} cup_rate={up_rate} cdown_rate={down_rate} cpeak={peak}
 .csparam ctstop={tstop} ctend={tend}
 
-* gear for this deck: with the configuration's trap the run stopped with
-* "timestep too small" at a chopping edge on the ramp, at ss_cold or ff_hot
-* depending on small changes of the circuit (doc/failures.md 38, 46)
-.option method=gear
+* gear at reltol 5e-4 for this deck: trap, and gear at 1e-3, stopped with
+* "timestep too small" on the ramp at ss_cold or ff_hot depending on small
+* changes of the circuit (doc/failures.md 38, 46, 50)
+.option method=gear reltol=5e-4
 
 .control
 tran 0.5u $&ctend 0 0.5u

@@ -99,7 +99,7 @@ let g2 = gvi2*@n.xdut.xq2a.nsg13_lv_nmos[gm]/(@n.xdut.xd2a.nsg13_lv_nmos[gm]+@n.
 let g3 = gvi3*@n.xdut.xq3a.nsg13_lv_nmos[gm]/(@n.xdut.xd3a.nsg13_lv_nmos[gm]+@n.xdut.xd3a.nsg13_lv_nmos[gds])
 let g4 = gvi3*@n.xdut.xq4a.nsg13_lv_nmos[gm]/(@n.xdut.xd3a.nsg13_lv_nmos[gm]+@n.xdut.xd3a.nsg13_lv_nmos[gds])
 let gin = @n.xdut.xi3.nsg13_lv_pmos[gm] + @n.xdut.xi4.nsg13_lv_pmos[gm]
-let itune_ua = 1e6*@n.xdut.xpt.nsg13_lv_pmos[ids]
+let itune_ua = 1e6*@n.xdut.xpt1.nsg13_lv_pmos[ids]
 let g = sqrt(g2*g3)
 let f0h = g/(4*$pi*$cs)/1000
 let gpkh = (gin/2)*$qs/(2*$pi*$f0s*$cs)

@@ -29,6 +29,9 @@ Con outn 0 50f
 .option rshunt=1e12
 
 .control
+* operating point from a 1 ms transient from zero: at ss_cold source
+* stepping lands on a state with the top sources off and no gain
+optran 0 0 0 1u 1m 0
 ac dec 400 3k 100k
 let h2 = v(xdut.n2p)-v(xdut.n2n)
 let m2 = mag(h2)

@@ -34,15 +34,35 @@ Con outn 0 50f
 .save v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n)
 .save v(outp) v(outn) v(vocm) v(vcmi)
 .save v(vcm1) v(vcm2) i(vdds) v(inp)
-.save v(inn) @n.xdut.xpb.nsg13_lv_pmos[vds] @n.xdut.xpb.nsg13_lv_pmos[vdss] @n.xdut.xpt.nsg13_lv_pmos[vds]
-.save @n.xdut.xpt.nsg13_lv_pmos[vdss] @n.xdut.xpbn.nsg13_lv_pmos[vds] @n.xdut.xpbn.nsg13_lv_pmos[vdss] @n.xdut.xnbd.nsg13_lv_nmos[vds]
-.save @n.xdut.xnbd.nsg13_lv_nmos[vdss] @n.xdut.xptn1.nsg13_lv_pmos[vds] @n.xdut.xptn1.nsg13_lv_pmos[vdss] @n.xdut.xptn2.nsg13_lv_pmos[vds]
-.save @n.xdut.xptn2.nsg13_lv_pmos[vdss] @n.xdut.xntd1.nsg13_lv_nmos[vds] @n.xdut.xntd1.nsg13_lv_nmos[vdss] @n.xdut.xntd2.nsg13_lv_nmos[vds]
-.save @n.xdut.xntd2.nsg13_lv_nmos[vdss] @n.xdut.xntd3.nsg13_lv_nmos[vds] @n.xdut.xntd3.nsg13_lv_nmos[vdss] @n.xdut.xpvn.nsg13_lv_pmos[vds]
+.save v(inn) @n.xdut.xpb.nsg13_lv_pmos[vds] @n.xdut.xpb.nsg13_lv_pmos[vdss] @n.xdut.xpt1.nsg13_lv_pmos[vds]
+.save @n.xdut.xpt1.nsg13_lv_pmos[vdss] @n.xdut.xpt2.nsg13_lv_pmos[vds] @n.xdut.xpt2.nsg13_lv_pmos[vdss] @n.xdut.xpbn.nsg13_lv_pmos[vds]
+.save @n.xdut.xpbn.nsg13_lv_pmos[vdss] @n.xdut.xnbd.nsg13_lv_nmos[vds] @n.xdut.xnbd.nsg13_lv_nmos[vdss] @n.xdut.xptn1.nsg13_lv_pmos[vds]
+.save @n.xdut.xptn1.nsg13_lv_pmos[vdss] @n.xdut.xptn2.nsg13_lv_pmos[vds] @n.xdut.xptn2.nsg13_lv_pmos[vdss] @n.xdut.xptn3.nsg13_lv_pmos[vds]
+.save @n.xdut.xptn3.nsg13_lv_pmos[vdss] @n.xdut.xptn4.nsg13_lv_pmos[vds] @n.xdut.xptn4.nsg13_lv_pmos[vdss] @n.xdut.xntd1.nsg13_lv_nmos[vds]
+.save @n.xdut.xntd1.nsg13_lv_nmos[vdss] @n.xdut.xntd2.nsg13_lv_nmos[vds] @n.xdut.xntd2.nsg13_lv_nmos[vdss] @n.xdut.xntd3.nsg13_lv_nmos[vds]
+.save @n.xdut.xntd3.nsg13_lv_nmos[vdss] @n.xdut.xntd4.nsg13_lv_nmos[vds] @n.xdut.xntd4.nsg13_lv_nmos[vdss] @n.xdut.xntd5.nsg13_lv_nmos[vds]
+.save @n.xdut.xntd5.nsg13_lv_nmos[vdss] @n.xdut.xntd6.nsg13_lv_nmos[vds] @n.xdut.xntd6.nsg13_lv_nmos[vdss] @n.xdut.xpvn.nsg13_lv_pmos[vds]
 .save @n.xdut.xpvn.nsg13_lv_pmos[vdss] @n.xdut.xnvn.nsg13_lv_nmos[vds] @n.xdut.xnvn.nsg13_lv_nmos[vdss] @n.xdut.xnvp.nsg13_lv_nmos[vds]
 .save @n.xdut.xnvp.nsg13_lv_nmos[vdss] @n.xdut.xnvq.nsg13_lv_nmos[vds] @n.xdut.xnvq.nsg13_lv_nmos[vdss] @n.xdut.xnvqc.nsg13_lv_nmos[vds]
 .save @n.xdut.xnvqc.nsg13_lv_nmos[vdss] @n.xdut.xpvq.nsg13_lv_pmos[vds] @n.xdut.xpvq.nsg13_lv_pmos[vdss] @n.xdut.xpvp.nsg13_lv_pmos[vds]
-.save @n.xdut.xpvp.nsg13_lv_pmos[vdss] @n.xdut.xpti.nsg13_lv_pmos[vds] @n.xdut.xpti.nsg13_lv_pmos[vdss] @n.xdut.xi1.nsg13_lv_pmos[vds]
+.save @n.xdut.xpvp.nsg13_lv_pmos[vdss] @n.xdut.xmb1.nsg13_lv_pmos[vds] @n.xdut.xmb1.nsg13_lv_pmos[vdss] @n.xdut.xmb2.nsg13_lv_pmos[vds]
+.save @n.xdut.xmb2.nsg13_lv_pmos[vdss] @n.xdut.xpc2.nsg13_lv_pmos[vds] @n.xdut.xpc2.nsg13_lv_pmos[vdss] @n.xdut.xmn11.nsg13_lv_nmos[vds]
+.save @n.xdut.xmn11.nsg13_lv_nmos[vdss] @n.xdut.xmn12.nsg13_lv_nmos[vds] @n.xdut.xmn12.nsg13_lv_nmos[vdss] @n.xdut.xmn13.nsg13_lv_nmos[vds]
+.save @n.xdut.xmn13.nsg13_lv_nmos[vdss] @n.xdut.xmn14.nsg13_lv_nmos[vds] @n.xdut.xmn14.nsg13_lv_nmos[vdss] @n.xdut.xmn21.nsg13_lv_nmos[vds]
+.save @n.xdut.xmn21.nsg13_lv_nmos[vdss] @n.xdut.xmn22.nsg13_lv_nmos[vds] @n.xdut.xmn22.nsg13_lv_nmos[vdss] @n.xdut.xmn23.nsg13_lv_nmos[vds]
+.save @n.xdut.xmn23.nsg13_lv_nmos[vdss] @n.xdut.xmn24.nsg13_lv_nmos[vds] @n.xdut.xmn24.nsg13_lv_nmos[vdss] @n.xdut.xnc2.nsg13_lv_nmos[vds]
+.save @n.xdut.xnc2.nsg13_lv_nmos[vdss] @n.xdut.xmn41.nsg13_lv_nmos[vds] @n.xdut.xmn41.nsg13_lv_nmos[vdss] @n.xdut.xmn42.nsg13_lv_nmos[vds]
+.save @n.xdut.xmn42.nsg13_lv_nmos[vdss] @n.xdut.xmn43.nsg13_lv_nmos[vds] @n.xdut.xmn43.nsg13_lv_nmos[vdss] @n.xdut.xmn44.nsg13_lv_nmos[vds]
+.save @n.xdut.xmn44.nsg13_lv_nmos[vdss] @n.xdut.xnc4.nsg13_lv_nmos[vds] @n.xdut.xnc4.nsg13_lv_nmos[vdss] @n.xdut.xmpr1.nsg13_lv_pmos[vds]
+.save @n.xdut.xmpr1.nsg13_lv_pmos[vdss] @n.xdut.xmpr2.nsg13_lv_pmos[vds] @n.xdut.xmpr2.nsg13_lv_pmos[vdss] @n.xdut.xmpr3.nsg13_lv_pmos[vds]
+.save @n.xdut.xmpr3.nsg13_lv_pmos[vdss] @n.xdut.xmpr4.nsg13_lv_pmos[vds] @n.xdut.xmpr4.nsg13_lv_pmos[vdss] @n.xdut.xprc.nsg13_lv_pmos[vds]
+.save @n.xdut.xprc.nsg13_lv_pmos[vdss] @n.xdut.xnrc.nsg13_lv_nmos[vds] @n.xdut.xnrc.nsg13_lv_nmos[vdss] @n.xdut.xnrm1.nsg13_lv_nmos[vds]
+.save @n.xdut.xnrm1.nsg13_lv_nmos[vdss] @n.xdut.xnrm2.nsg13_lv_nmos[vds] @n.xdut.xnrm2.nsg13_lv_nmos[vdss] @n.xdut.xnrm3.nsg13_lv_nmos[vds]
+.save @n.xdut.xnrm3.nsg13_lv_nmos[vdss] @n.xdut.xnrm4.nsg13_lv_nmos[vds] @n.xdut.xnrm4.nsg13_lv_nmos[vdss] @n.xdut.xnrp.nsg13_lv_nmos[vds]
+.save @n.xdut.xnrp.nsg13_lv_nmos[vdss] @n.xdut.xprp.nsg13_lv_pmos[vds] @n.xdut.xprp.nsg13_lv_pmos[vdss] @n.xdut.xprb.nsg13_lv_pmos[vds]
+.save @n.xdut.xprb.nsg13_lv_pmos[vdss] @n.xdut.xmsu.nsg13_lv_pmos[vds] @n.xdut.xmsu.nsg13_lv_pmos[vdss] @n.xdut.xmsd.nsg13_lv_nmos[vds]
+.save @n.xdut.xmsd.nsg13_lv_nmos[vdss] @n.xdut.xms1.nsg13_lv_nmos[vds] @n.xdut.xms1.nsg13_lv_nmos[vdss] @n.xdut.xms2.nsg13_lv_nmos[vds]
+.save @n.xdut.xms2.nsg13_lv_nmos[vdss] @n.xdut.xpti.nsg13_lv_pmos[vds] @n.xdut.xpti.nsg13_lv_pmos[vdss] @n.xdut.xi1.nsg13_lv_pmos[vds]
 .save @n.xdut.xi1.nsg13_lv_pmos[vdss] @n.xdut.xi2.nsg13_lv_pmos[vds] @n.xdut.xi2.nsg13_lv_pmos[vdss] @n.xdut.xi3.nsg13_lv_pmos[vds]
 .save @n.xdut.xi3.nsg13_lv_pmos[vdss] @n.xdut.xi4.nsg13_lv_pmos[vds] @n.xdut.xi4.nsg13_lv_pmos[vdss] @n.xdut.xpm1p.nsg13_lv_pmos[vds]
 .save @n.xdut.xpm1p.nsg13_lv_pmos[vdss] @n.xdut.xpt1p.nsg13_lv_pmos[vds] @n.xdut.xpt1p.nsg13_lv_pmos[vdss] @n.xdut.xpc1p.nsg13_lv_pmos[vds]
@@ -138,10 +158,10 @@ if m < dmin
   let dmin = m
   set dname = xpb
 end
-let m = vecmin(@n.xdut.xpt.nsg13_lv_pmos[vds] - @n.xdut.xpt.nsg13_lv_pmos[vdss])
+let m = vecmin(@n.xdut.xpt1.nsg13_lv_pmos[vds] + @n.xdut.xpt2.nsg13_lv_pmos[vds] - @n.xdut.xpt2.nsg13_lv_pmos[vdss])
 if m < dmin
   let dmin = m
-  set dname = xpt
+  set dname = xpt1
 end
 let m = vecmin(@n.xdut.xpbn.nsg13_lv_pmos[vds] - @n.xdut.xpbn.nsg13_lv_pmos[vdss])
 if m < mmin
@@ -153,30 +173,15 @@ if m < dmin
   let dmin = m
   set dname = xnbd
 end
-let m = vecmin(@n.xdut.xptn1.nsg13_lv_pmos[vds] - @n.xdut.xptn1.nsg13_lv_pmos[vdss])
+let m = vecmin(@n.xdut.xptn1.nsg13_lv_pmos[vds] + @n.xdut.xptn2.nsg13_lv_pmos[vds] + @n.xdut.xptn3.nsg13_lv_pmos[vds] + @n.xdut.xptn4.nsg13_lv_pmos[vds] - @n.xdut.xptn4.nsg13_lv_pmos[vdss])
 if m < mmin
   let mmin = m
   set mname = xptn1
 end
-let m = vecmin(@n.xdut.xptn2.nsg13_lv_pmos[vds] - @n.xdut.xptn2.nsg13_lv_pmos[vdss])
-if m < mmin
-  let mmin = m
-  set mname = xptn2
-end
-let m = vecmin(@n.xdut.xntd1.nsg13_lv_nmos[vds] - @n.xdut.xntd1.nsg13_lv_nmos[vdss])
+let m = vecmin(@n.xdut.xntd1.nsg13_lv_nmos[vds] + @n.xdut.xntd2.nsg13_lv_nmos[vds] + @n.xdut.xntd3.nsg13_lv_nmos[vds] + @n.xdut.xntd4.nsg13_lv_nmos[vds] + @n.xdut.xntd5.nsg13_lv_nmos[vds] + @n.xdut.xntd6.nsg13_lv_nmos[vds] - @n.xdut.xntd6.nsg13_lv_nmos[vdss])
 if m < dmin
   let dmin = m
   set dname = xntd1
-end
-let m = vecmin(@n.xdut.xntd2.nsg13_lv_nmos[vds] - @n.xdut.xntd2.nsg13_lv_nmos[vdss])
-if m < mmin
-  let mmin = m
-  set mname = xntd2
-end
-let m = vecmin(@n.xdut.xntd3.nsg13_lv_nmos[vds] - @n.xdut.xntd3.nsg13_lv_nmos[vdss])
-if m < mmin
-  let mmin = m
-  set mname = xntd3
 end
 let m = vecmin(@n.xdut.xpvn.nsg13_lv_pmos[vds] - @n.xdut.xpvn.nsg13_lv_pmos[vdss])
 if m < mmin
@@ -212,6 +217,86 @@ let m = vecmin(@n.xdut.xpvp.nsg13_lv_pmos[vds] - @n.xdut.xpvp.nsg13_lv_pmos[vdss
 if m < dmin
   let dmin = m
   set dname = xpvp
+end
+let m = vecmin(@n.xdut.xmb1.nsg13_lv_pmos[vds] - @n.xdut.xmb1.nsg13_lv_pmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xmb1
+end
+let m = vecmin(@n.xdut.xmb2.nsg13_lv_pmos[vds] - @n.xdut.xmb2.nsg13_lv_pmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xmb2
+end
+let m = vecmin(@n.xdut.xpc2.nsg13_lv_pmos[vds] - @n.xdut.xpc2.nsg13_lv_pmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xpc2
+end
+let m = vecmin(@n.xdut.xmn11.nsg13_lv_nmos[vds] + @n.xdut.xmn12.nsg13_lv_nmos[vds] + @n.xdut.xmn13.nsg13_lv_nmos[vds] + @n.xdut.xmn14.nsg13_lv_nmos[vds] - @n.xdut.xmn14.nsg13_lv_nmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xmn11
+end
+let m = vecmin(@n.xdut.xmn21.nsg13_lv_nmos[vds] + @n.xdut.xmn22.nsg13_lv_nmos[vds] + @n.xdut.xmn23.nsg13_lv_nmos[vds] + @n.xdut.xmn24.nsg13_lv_nmos[vds] - @n.xdut.xmn24.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xmn21
+end
+let m = vecmin(@n.xdut.xnc2.nsg13_lv_nmos[vds] - @n.xdut.xnc2.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xnc2
+end
+let m = vecmin(@n.xdut.xmn41.nsg13_lv_nmos[vds] + @n.xdut.xmn42.nsg13_lv_nmos[vds] + @n.xdut.xmn43.nsg13_lv_nmos[vds] + @n.xdut.xmn44.nsg13_lv_nmos[vds] - @n.xdut.xmn44.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xmn41
+end
+let m = vecmin(@n.xdut.xnc4.nsg13_lv_nmos[vds] - @n.xdut.xnc4.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xnc4
+end
+let m = vecmin(@n.xdut.xmpr1.nsg13_lv_pmos[vds] + @n.xdut.xmpr2.nsg13_lv_pmos[vds] + @n.xdut.xmpr3.nsg13_lv_pmos[vds] + @n.xdut.xmpr4.nsg13_lv_pmos[vds] - @n.xdut.xmpr4.nsg13_lv_pmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xmpr1
+end
+let m = vecmin(@n.xdut.xprc.nsg13_lv_pmos[vds] - @n.xdut.xprc.nsg13_lv_pmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xprc
+end
+let m = vecmin(@n.xdut.xnrc.nsg13_lv_nmos[vds] - @n.xdut.xnrc.nsg13_lv_nmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xnrc
+end
+let m = vecmin(@n.xdut.xnrm1.nsg13_lv_nmos[vds] + @n.xdut.xnrm2.nsg13_lv_nmos[vds] + @n.xdut.xnrm3.nsg13_lv_nmos[vds] + @n.xdut.xnrm4.nsg13_lv_nmos[vds] - @n.xdut.xnrm4.nsg13_lv_nmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xnrm1
+end
+let m = vecmin(@n.xdut.xnrp.nsg13_lv_nmos[vds] - @n.xdut.xnrp.nsg13_lv_nmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xnrp
+end
+let m = vecmin(@n.xdut.xprp.nsg13_lv_pmos[vds] - @n.xdut.xprp.nsg13_lv_pmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xprp
+end
+let m = vecmin(@n.xdut.xprb.nsg13_lv_pmos[vds] - @n.xdut.xprb.nsg13_lv_pmos[vdss])
+if m < dmin
+  let dmin = m
+  set dname = xprb
+end
+let m = vecmin(@n.xdut.xmsu.nsg13_lv_pmos[vds] - @n.xdut.xmsu.nsg13_lv_pmos[vdss])
+if m < mmin
+  let mmin = m
+  set mname = xmsu
 end
 let m = vecmin(@n.xdut.xpti.nsg13_lv_pmos[vds] - @n.xdut.xpti.nsg13_lv_pmos[vdss])
 if m < mmin

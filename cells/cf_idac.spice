@@ -1,11 +1,11 @@
-* cf_idac: 6-bit binary current DAC, IOUT = IREF/15*(105+code) (typed out by tools/gen_idac.tcl, junctions by tools/junctions.tcl)
+* cf_idac: 6-bit binary current DAC, IOUT = IREF/16*(108+code) (typed out by tools/gen_idac.tcl, junctions by tools/junctions.tcl)
 
 .subckt cf_idac VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT
 XCB IREF IREF vg VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode-connected cascode on the unit diodes: sets cs = vg via XCO
 XCO IOUT IREF cs VSS sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u ; output cascode, 9x XCB's width for ~9x its current at mid code
-XR vg vg VSS VSS sg13_lv_nmos w=30u l=20u ng=15 as=6p ad=6p ps=38u pd=38u ; diode: 15 unit fingers
+XR vg vg VSS VSS sg13_lv_nmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; diode: 16 unit fingers
 XSK cs VDD dk VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; always-on switch of the K0 group
-XK dk vg VSS VSS sg13_lv_nmos w=210u l=20u ng=105 as=40.2p ad=40.2p ps=252.2u pd=252.2u ; K0 group: 105 unit fingers, always on
+XK dk vg VSS VSS sg13_lv_nmos w=216u l=20u ng=108 as=41.64p ad=41.04p ps=261.6u pd=257u ; K0 group: 108 unit fingers, always on
 XS5 cs D5 db5 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 5 switch (drop << 10 mV at 32 units)
 XB5 db5 vg VSS VSS sg13_lv_nmos w=64u l=20u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; bit 5: 32 unit fingers
 XS4 cs D4 db4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bit 4 switch (drop << 10 mV at 16 units)

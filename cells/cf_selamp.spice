@@ -2,16 +2,22 @@
 
 .subckt cf_selamp VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE
 
-*** bias: IB domain (0.50 uA in), ITUNE domain (1.14 uA in at code 32)
+*** bias: IB domain (0.50 uA in), ITUNE domain (1.1 uA in at code 28)
 XPB   IB IB VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; IB diode, 2 fingers x 0.25 uA, long L for matching
-XPT   ITUNE ITUNE VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; ITUNE diode, 10 fingers x 0.105 uA
+XPT1  ITUNE ITUNE pt1 VDD sg13_lv_pmos w=40u l=4u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; ITUNE diode, 10 units' W/L: two stacked groups of 20 units (its mismatch moves every code)
+XPT2  pt1 ITUNE VDD VDD sg13_lv_pmos w=40u l=4u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 XPBN  nbd IB VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA into the NMOS IB diode
 XNBD  nbd nbd VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NMOS IB-domain diode, 1 unit w=4 l=8 at 0.25 uA (noise 1.07x 2qI, vdsat 0.12 V)
-XPTN1 ptn ITUNE VDD VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 0.21 uA into the NMOS ITUNE diode: two stacked groups of 4 units, 8 units' area at 2 units' W/L
-XPTN2 ntd ITUNE ptn VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XNTD1 ntd ntd ntd1 VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u ; NMOS ITUNE-domain diode at 2 units' W/L: three stacked groups of 6 units (its mismatch moves every code)
-XNTD2 ntd1 ntd ntd2 VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XNTD3 ntd2 ntd VSS VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XPTN1 ntd ITUNE ptn1 VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 0.21 uA into the NMOS ITUNE diode: four stacked groups of 8 units at 2 units' W/L
+XPTN2 ptn1 ITUNE ptn2 VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XPTN3 ptn2 ITUNE ptn3 VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XPTN4 ptn3 ITUNE VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XNTD1 ntd ntd ntd1 VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u ; NMOS ITUNE-domain diode at 2 units' W/L: six stacked groups of 12 units
+XNTD2 ntd1 ntd ntd2 VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XNTD3 ntd2 ntd ntd3 VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XNTD4 ntd3 ntd ntd4 VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XNTD5 ntd4 ntd ntd5 VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XNTD6 ntd5 ntd VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XPVN  vnc IB VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.25 uA for the NMOS cascode bias
 XNVN  vnc vnc VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low W/L diode: VNC ~0.35 V puts f1/f2 near 0.18 V
 XNVP  vpc nbd VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.13 uA for the PMOS cascode bias
@@ -19,6 +25,44 @@ XNVQ  vqc nbd VSS VSS sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XNVQC vq vnc vqc VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode: holds vqc near nbd (NMOS Early voltage is only a few volts), so vq's branch is 0.25 uA
 XPVQ  vq vq VDD VDD sg13_lv_pmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; quiet PMOS unit w=2 l=16 at 0.25 uA: gm/ID 8.6, noise 0.72x 2qI (flicker included), vsdsat 0.21 V
 XPVP  vpc vpc VDD VDD sg13_lv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; low W/L diode: VPC ~0.51 V puts ft1/ft2 near 0.88 V, 0.32 V for the top sources
+
+*** converter tail reference: I0 R = UT ln 8 over an rppd like XR2/XR3, so
+*** g2 and g3 follow ITUNE/UT and not 1/R (f0 then carries cap_cmim alone)
+XMB1  b1 b1 VDD VDD sg13_lv_pmos w=64u l=4u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; delta-VGS pair 1:8, weak inversion (IC about 0.1), bulks at VDD so n cancels
+XMB2  p2 b1 rb VDD sg13_lv_pmos w=512u l=4u ng=64 as=99.68p ad=97.28p ps=552.9u pd=536.3u ; 8 x XMB1
+XRB   VDD rb VSS rppd w=0.5u l=49.5u b=8 ; 220 kOhm, XR2's segment width and bends: 0.24 uA at tt
+XPC2  b2 bp p2 VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; holds XMB2's VSD at XMB1's less the 56 mV drop
+XMN11 b2 b2 mn11 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:1:1 mirror, four stacked w=4 l=16 each (strong inversion, 256 um2)
+XMN12 mn11 b2 mn12 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN13 mn12 b2 mn13 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN14 mn13 b2 VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN21 m2 b2 mn21 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; into XMB1
+XMN22 mn21 b2 mn22 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN23 mn22 b2 mn23 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN24 mn23 b2 VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNC2  b1 bc m2 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode: m2 at b2, XMN1's own VDS
+XMN41 m4 b2 mn41 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; out to the tails' diode
+XMN42 mn41 b2 mn42 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN43 mn42 b2 mn43 VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN44 mn43 b2 VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNC4  vr bc m4 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; cascode as XNC2
+XMPR1 vr vr mpr1 VDD sg13_lv_pmos w=8u l=16u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; tails' diode at one tail unit's W/L (w=2 l=16): four stacked groups of 4 units
+XMPR2 mpr1 vr mpr2 VDD sg13_lv_pmos w=8u l=16u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMPR3 mpr2 vr mpr3 VDD sg13_lv_pmos w=8u l=16u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMPR4 mpr3 vr VDD VDD sg13_lv_pmos w=8u l=16u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XPRC  bc IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.06 uA: bc = VGS(XMN1) + VGS(XNC2) at a quarter density
+XNRC  bc bc mrc VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRM1 mrc mrc nrm1 VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRM2 nrm1 mrc nrm2 VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRM3 nrm2 mrc nrm3 VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRM4 nrm3 mrc VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRP  bp nbd VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.06 uA: bp = VDD - VSG(XMB1) - VSG(XPC2) at a quarter density
+XPRP  bp bp prp VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPRB  prp prp VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMSU  st IB VDD VDD sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; start-up: 16 nA pulls st up while the loop is off (b2 low)
+XMSD  st b2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds st within a millivolt of VSS once the loop runs
+XMS1  b1 st ms VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls b1 low to start; stacked so its leak at ff, 85 C stays under 0.1% of XMB1's current
+XMS2  ms st VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 *** input stage: PMOS quad, weak inversion, 0.5 uA a device, 1 uA a side
 XPTI  ti vq VDD VDD sg13_lv_pmos w=16u l=16u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; tail 2.0 uA, 8 quiet units (its noise is common mode)
@@ -81,11 +125,11 @@ XC2B3 n2n n2p cap_cmim w=44.72u l=44.72u
 XC2B4 n2n n2p cap_cmim w=44.72u l=44.72u
 
 *** g2: input n1, output n2 (n1p up -> n2p up)
-XP2TA s2a vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail a, I0 = 0.5 uA, 2 quiet units (its noise flows through R differentially)
-XP2TB s2b vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail b
+XP2TA s2a vr VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail a, I0 = 0.48 uA from the reference (2 units of XMPR), its noise through R differentially
+XP2TB s2b vr VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail b
 XP2A  d2a n1p s2a s2a sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device, weak inversion, bulk=source (no body effect, low VSG)
 XP2B  d2b n1n s2b s2b sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device
-XR2   s2a s2b VSS rppd w=0.5u l=48u b=50 ; 1.26 MOhm: (R+2nUT/I0) = 0.35 V/(0.5*I0) sets +-0.35 V at 50% of I0; rppd for +-10% spread, 170 ppm/K
+XR2   s2a s2b VSS rppd w=0.5u l=48u b=50 ; 1.26 MOhm: (R+2nUT/I0) = 0.35 V/(0.5*I0) sets +-0.35 V at 50% of I0; XRB's segments, so I0 R holds over process
 XD2A  d2a d2a ss2 VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gain-cell input diode, weak inversion, 40 um2
 XD2B  d2b d2b ss2 VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; gain-cell input diode
 XDS2  ss2 ss2 VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; common diode (1 uA, constant): lifts the diodes so t2 has headroom
@@ -95,8 +139,8 @@ XT2   t2 ntd VSS VSS sg13_lv_nmos w=80u l=4u ng=40 as=15.8p ad=15.2p ps=99.8u pd
 
 *** g3 and g4: shared V-I on n2; g3 outputs to n1 (n2p up -> n1p down),
 *** g4 to n2 (n2p up -> n2p down: damping)
-XP3TA s3a vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail a, I0 = 0.5 uA, 2 quiet units
-XP3TB s3b vq VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail b
+XP3TA s3a vr VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail a, I0 = 0.48 uA from the reference
+XP3TB s3b vr VDD VDD sg13_lv_pmos w=4u l=16u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; V-I tail b
 XP3A  d3a n2p s3a s3a sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device (as XP2A)
 XP3B  d3b n2n s3b s3b sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V-I device
 XR3   s3a s3b VSS rppd w=0.5u l=48u b=50 ; as XR2

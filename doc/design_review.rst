@@ -7,7 +7,7 @@ budget, F1 to F3 and G1 to G5 from the reading of the drawn core's netlists
 and the plan's second generation of cf_selamp, V1 to V4 from the review of
 the AC-coupled comparator and the grown tuning path, S1 to S11 on the
 budgets for cf_selamp's second generation, W1 to W12 on their revision, and
-E1 to E4 found in the runs): the failing case in short, its severity, the fix or the reason for
+E1 to E5 found in the runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -263,7 +263,7 @@ Worked noise budget, D1 to D5
      - search bench over the samples at the three corners; search at the crossings
      - closed for the locked corners (F1); the crossings stay listed (signoff/pending: crossings)
 
-Own findings from the runs, E1 to E4
+Own findings from the runs, E1 to E5
 ------------------------------------
 
 .. list-table::
@@ -300,6 +300,12 @@ Own findings from the runs, E1 to E4
      - the LPF's k from 2.2 to 2.3, C2 trimmed back to 200 Hz (doc/failures.md 41)
      - chain at the three corners; chain ss_cold with gear at 1e-4
      - closed: fs_gain_db 38.65 / 35.89 / 39.19 dB and gain 38.49 / 37.51 / 39.35 dB at tt / ss_cold / ff_hot in CI
+   * - E5
+     - search ends at code 63 (f0 3.1% low) at ss, 85 C and 0 (1.8% high) at ff, -20 C
+     - high
+     - tails' I0 from a UT-over-rppd reference; DAC IREF/16 (108 + code)
+     - signoff/tuning.toml, make tuning_records
+     - closed
 
 Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5
 -----------------------------------------------------------------------------
@@ -389,13 +395,13 @@ stacked mirrors' headroom; the ITUNE-tracking top sources at code 63.
      - test or run
      - status
    * - V1
-     - at ff_hot the DAC's units run under VDSsat: the diode XR at VDS = VGS = 67.5 mV against 130 mV, cs at 93 to 111 mV, so the output group's ratio to the diode is 8.09 against 107/15 = 7.13 at code 0 (K0 then 107, now 105) (+13%, +2.4% at tt and ss_cold) and the span 1.53 against 1.59; ff_hot's codes sit about 12 lower than the ratio alone would put them, which widens the corners' spread of codes from about 22 to about 34
+     - at ff_hot the DAC's units run under VDSsat: the diode XR at VDS = VGS = 64.7 mV against 129.8 mV, so the output's ratio to IREF at code 0 is 7.77 against 108/16 = 6.75 (+15%, +2.5% at tt and ss_cold) and the span 1.52 against 1.58; ff_hot's codes sit lower than the ratio alone would put them, which widens the corners' spread of codes
      - medium
-     - none in this release: the three corners still keep 7 codes or more from either end over the samples (ff_hot sample 6 at code 7); the units' VDS (a denser XCB, so that cs sits above vg, or a replica cascode) goes with the DAC's next centring, which cf_selamp's second generation needs for its own g
+     - none in this release: the three corners keep 16 codes or more from either end over the samples (calibration and search); the units' VDS (a denser XCB, so that cs sits above vg, or a replica cascode) goes with the DAC's next centring, which cf_selamp's second generation needs for its own g
      - an operating-point deck of cf_idac and cf_bias at the three corners, codes 0 and 63 (VDS - VDSsat, the group ratios), then the search bench at the three corners
      - open (signoff/pending: review_V1_V2)
    * - V2
-     - the step at the major carry (31 to 32) exceeds the LSB line at 3 sigma: with 40 um2 units at gm/ID 29 (tt) and 35 (ss_cold) the carry's sigma is 0.14 and 0.17 LSB, so the step reaches about 0.86% and 0.90% of f0 against 0.8%, and the DNL alone 0.26 to 0.31% against the budget's 0.2% for settling and DNL; search_lsb reads the step at the calibrated code only, so it cannot see the carry; the lock row still closes (0.86 + 0.1 + 0.5 + settling under 1.9%)
+     - the step at the major carry (31 to 32) exceeds the LSB line at 3 sigma: with 40 um2 units at gm/ID 29 (tt) and 35 (ss_cold) the carry's sigma is 0.14 and 0.17 LSB, so the step reaches about 0.88% and 0.89% of f0 against 0.8%, and the DNL alone 0.26 to 0.31% against the budget's 0.2% for settling and DNL; search_lsb reads the step at the calibrated code only, so it cannot see the carry; the lock row still closes (0.89 + 0.1 + 0.5 + settling under 1.9%)
      - medium
      - none in this release, for the reason of V1; with V1 mended, K0 and the diode raised by about 1.25 (3 sigma step about 0.7%), or the two MSBs as three unary segments
      - a DC deck of cf_idac with mismatch (32 samples or more at tt and ss_cold): the step at every carry in mean LSB
@@ -403,7 +409,7 @@ stacked mirrors' headroom; the ITUNE-tracking top sources at code 63.
    * - V3
      - the span's 3 sigma rests on 8-sample sigmas: at ff_hot an earlier draw gave 0.9% of f0, the Pelgrom estimate at the operating point 1.3 to 1.5%, which puts ff_hot's 3 sigma low end at code 3.5 to 4.4 rather than 7 (still 3 LSB or more)
      - low
-     - the larger of the two sigmas stated (doc/failures.md 43); V1's mend raises ff_hot's codes; the present draw reads 1.4% at ff_hot (3 sigma low end at code 3.6)
+     - the larger of the two sigmas stated (doc/failures.md 43); the present draw reads 0.3% at ff_hot (codes 17 to 18), and the Pelgrom estimate's 1.5% puts the 3 sigma low end near code 10
      - the search bench at ff_hot with 32 samples or more
      - answered in doc/failures.md 43
    * - V4

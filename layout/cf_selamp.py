@@ -14,14 +14,20 @@ from pcells import fail  # noqa: E402
 # Devices (um): name, kind, w, l, ng, drain, gate, source, bulk
 MOS = [
     ("XPB", "pmos", 8, 4, 2, "IB", "IB", "VDD", "VDD"),
-    ("XPT", "pmos", 20, 4, 10, "ITUNE", "ITUNE", "VDD", "VDD"),
+    ("XPT1", "pmos", 40, 4, 20, "ITUNE", "ITUNE", "pt1", "VDD"),
+    ("XPT2", "pmos", 40, 4, 20, "pt1", "ITUNE", "VDD", "VDD"),
     ("XPBN", "pmos", 4, 4, 1, "nbd", "IB", "VDD", "VDD"),
     ("XNBD", "nmos", 4, 8, 1, "nbd", "nbd", "VSS", "VSS"),
-    ("XPTN1", "pmos", 8, 4, 4, "ptn", "ITUNE", "VDD", "VDD"),
-    ("XPTN2", "pmos", 8, 4, 4, "ntd", "ITUNE", "ptn", "VDD"),
-    ("XNTD1", "nmos", 12, 4, 6, "ntd", "ntd", "ntd1", "VSS"),
-    ("XNTD2", "nmos", 12, 4, 6, "ntd1", "ntd", "ntd2", "VSS"),
-    ("XNTD3", "nmos", 12, 4, 6, "ntd2", "ntd", "VSS", "VSS"),
+    ("XPTN1", "pmos", 16, 4, 8, "ntd", "ITUNE", "ptn1", "VDD"),
+    ("XPTN2", "pmos", 16, 4, 8, "ptn1", "ITUNE", "ptn2", "VDD"),
+    ("XPTN3", "pmos", 16, 4, 8, "ptn2", "ITUNE", "ptn3", "VDD"),
+    ("XPTN4", "pmos", 16, 4, 8, "ptn3", "ITUNE", "VDD", "VDD"),
+    ("XNTD1", "nmos", 24, 4, 12, "ntd", "ntd", "ntd1", "VSS"),
+    ("XNTD2", "nmos", 24, 4, 12, "ntd1", "ntd", "ntd2", "VSS"),
+    ("XNTD3", "nmos", 24, 4, 12, "ntd2", "ntd", "ntd3", "VSS"),
+    ("XNTD4", "nmos", 24, 4, 12, "ntd3", "ntd", "ntd4", "VSS"),
+    ("XNTD5", "nmos", 24, 4, 12, "ntd4", "ntd", "ntd5", "VSS"),
+    ("XNTD6", "nmos", 24, 4, 12, "ntd5", "ntd", "VSS", "VSS"),
     ("XPVN", "pmos", 4, 4, 1, "vnc", "IB", "VDD", "VDD"),
     ("XNVN", "nmos", 0.5, 8, 1, "vnc", "vnc", "VSS", "VSS"),
     ("XNVP", "nmos", 2, 8, 1, "vpc", "nbd", "VSS", "VSS"),
@@ -29,6 +35,40 @@ MOS = [
     ("XNVQC", "nmos", 4, 1, 1, "vq", "vnc", "vqc", "VSS"),
     ("XPVQ", "pmos", 2, 16, 1, "vq", "vq", "VDD", "VDD"),
     ("XPVP", "pmos", 0.3, 16, 1, "vpc", "vpc", "VDD", "VDD"),
+    ("XMB1", "pmos", 64, 4, 8, "b1", "b1", "VDD", "VDD"),
+    ("XMB2", "pmos", 512, 4, 64, "p2", "b1", "rb", "VDD"),
+    ("XPC2", "pmos", 8, 1, 1, "b2", "bp", "p2", "VDD"),
+    ("XMN11", "nmos", 4, 16, 1, "b2", "b2", "mn11", "VSS"),
+    ("XMN12", "nmos", 4, 16, 1, "mn11", "b2", "mn12", "VSS"),
+    ("XMN13", "nmos", 4, 16, 1, "mn12", "b2", "mn13", "VSS"),
+    ("XMN14", "nmos", 4, 16, 1, "mn13", "b2", "VSS", "VSS"),
+    ("XMN21", "nmos", 4, 16, 1, "m2", "b2", "mn21", "VSS"),
+    ("XMN22", "nmos", 4, 16, 1, "mn21", "b2", "mn22", "VSS"),
+    ("XMN23", "nmos", 4, 16, 1, "mn22", "b2", "mn23", "VSS"),
+    ("XMN24", "nmos", 4, 16, 1, "mn23", "b2", "VSS", "VSS"),
+    ("XNC2", "nmos", 4, 1, 1, "b1", "bc", "m2", "VSS"),
+    ("XMN41", "nmos", 4, 16, 1, "m4", "b2", "mn41", "VSS"),
+    ("XMN42", "nmos", 4, 16, 1, "mn41", "b2", "mn42", "VSS"),
+    ("XMN43", "nmos", 4, 16, 1, "mn42", "b2", "mn43", "VSS"),
+    ("XMN44", "nmos", 4, 16, 1, "mn43", "b2", "VSS", "VSS"),
+    ("XNC4", "nmos", 4, 1, 1, "vr", "bc", "m4", "VSS"),
+    ("XMPR1", "pmos", 8, 16, 4, "vr", "vr", "mpr1", "VDD"),
+    ("XMPR2", "pmos", 8, 16, 4, "mpr1", "vr", "mpr2", "VDD"),
+    ("XMPR3", "pmos", 8, 16, 4, "mpr2", "vr", "mpr3", "VDD"),
+    ("XMPR4", "pmos", 8, 16, 4, "mpr3", "vr", "VDD", "VDD"),
+    ("XPRC", "pmos", 1, 4, 1, "bc", "IB", "VDD", "VDD"),
+    ("XNRC", "nmos", 1, 1, 1, "bc", "bc", "mrc", "VSS"),
+    ("XNRM1", "nmos", 1, 16, 1, "mrc", "mrc", "nrm1", "VSS"),
+    ("XNRM2", "nmos", 1, 16, 1, "nrm1", "mrc", "nrm2", "VSS"),
+    ("XNRM3", "nmos", 1, 16, 1, "nrm2", "mrc", "nrm3", "VSS"),
+    ("XNRM4", "nmos", 1, 16, 1, "nrm3", "mrc", "VSS", "VSS"),
+    ("XNRP", "nmos", 1, 8, 1, "bp", "nbd", "VSS", "VSS"),
+    ("XPRP", "pmos", 2, 1, 1, "bp", "bp", "prp", "VDD"),
+    ("XPRB", "pmos", 16, 4, 2, "prp", "prp", "VDD", "VDD"),
+    ("XMSU", "pmos", 1, 16, 1, "st", "IB", "VDD", "VDD"),
+    ("XMSD", "nmos", 4, 1, 1, "st", "b2", "VSS", "VSS"),
+    ("XMS1", "nmos", 0.5, 4, 1, "b1", "st", "ms", "VSS"),
+    ("XMS2", "nmos", 0.5, 4, 1, "ms", "st", "VSS", "VSS"),
     ("XPTI", "pmos", 16, 16, 8, "ti", "vq", "VDD", "VDD"),
     ("XI1", "pmos", 80, 2, 8, "f1n", "INP", "ti", "ti"),
     ("XI2", "pmos", 80, 2, 8, "f1n", "INP", "ti", "ti"),
@@ -62,8 +102,8 @@ MOS = [
     ("XBB2N", "nmos", 2, 2, 1, "gc2n", "f2n", "VSS", "VSS"),
     ("XBS2N", "pmos", 1, 4, 1, "gc2n", "IB", "VDD", "VDD"),
     ("XNB2N", "nmos", 20, 8, 5, "f2n", "nbd", "VSS", "VSS"),
-    ("XP2TA", "pmos", 4, 16, 2, "s2a", "vq", "VDD", "VDD"),
-    ("XP2TB", "pmos", 4, 16, 2, "s2b", "vq", "VDD", "VDD"),
+    ("XP2TA", "pmos", 4, 16, 2, "s2a", "vr", "VDD", "VDD"),
+    ("XP2TB", "pmos", 4, 16, 2, "s2b", "vr", "VDD", "VDD"),
     ("XP2A", "pmos", 40, 2, 4, "d2a", "n1p", "s2a", "s2a"),
     ("XP2B", "pmos", 40, 2, 4, "d2b", "n1n", "s2b", "s2b"),
     ("XD2A", "nmos", 20, 2, 2, "d2a", "d2a", "ss2", "VSS"),
@@ -72,8 +112,8 @@ MOS = [
     ("XQ2A", "nmos", 80, 2, 10, "ft2p", "d2a", "t2", "VSS"),
     ("XQ2B", "nmos", 80, 2, 10, "ft2n", "d2b", "t2", "VSS"),
     ("XT2", "nmos", 80, 4, 40, "t2", "ntd", "VSS", "VSS"),
-    ("XP3TA", "pmos", 4, 16, 2, "s3a", "vq", "VDD", "VDD"),
-    ("XP3TB", "pmos", 4, 16, 2, "s3b", "vq", "VDD", "VDD"),
+    ("XP3TA", "pmos", 4, 16, 2, "s3a", "vr", "VDD", "VDD"),
+    ("XP3TB", "pmos", 4, 16, 2, "s3b", "vr", "VDD", "VDD"),
     ("XP3A", "pmos", 40, 2, 4, "d3a", "n2p", "s3a", "s3a"),
     ("XP3B", "pmos", 40, 2, 4, "d3b", "n2n", "s3b", "s3b"),
     ("XD3A", "nmos", 20, 2, 2, "d3a", "d3a", "ss3", "VSS"),
@@ -117,6 +157,7 @@ MOS = [
 
 # Resistors: name, kind, w, l (one segment), bends, plus, minus
 RESISTORS = [
+    ("XRB", "rppd", 0.5, 49.5, 8, "VDD", "rb"),
     ("XR2", "rppd", 0.5, 48, 50, "s2a", "s2b"),
     ("XR3", "rppd", 0.5, 48, 50, "s3a", "s3b"),
     ("XRCA", "rhigh", 0.5, 37, 13, "c1a", "c1ar"),
@@ -152,7 +193,7 @@ CAPS = [
 ]
 
 # Devices drawn in equal parts (NAME.k), merged again by LVS
-PARTS = {"XT2": 2, "XT3": 2, "XPTI": 4}
+PARTS = {"XT2": 4, "XT3": 4, "XPTI": 4, "XMB1": 2, "XMB2": 8}
 
 # Input quad: two rows of eight finger pairs, ABBA/BAAB by side, each device centered.
 # The dummy finger at each row end is tied to ti, the quad's own well, because a dummy
@@ -166,15 +207,32 @@ QUAD = {
 # channel tracks above the row (bottom to top). Right-hand elements are drawn mirrored.
 # A net named again in a channel, or a track with no pin, is a shield tied only to its spine.
 ROWS = [
+    # XMB1 at the center of XMB2's parts in both rows. The stack XMPR1..4 spans three rows:
+    # in one row it would be wider than the MIM array.
+    ("pair1", "pmos", ["XMB2.1", "XMB2.2"], ["XMB1.1"], ["XMB2.3", "XMB2.4", "XMPR4"],
+     ["VDD", "rb", "p2", "b1", "vr", "mpr3"]),
+    ("pair2", "pmos", ["XMB2.5", "XMB2.6"], ["XMB1.2"], ["XMB2.7", "XMB2.8", "XMPR3"],
+     ["VDD", "rb", "p2", "b1", "vr", "mpr3", "mpr2"]),
+    ("diode", "pmos", ["XPRB", "XPRP", "XPC2", "XPRC", "XMSU"], [], ["XMPR1", "XMPR2"],
+     ["VDD", "prp", "bp", "b2", "p2", "IB", "bc", "st", "vr", "mpr1", "mpr2"]),
+    ("mirror", "nmos", ["XMN41", "XMN21", "XMN11", "XMN42", "XMN22", "XMN12"], ["XNC2", "XNC4"],
+     ["XMN13", "XMN23", "XMN43", "XMN14", "XMN24", "XMN44"],
+     ["VSS", "mn41", "mn21", "mn11", "mn42", "mn22", "mn12", "mn43", "mn23", "mn13", "b2", "m2", "m4", "bc", "b1",
+      "vr"]),
+    ("replica", "nmos", [], ["XNRM4", "XNRM3", "XNRM2", "XNRM1", "XNRC", "XNRP", "XMSD", "XMS1", "XMS2"], [],
+     ["VSS", "nrm3", "nrm2", "nrm1", "mrc", "bc", "nbd", "bp", "b2", "st", "ms", "b1"]),
     ("sink1", "nmos", ["XNB1P"], ["XNBD"], ["XNB1N"],
      ["VSS", "f1p", "f1n", "nbd"]),
     ("sink2", "nmos", ["XNX1C", "XNX1", "XNX1M", "XNB2P", "XNVQ"], ["XNVQC", "XNVN"],
      ["XNVP", "XNB2N", "XNX2M", "XNX2", "XNX2C"],
      ["VSS", "xm1", "x1", "pcm1", "f2p", "vqc", "vq", "vnc", "vpc", "nbd", "f2n", "pcm2", "x2", "xm2"]),
-    ("tail2", "nmos", ["XT2.1"], ["XNTD1", "XNTD2", "XNTD3"], ["XT2.2"],
-     ["VSS", "t2", "ntd", "ntd1", "ntd2"]),
-    ("tail3", "nmos", ["XT3.1"], ["XT4"], ["XT3.2"],
-     ["VSS", "t3", "t4", "ntd"]),
+    # XT2 and XT3 in quarters around the XNTD stack: the three rows share one centroid
+    ("tail2", "nmos", ["XT2.1", "XT3.1"], ["XNTD1"], ["XT3.2", "XT2.2"],
+     ["VSS", "t2", "t3", "ntd", "ntd1"]),
+    ("tail4", "nmos", ["XNTD2", "XNTD3"], ["XT4"], ["XNTD4", "XNTD5"],
+     ["VSS", "t4", "ntd", "ntd1", "ntd2", "ntd3", "ntd4", "ntd5"]),
+    ("tail3", "nmos", ["XT3.3", "XT2.3"], ["XNTD6"], ["XT2.4", "XT3.4"],
+     ["VSS", "t3", "t2", "ntd", "ntd5"]),
     ("gain", "nmos", ["XNC2P", "XBB2P", "XQ3A", "XQ4A", "XD3A", "XNC1P", "XBB1P", "XQ2A", "XD2A"],
      ["XDS2", "XDS3"],
      ["XD2B", "XQ2B", "XBB1N", "XNC1N", "XD3B", "XQ4B", "XQ3B", "XBB2N", "XNC2N"],
@@ -189,16 +247,18 @@ ROWS = [
      ["VDD", "ft1p", "ITUNE", "pcm1", "ft1n"]),
     ("top2", "pmos", ["XPM2P", "XPT2P"], ["XPX2"], ["XPT2N", "XPM2N"],
      ["VDD", "ft2p", "ITUNE", "pcm2", "ft2n"]),
-    ("bias", "pmos", [], ["XPVQ", "XPB", "XPBN", "XPT", "XPTN1", "XPTN2", "XPVN", "XPVP"], [],
-     ["VDD", "vq", "IB", "nbd", "ITUNE", "ptn", "ntd", "vnc", "vpc"]),
+    ("bias", "pmos", [], ["XPVQ", "XPB", "XPBN", "XPT1", "XPT2", "XPVN", "XPVP"], [],
+     ["VDD", "vq", "IB", "nbd", "ITUNE", "pt1", "vnc", "vpc"]),
+    ("itune", "pmos", [], ["XPTN1", "XPTN2", "XPTN3", "XPTN4"], [],
+     ["VDD", "ITUNE", "ptn1", "ptn2", "ptn3", "ntd"]),
     ("quad1", "pmos", ["XPTI.1"], ["QUAD.1"], ["XPTI.2"],
      ["VDD", "INP", "ti", "INN", "vq", "f1n", "f1p"]),
     ("quad2", "pmos", ["XPTI.3"], ["QUAD.2"], ["XPTI.4"],
      ["VDD", "INP", "ti", "INN", "vq", "f1n", "f1p"]),
     ("vitail", "pmos", ["XPFOP", "XP2TA", "XP3TA"], [], ["XP3TB", "XP2TB", "XPFON"],
-     ["OUTP", "VDD", "s2a", "VDD", "s3a", "vq", "s3b", "VDD", "s2b", "VDD", "OUTN"]),
-    ("res", "res", ["XROP", "XRCA", "XRCC"], ["XR2", "XR3"], ["XRCD", "XRCB", "XRON"],
-     ["OUTP", "VOCM", "c1a", "c1ar", "c2a", "c2ar", "VSS", "s2a", "s2b", "VSS", "s3a", "s3b", "VSS",
+     ["OUTP", "VDD", "s2a", "VDD", "s3a", "vr", "s3b", "VDD", "s2b", "VDD", "OUTN", "vq"]),
+    ("res", "res", ["XROP", "XRCA", "XRCC"], ["XR2", "XRB", "XR3"], ["XRCD", "XRCB", "XRON"],
+     ["OUTP", "VOCM", "c1a", "c1ar", "c2a", "c2ar", "VSS", "s2a", "s2b", "VSS", "s3a", "s3b", "VSS", "rb", "VDD",
       "c2br", "c2b", "c1br", "c1b", "OUTN"]),
     ("vi", "pmos", ["XCC2", "XCC1", "XCA2", "XCA1", "XFP", "XP2A", "XP3A"], [],
      ["XP3B", "XP2B", "XFN", "XCB1", "XCB2", "XCD1", "XCD2"],
@@ -214,14 +274,14 @@ ROWS = [
 # between them shifts the phase of g2 and g3 and so the resonator's Q.
 LEFT_SPINES = ["n1p", "IB", "n2p", "ITUNE", "f1p", "f2p", "ft1p", "ft2p", None, "d2a", None, "d3a", None,
                "c1a", "c1ar", "c2a", "c2ar", "gc1p", "gc2p", "x1", "xm1", "pcm1", "t2", "ss2", "INP", "OUTP",
-               "VDD", "vq", "nbd", "vnc", "vpc", "ntd", "vqc", "VOCM", "ti"]
+               "VDD", "vq", "nbd", "vnc", "vpc", "ntd", "vqc", "VOCM", "ti", "bp", "ntd1", "ntd5"]
 RIGHT_SPINES = ["n1n", "VCM1", "n2n", "VCM2", "f1n", "f2n", "ft1n", "ft2n", None, "d2b", None, "d3b", None,
                 "c1b", "c1br", "c2b", "c2br", "gc1n", "gc2n", "x2", "xm2", "pcm2", "t3", "ss3", "INN", "OUTN",
-                "VSS", "t4"]
+                "VSS", "t4", "vr", "b2", "b1", "bc", "st", "p2", "rb", "mpr2", "mpr3"]
 
 # Spines inside the block (x in um) for the source nodes of the V-I converters. Their
 # capacitance to ground lowers Q most of all (about 10% for 80 fF on each), so they stay short.
-LOCAL_SPINES = {"s2a": -36.0, "s3a": -5.0, "s2b": 14.0, "s3b": 20.0}
+LOCAL_SPINES = {"s2a": -40.0, "s3a": -5.0, "s2b": 14.0, "s3b": 20.0}
 
 # Resonator array, bottom row first: common-mode capacitors, then the 4 x 4 halves.
 # Mirroring about x = 0 swaps the two halves of a node, so both see the same surroundings.
@@ -236,7 +296,7 @@ CAP_ROWS = [
 CAP_LINES = ["VSS", "n1p", "n1n", "VSS", "n2p", "n2n", "VSS"]
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "VCM1", "VCM2", "IB", "ITUNE"]
-PROBED = ["n1p", "n1n", "n2p", "n2n", "pcm1", "pcm2", "x1", "x2"]
+PROBED = ["n1p", "n1n", "n2p", "n2n", "pcm1", "pcm2", "x1", "x2", "vr", "b2"]
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),

@@ -7,8 +7,8 @@
 # Units of 40 um2 hold the step at the major carry within about 40% of an
 # LSB at 3 sigma; K0 and the diode's units set the span that the corners and
 # 3 sigma of mismatch need (doc/failures.md).
-set offset_units 105
-set diode_units 15
+set offset_units 108
+set diode_units 16
 set unit_w 2
 set unit_l 20
 

@@ -1,16 +1,53 @@
 #!/usr/bin/env tclsh
 # gen_selamp_op: type out benches/selamp_op.sp from the device list of cells/cf_selamp.spice
 
-# devices: name, model, diode-connected
+# devices: name, model, drain, gate, source
 set devices {}
 set f [open cells/cf_selamp.spice r]
 fconfigure $f -encoding utf-8
 foreach line [split [read $f] \n] {
-    if {[regexp {^(X\w+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\y} $line -> name drain gate model]} {
-        lappend devices [list [string tolower $name] $model [expr {$drain eq $gate}]]
+    if {[regexp {^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\y} $line -> name drain gate source model]} {
+        lappend devices [list [string tolower $name] $model $drain $gate $source]
     }
 }
 close $f
+
+# Stacked devices (one gate, each source on the next one's drain) act as one
+# long device: the lower ones sit in triode by design. A stack is judged by
+# its whole VDS against the VDSsat of its bottom device, the one with the
+# full VGS, and is diode-connected when its top is.
+proc below {devices device} {
+    lassign $device - model - gate source
+    foreach other $devices {
+        lassign $other - omodel odrain ogate
+        if {$omodel eq $model && $ogate eq $gate && $odrain eq $source} {
+            return $other
+        }
+    }
+    return {}
+}
+set stacks {}
+set lower {}
+foreach device $devices {
+    set members [list $device]
+    while {[set next [below $devices [lindex $members end]]] ne ""} {
+        lappend members $next
+        lappend lower [lindex $next 0]
+    }
+    lappend stacks $members
+}
+set stacks [lmap members $stacks {
+    if {[lindex $members 0 0] in $lower} continue
+    set members
+}]
+
+# The reference's start-up devices are switches: XMSD sits in triode and
+# XMS1, XMS2 are off once the reference runs, so they have no margin to keep.
+set switches {xmsd xms1 xms2}
+set stacks [lmap members $stacks {
+    if {[lindex $members 0 0] in $switches} continue
+    set members
+}]
 
 proc instance {name model} {
     set kind [expr {[string match *nmos* $model] ? "nsg13_lv_nmos" : "nsg13_lv_pmos"}]
@@ -114,12 +151,17 @@ tran 0.2u 1.2m 1.15m 0.2u
 
 # each device's margin, the running minimum in a vector
 append out "let mmin = 1e9\nlet dmin = 1e9\n"
-foreach device $devices {
-    lassign $device name model diode
-    set p [instance $name $model]
+foreach members $stacks {
+    lassign [lindex $members 0] name model drain gate
+    set diode [expr {$drain eq $gate}]
     set var [expr {$diode ? "dmin" : "mmin"}]
     set tag [expr {$diode ? "dname" : "mname"}]
-    append out "let m = vecmin($p\[vds\] - $p\[vdss\])\nif m < $var\n  let $var = m\n  set $tag = $name\nend\n"
+    set vds [join [lmap member $members {
+        lassign $member mname mmodel
+        string cat "[instance $mname $mmodel]\[vds\]"
+    }] " + "]
+    lassign [lindex $members end] bname bmodel
+    append out "let m = vecmin($vds - [instance $bname $bmodel]\[vdss\])\nif m < $var\n  let $var = m\n  set $tag = $name\nend\n"
 }
 
 append out {let mmv = 1000*mmin

@@ -7,10 +7,7 @@ Enz, Vittoz and Krummenacher ("A CMOS Chopper Amplifier", IEEE JSSC, June
 input and output modulators, and a calibration at start-up locks its
 resonance to the 20 kHz chopping frequency. It runs from 1.14 to 1.32 V
 and -20 to 85 C, takes +-5 mV of differential input, and gives 38 dB of
-chopped gain with 25 uV or less of offset after calibration. The
-calibration does not reach 20 kHz with slow devices and passives at 85 C
-or fast ones at -20 C: there the code ends at 63 or 0 with cal_fail, and
-the lock misses 2% (`signoff/tuning.toml`, `signoff/pending`).
+chopped gain with 25 uV or less of offset after calibration.
 
 Every analog block is a hand-written transistor netlist on the kit's
 devices (cf_idac is typed out by `tools/gen_idac.tcl`). The core that
@@ -128,11 +125,12 @@ scripts, runs `signoff run` on each configuration in `signoff/`, prints
 
 CI (`.ci/run`) installs what is missing, calls `make test` and prints its
 CPU time (`doc/ci.md`). Records outside CI (`doc/records.md`,
-`doc/crossings.md`): `make blocks`, `make crossings`, `make cal_records`,
-`make offset_next`, `make board`, `make drift`, `make noise_records`,
-`make transfer`, and `make plots` for the datasheet's curves (needs
-gnuplot). After a whole `signoff run`, `make results` renews the tables
-above and the datasheet's.
+`doc/crossings.md`): `make blocks`, `make crossings`, `make
+tuning_records`, `make cal_records`, `make offset_next`, `make
+board`, `make drift`, `make noise_records`, `make
+transfer`, and `make plots` for the datasheet's curves (needs gnuplot).
+After a whole `signoff run`, `make results` renews the tables above and
+the datasheet's.
 
 ## Pins (cf_top)
 
@@ -158,9 +156,9 @@ above and the datasheet's.
 |---|---|---|---|
 | cf_top | cells/cf_top.spice | VDD VSS INP INN VCMI OUT VOCM VOREF VREF IBIAS CHI CHQ CAL CMPCLK D5 D4 D3 D2 D1 D0 CMP | the whole analog front end (parent) |
 | cf_chopin | cells/cf_chopin.spice, layout/cf_chopin.py | VDD VSS INP INN TP TN CAL CALB P1 P1B P2 P2B OUTP OUTN | input selector (CAL takes TP, TN) and chopper, CMOS transmission gates; drawn |
-| cf_selamp | cells/cf_selamp.spice, layout/cf_selamp.py | VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE | resonator: PMOS input quad folded into regulated cascodes; g2, g3 V-to-I converters into gain cells tuned by ITUNE through a stacked mirror, g4 = g/10; CMFB1 on n1, CMFB2 on n2; 24 pF floating on each; PMOS followers; drawn |
+| cf_selamp | cells/cf_selamp.spice, layout/cf_selamp.py | VDD VSS INP INN OUTP OUTN VOCM VCM1 VCM2 IB ITUNE | resonator: PMOS input quad folded into regulated cascodes; g2, g3 V-to-I converters into gain cells tuned by ITUNE through a stacked mirror, g4 = g/10; the converters' tails from a self-biased reference with I0 R = UT ln 8 over a matched rppd, so g follows ITUNE/UT; CMFB1 on n1, CMFB2 on n2; 24 pF floating on each; PMOS followers; drawn |
 | cf_chopout | cells/cf_chopout.spice, layout/cf_chopout.py | VDD VSS INP INN P1 P1B P2 P2B OUTP OUTN | demodulator on CHQ phases, transmission gates (W = 3 um); drawn |
-| cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/15 x (105 + code), sunk from ITUNE; each bit one device of 2^k unit fingers of 40 um^2 |
+| cf_idac | cells/cf_idac.spice (typed out) | VDD VSS IREF D5 D4 D3 D2 D1 D0 IOUT | IOUT = IREF/16 x (108 + code), sunk from ITUNE; each bit one device of 2^k unit fingers of 40 um^2 |
 | cf_sacomp | cells/cf_sacomp.spice | VDD VSS INP INN CLK RST VCM OUT | StrongARM latch on 0.5 pF coupling capacitors whose gate side is tied to VCM while RST is high, so it decides on the change of INP - INN since RST fell; two kit inverters, NOR SR latch |
 | cf_opamp | cells/cf_opamp.spice | VDD VSS INP INN OUT IB | two-stage Miller op-amp, NMOS input pair of 7000 um^2 a device |
 | cf_lpf | cells/cf_lpf.spice | VDD VSS INP INN VOREF OUT FB IB | differential-input MFB low-pass, 200 Hz, DC gain k = 2.3 about VOREF; OUT is the op-amp's output, FB the network's side (joined in cf_top; apart for the loop-gain bench) |

@@ -192,6 +192,23 @@ capacitance (~20 pF), and 10 MOhm to the CM (the LPF's R2).
 pm_deg: 180 + phase of the open-loop gain at the UGF, i.e. the phase margin
 in unity-gain feedback (the LPF loop has feedback factor < 1: less demanding).
 
+## `benches/ref_start.sp`
+
+ref_start: power-up of cf_selamp's tail reference, fast and slow supply ramps
+
+cf_selamp with cf_bias, cf_idac (code 28) and cf_refdiv as in selamp_ac,
+the supply, the reference voltage and the PTAT bias current ramping from
+zero together, once in 20 us and once in 1 ms, each followed by 300 us.
+The reference is self-biased and has a second state with no current; the
+drop VDD - v(vr) across the converter tails' diode is about 0.5 V while
+it runs and near zero while it is off. Prints drop_fast_mv and
+drop_slow_mv (the drop at the end of each run), drop_mv (the smaller of
+the two, row ref_on) and settle_fast_us, the time from the end of the
+20 us ramp to the last moment the drop is 1% or more off its final value
+(row ref_settle; the chain releases rst_n 50 us after its ramp). Without
+XMS1 and XMS2 (a copy of the cell, schematic) the fast ramp ends at
+38 mV at ss_cold and at 249 mV, still rising, at tt: both rows fail.
+
 ## `benches/sacomp_tr.sp`
 
 sacomp_tr: cf_sacomp transient, steps of +5 mV then -5 mV after successive resets

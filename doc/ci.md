@@ -50,6 +50,16 @@ of one code have moved by up to 8% with the host's speed, so the margin
 under the budget is about one such swing. Nearly all of the time is the whole front end's configuration: the
 drawn cells' configurations take under a minute of wall time.
 
+The last CI run on record before this page's present form took 33158 s
+of CPU (552 CPU-minutes) and 5704 s of wall time, 2.9 times the run
+above on the same benches but four search runs, and failed; the part of
+its output on record did not show which check failed. At that ratio the
+ripple bench's 16.3 CPU-minutes come to about 47 minutes, over its
+30-minute time-out, and the offset bench's gear repeat near its own.
+Time-outs are wall-clock, so the configuration sets `patience = 3`,
+which multiplies every bench's minutes; the budget stays 200 CPU-minutes
+on the host of the figures above, and a slower host reads over it.
+
 ngspice's analysis time of each run in the run before (185 CPU-minutes,
 without the gear repeat), in CPU-minutes (the benches without a figure
 print none; their wall time a run is given):
@@ -111,13 +121,17 @@ moves with the method: with k = 2.2 it read 35.52 dB with trap at 1e-3,
 35.44 with gear at 1e-3 and 35.48 with gear at 1e-4, a margin inside the
 methods' difference, so the LPF's gain went to k = 2.3 (doc/failures.md
 41), which reads 35.89 dB with trap.
-Five benches set their own method after the configuration's line, and the offset bench falls back to gear where trap stops. The
-chain and the calibration bench run gear at reltol 1e-3, because trap
-stopped with "timestep too small" at a chopping edge or in the supply ramp
-at ss_cold or ff_hot, depending on small changes of the circuit
-(doc/failures.md 38, 46); gear reads the function row at ss_cold about
-0.1 dB lower than trap (35.60 against 35.71 dB with a 0.25 us step cap, on
-the present cells) and costs about a third more. sacomp_tr runs gear at
+Seven benches in CI set their own method after the configuration's line
+(chain, cal, cmp_residue, ref_start, sacomp_tr, selamp_ac and the ripple
+bench's rippled run), and the offset bench falls back to gear where trap
+stops. The calibration bench runs gear at reltol 1e-3 and the chain gear
+at 5e-4, because trap stopped with "timestep too small" at a chopping
+edge or in the supply ramp at ss_cold or ff_hot, depending on small
+changes of the circuit (doc/failures.md 38, 46), and gear at 1e-3 stopped
+the chain at ss_cold on the present cells after its last gain read
+(doc/failures.md 50); on the cells before, gear read the function row at
+ss_cold about 0.1 dB lower than trap (35.60 against 35.71 dB with a 0.25
+us step cap) and cost about a third more. sacomp_tr runs gear at
 reltol 1e-4, because trap inverts the latch's regeneration
 (doc/failures.md 39); selamp_ac takes its operating points from a 1 ms
 transient in gear at 1e-4; the ripple bench's rippled run uses gear at

@@ -34,22 +34,33 @@ still fails stands in `signoff/pending` (crossings).
 ## Results
 
 **The calibration's code, bench search.** The search bench (the
-calibration's criterion, AC through the test path, schematic, no mismatch)
-on the present cells, whose tuning path and DAC were grown for the
-locked corners' mismatch (doc/failures.md 43): `signoff sim
-sweeps/crossings.toml search --corner C --samples 0`; the ss_cold column
-is the locked corner's CI run over the 8 samples.
+calibration's criterion, AC through the test path, extracted core) over
+the 8 samples at the twelve crossings of tt, ss and ff devices (passives
+following them), 1.14 and 1.32 V and -20 and 85 C, and at the two
+passive crossings: `make tuning_records` (`signoff sim sweeps/tuning.toml
+search --samples 8`), on the present cells, whose converter tails take
+their current from a reference that holds I0 R at a multiple of UT
+(doc/failures.md 49).
 
-| figure | ss_cold | ff_hot_lowv | ss_fastpass | ff_slowpass |
-|---|---|---|---|---|
-| code | 41 to 50 (8 samples, extracted) | 10 | **0** | **63** |
-| LSB at the code (%) | 0.43 to 0.60 (8 samples, extracted) | 0.62 | 0.80 | 0.40 |
+| crossing | code | f0 error at the code (%) | LSB at the code (%) |
+|---|---|---|---|
+| tt, -20 C, 1.14 / 1.32 V | 26 to 29 / 24 to 28 | 0.57 / 0.65 at most | 0.62 to 0.66 / 0.61 to 0.69 |
+| tt, 85 C, 1.14 / 1.32 V | 32 to 34 / 30 to 32 | 0.54 / 0.47 | 0.55 to 0.58 / 0.54 to 0.73 |
+| ss, -20 C, 1.14 / 1.32 V | 41 to 46 / 39 to 44 | 0.46 / 0.48 | 0.53 to 0.57 / 0.51 to 0.60 |
+| ss, 85 C, 1.14 / 1.32 V | 50 to 53 / 47 to 50 | 0.49 / 0.44 | 0.48 to 0.53 / 0.51 to 0.54 |
+| ff, -20 C, 1.14 / 1.32 V | 10 to 14 / 9 to 13 | 0.70 / 0.79 | 0.68 to 0.75 / 0.72 to **0.83** |
+| ff, 85 C, 1.14 / 1.32 V | 19 to 21 / 17 to 18 | 0.56 / 0.60 | 0.54 to 0.61 / 0.59 to 0.64 |
+| ss_fastpass (ss, -20 C, 1.14 V, fast passives) | 8 to 12 | 0.50 | 0.71 to 0.77 |
+| ff_slowpass (ff, 85 C, 1.32 V, slow passives) | **63** | **2.97 to 4.21** | 0.39 to 0.41 |
 
-The two passive crossings need f0 to move by a factor of about 1.75
-between them at one code (selamp_ac below, code 32: 25.92 against 14.85
-kHz), and six bits with an LSB of 0.8% or less span about 1.5, so the
-search pins at code 0 at ss_fastpass and at 63 at ff_slowpass. The
-tables below are from the earlier cells.
+Every sample at the twelve crossings locks within 0.8% and keeps 9 codes
+or more from either end. The step at the code reaches 0.83% of f0 on one
+sample at ff, -20 C, 1.32 V, over the 0.8% line of the lock budget. With
+the code held, f0 now follows cap_cmim and the gain cells rather than
+rppd, so slow passives with fast transistors at 85 C remain below the
+range: at ff_slowpass the search still ends at code 63 with f0 3.0 to
+4.2% low (before: 17.97 kHz at code 63). The tables below are from the
+earlier cells.
 
 **cf_selamp, bench selamp_ac.** Target: 20 kHz between f0 at code 0 and at
 code 63 with 3 LSB to spare at each end, an LSB of at most 0.8% of f0 near
@@ -163,17 +174,17 @@ finds (`powerup.tcl ... -search`). The CMFB margins here are the schematic's
 
 ## Failures
 
-1. **The tuning range misses 20 kHz at ff_slowpass** (selamp_ac). f0 at
-   code 63 is 17.97 kHz, so calibration rails at 63 and locks about 10%
-   low, against the 2% row (selamp_op and the noise search rail too). At
-   code 32, g is 19% below tt (5.26 against 6.47 uS, rppd wcs and 85 C)
-   and C is 10% above it (27.0 against 24.6 pF, cap_cmim wcs). At
-   ss_fastpass 20 kHz lies 4.4 LSB from code 0 with an LSB of 1.10%, and
-   the LSB is 0.82% at ff_hot. f0 at one code spreads x1.745 over the
-   corners, while six bits with every step at or under 0.8% and 3 codes
-   spare at each end cover at most 1.008^57 = x1.58, so the DAC alone
-   cannot close it; the spread has to come down. Three attempts are in
-   doc/attempts/crossings.md. Open.
+1. **The tuning range misses 20 kHz at ff_slowpass** (search, over the 8
+   samples, present cells): the code ends at 63 with f0 3.0 to 4.2% low,
+   against the 2% row. The converters' g no longer follows rppd
+   (doc/failures.md 49), which put ss_fastpass back in range (codes 8 to
+   12) and brought f0 at code 63 at ff_slowpass from 17.97 to about 19.3
+   kHz, but cap_cmim's +10% with fast transistors at 85 C still falls
+   below the span; f0 there sits about 7% under what the capacitors alone
+   would give from ff_hot, and that part was not traced. The
+   twelve crossings with passives following the process are in range
+   (table above). Three earlier attempts are in doc/attempts/crossings.md.
+   Open.
 2. **The resonator at ss_cold.** First run: Q 2.41 at code 63 and CMFB1's
    crossover 38 kHz at code 63; XNC2P 467 mV into triode at the lock code
    with n2 compressed to 0.178 V. Present cells: CMFB1's crossover is

@@ -128,30 +128,33 @@ after each decision and released at CHQ's fall, so at the next CHQ rise it
 compares the two samples half a period apart. The followers' DC (up to
 about 42 mV at 3 sigma of mismatch) cancels and the 20 kHz sample doubles.
 Outside calibration its gates stay tied to VOCM and nothing toggles. The
-DAC gives ITUNE = IREF/15 x (105 + code).
+DAC gives ITUNE = IREF/16 x (108 + code). The converters in the resonator
+take their tail current from a reference whose current through an rppd
+matched to theirs drops UT ln 8, so g2 and g3 follow ITUNE/UT: with the
+PTAT bias, f0 at one code then moves with the capacitors and little with
+temperature or the resistors' spread.
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| calibrated code, no mismatch | 28 | 47 | 13 | chain, extracted (CI run) |
-| calibrated code over 8 samples | 20 to 29 | 36 to 48 | 7 to 14 | cal, extracted (`doc/records.md`) |
-| lock after calibration over 8 samples, worst (%) | 0.42 | 0.44 | 0.30 | cal, extracted |
-| step of f0 a code at the search's code, 8 samples (%) | 0.63 to 0.69 | 0.54 to 0.65 | 0.63 to 0.73 | search, extracted (CI run) |
+| calibrated code, no mismatch | 31 | 45 | 19 | chain, extracted |
+| calibrated code over 8 samples | 29 to 32 | 42 to 47 | 18 to 20 | cal, extracted (`doc/records.md`) |
+| lock after calibration over 8 samples, worst (%) | 0.43 | 0.33 | 0.45 | cal, extracted |
+| step of f0 a code at the search's code, 8 samples (%) | 0.44 to 0.65 | 0.53 to 0.57 | 0.59 to 0.64 | search, extracted |
 | comparator's residue, mean +- 3 sigma over 8 samples (mV) | -6.0 to 6.2 | -5.7 to 5.2 | -6.3 to 7.8 | cmp_residue, schematic (CI run) |
 
-No sample ends at code 0 or 63 (cal_fail), and every one keeps 7 codes or
-more from either end (ff_hot sample 6 at code 7).
+No sample ends at code 0 or 63 (cal_fail), and every one keeps 16 codes
+or more from either end. Against the comparator's residue, a 1% error of
+f0 moves the doubled sample by about 74 mV at the test swing.
 
-The calibration fails with slow devices and passives at 85 C and with fast
-ones at -20 C. The calibration's criterion (search bench, extracted core,
-no mismatch, `signoff run signoff/tuning.toml`) ends at code 63 with f0
-3.11% low at 1.14 V and 2.37% low at 1.32 V (ss, 85 C), and at code 0
-with f0 1.66% high at 1.14 V and 1.81% high at 1.32 V (ff, -20 C), so
-cal_fail rises there. The locked corners pair slow devices with cold and
-fast ones with hot, where temperature offsets the process, and the DAC's
-span covers only them. Against the comparator's residue, a 1% error of f0
-moves the doubled sample by about 74 mV at the test swing. The ss_fastpass
-and ff_slowpass crossings (slow transistors with fast passives, and the
-reverse) fall outside the tuning range (`doc/crossings.md`).
+The calibration's criterion (search bench, extracted core) holds over the
+whole supply and temperature range with tt, ss and ff devices and
+passives following them: over the 8 samples at each of the twelve
+crossings of 1.14 and 1.32 V, -20 and 85 C it lands on codes 9 (ff, -20 C)
+to 53 (ss, 85 C) with f0 within 0.80% of 20 kHz, and with slow devices
+and fast passives at -20 C on codes 8 to 12 (`make tuning_records`,
+`doc/crossings.md`). With fast devices and slow passives at 85 C
+(ff_slowpass) it still ends at code 63 with f0 3.0 to 4.2% low
+(`signoff/pending`).
 
 ## Curves
 
@@ -198,11 +201,13 @@ needs the records of `make plots`; the present samples are in
 
 f0 error with the code held after a calibration at each temperature (model
 with parameters from transistor AC runs at tt and five temperatures,
-extracted core; `doc/records.md`; recorded on the cells before the tuning
-path and the DAC were grown, not repeated). The lock holds within 2% for
-about 21 K either side of the calibration's temperature, so a channel that
-sees larger changes must calibrate again (pulse rst_n) or load a code for
-its temperature.
+extracted core; `doc/records.md`; the plot was made on earlier cells,
+where f0 fell about 0.12% a kelvin, and was not renewed). On the present
+cells f0 falls about 0.03% a kelvin with the code held: the code of a
+27 C calibration keeps the lock within 2% from -20 to about 80 C, and the
+ends of the range are 2.85% apart, so a channel that calibrates at one
+end and runs at the other must calibrate again (pulse rst_n) or load a
+code for its temperature.
 
 ![noise](plots/noise.png)
 
@@ -272,11 +277,10 @@ transfer bench, `doc/records.md`); this was not measured further.
 |---|---|---|
 | input noise, 60 nV/√Hz | 231.2 nV/√Hz at tt, 248.8 at ss_cold (noise, CI run) | the second generation's hand budget (`doc/noise.md`) is not built; its review found the stack's window closed at 85 C (`doc/design_review.rst` S1 to S11); `doc/attempts/noise.md` |
 | CMFB phase margin, 45 deg | 31.8 deg at ff_hot (stab, CI run) | `doc/attempts/stab_cmfb.md` |
-| tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | the search pins code 0 at ss_fastpass (LSB 0.80%) and 63 at ff_slowpass | f0 spreads over the crossings more than six bits at 0.8% can cover; three attempts in `doc/attempts/crossings.md` |
-| calibration at slow-hot and fast-cold: lock within 2%, no end code | code 63, 3.11% low at ss, 85 C, 1.14 V; code 0, 1.81% high at ff, -20 C, 1.32 V (search, CI run) | `signoff/tuning.toml`; see Calibration |
+| tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | the search ends at code 63 at ff_slowpass (f0 3.0 to 4.2% low over 8 samples); the step at the code reaches 0.83% on one sample at ff, -20 C, 1.32 V (search, `make tuning_records`) | slow passives with fast transistors at 85 C; `doc/crossings.md`, `doc/attempts/crossings.md` |
 | headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic, earlier cells) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
 | g2 and g3 within 0.5% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold, 0.49 / 0.50% at ff_hot (gm_dc, schematic) | the lock rows are met; four attempts in `doc/attempts/review_B5.md` |
-| lock over temperature with the code held | 2% within about ±21 K of the calibration | not a locked row; f0 falls about 0.12% a kelvin (model, `doc/records.md`) |
+| lock over temperature with the code held | within 2% from -20 to about 80 C for a calibration at 27 C; f0 3.24% low at 85 C for one at -20 C | not a locked row; f0 falls about 0.03% a kelvin (model, `doc/records.md`) |
 | DAC at ff_hot and its major carry | units under VDSsat at ff_hot; carry step about 0.86 to 0.90% of f0 at 3 sigma against 0.8% | review V1, V2 (`doc/design_review.rst`) |
 
 Every open item is also listed in `signoff/pending`.

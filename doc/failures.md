@@ -526,3 +526,57 @@ extracted layout.
     35.73 dB at ss_cold with gear at 1e-4 (2010 s of CPU). The ends
     compress more as OUT swings further at 1.14 V, so fs_gain_db at
     ss_cold gained 0.25 dB of the 0.39 dB.
+49. **The calibration failed with slow devices at 85 C and fast ones at
+    -20 C.** The search bench there (`signoff/tuning.toml`, extracted
+    core, no mismatch) ended at code 63 with f0 3.11% low (ss, 85 C,
+    1.14 V) and 2.37% low (1.32 V), and at code 0 with f0 1.66% and
+    1.81% high (ff, -20 C, 1.14 and 1.32 V), so cal_fail rose.
+    *Cause:* with the code held, f0 spread x1.55 over the twelve
+    crossings of process, supply and temperature, against the DAC's span
+    of x1.42 to x1.50. The converters' g followed 1/R of their rppd, and
+    rppd moves with cap_cmim at ss and at ff, so R C alone spread about
+    x1.46. f0 also fell about 0.09% a kelvin, mostly in the gain cells
+    and not in rppd (170 ppm/K): from -20 to 85 C at tt their current
+    ratio fell 3.8% through the mirrors of the ITUNE and IB paths, and
+    their diodes' gds/gm rose from 3.1 to 7.6% (VDS = VGS = 3.5 UT at
+    85 C). The locked corners pair slow devices with cold and fast ones
+    with hot, where temperature offsets process, and the search bench's
+    margin rows ran only there. *Fix:* the converter tails take I0 from a
+    reference in cf_selamp with I0 R_ref = UT ln 8 (a PMOS pair 1:8 in
+    weak inversion over an rppd of XR2's segment width and bends, a
+    cascoded 1:1:1 NMOS mirror, a start-up), so g2 and g3 follow
+    ITUNE/UT rather than 1/R and f0 keeps cap_cmim's +-10%. The mirrors
+    that set ITUNE at the tails (cf_bias's IREF branch, XPT, XPTN, XNTD)
+    are four times the area at the same W/L, and the DAC is IREF/16
+    (108 + code). With the code held, f0 at code 32 spreads x1.29 over
+    the twelve crossings (schematic, scratch runs of the calibration's
+    criterion), and the search lands on codes 49 to 51 at ss, 85 C and 11
+    to 12 at ff, -20 C (extracted). Over the 8 samples the search's code
+    spreads 28 to 31, 41 to 46 and 17 to 18 at tt, ss_cold and ff_hot
+    (sigma 0.9, 1.5 and 0.5 codes, against 3.3, 4.5 and 2.1 before), as
+    the tails' bias no longer carries the small IB-domain mirrors. A
+    review of the plan before it was built found that the first sizing
+    (I0 0.54 uA at tt) raised ITUNE at lock and with it the CMFB's static
+    error at ss_cold, so that n2 clipped at full scale; I0 R2 at tt went
+    back to 0.60 V (I0 0.48 uA), which puts ITUNE at lock at ss_cold 6%
+    under the earlier cells'. The same review found the reference's NMOS
+    mirror in triode and its start-up device leaking 3% of its current at
+    ff, 85 C: the mirror's cascodes now take a replica bias that puts
+    each mirror's drain at the diode's own VDS, and the start-up device
+    is stacked and held at VSS.
+50. **The chain stopped at ss_cold on the present cells.** With gear at
+    reltol 1e-3 the chain bench stopped with "timestep too small" at
+    22.34 ms (node tcp), after its last gain read and before the
+    ring-down, with the input ramp past -7.8 mV and n2 overdriven (0.22 V
+    differential). *Cause:* as in 38 and 46, the run sits at the edge of
+    convergence where the resonator is overdriven, and a small change of
+    the circuit moves it across. *Fix:* the deck runs gear at reltol
+    5e-4, which ran to the end at the three corners (`signoff sim` on a
+    scratch copy of the configuration, extracted core): gain 38.545,
+    37.55 and 39.357 dB, fs_gain_db 38.856, 35.633 and 39.33 dB, lock
+    0.006, 0.045 and 0.21% at tt, ss_cold and ff_hot. Also run at
+    ss_cold: gear at 1e-4 (gain 37.55 dB, fs_gain_db 35.675 dB, lock
+    0.045%), and gear at 1e-3 on a copy that holds the input after the
+    last read (fs_gain_db 35.624 dB, lock 0.063%); both ran to the end.
+    At ss_cold 5e-4 took 894,521 Newton iterations against that copy's
+    781,471 (14% more).

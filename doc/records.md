@@ -10,33 +10,32 @@ below is that run's output; f0 error is against 20 kHz.
 
 | calibrated at (C) | code | held at (C) | f0 error (%) | drift from calibration (%) |
 |---|---|---|---|---|
-| -20 | 26 | -20 | -0.68 | 0.00 |
-| -20 | 26 | 27 | -4.99 | -4.34 |
-| -20 | 26 | 85 | -11.50 | -10.89 |
-| 0 | 29 | -20 | +1.87 | +1.97 |
-| 0 | 29 | 85 | -9.37 | -9.29 |
-| 27 | 32 | -20 | +4.41 | +4.65 |
-| 27 | 32 | 0 | +2.37 | +2.61 |
-| 27 | 32 | 27 | -0.23 | 0.00 |
-| 27 | 32 | 50 | -2.46 | -2.23 |
-| 27 | 32 | 85 | -7.26 | -7.04 |
-| 50 | 35 | 85 | -5.16 | -4.98 |
-| 85 | 42 | -20 | +12.77 | +13.15 |
-| 85 | 42 | 27 | +7.56 | +7.92 |
-| 85 | 42 | 85 | -0.34 | 0.00 |
+| -20 | 28 | -20 | -0.40 | 0.00 |
+| -20 | 28 | 27 | -1.71 | -1.31 |
+| -20 | 28 | 85 | -3.24 | -2.85 |
+| 0 | 29 | -20 | +0.23 | +0.57 |
+| 0 | 29 | 85 | -2.67 | -2.34 |
+| 27 | 30 | -20 | +0.86 | +1.36 |
+| 27 | 30 | 0 | +0.29 | +0.78 |
+| 27 | 30 | 27 | -0.48 | 0.00 |
+| 27 | 30 | 50 | -1.03 | -0.55 |
+| 27 | 30 | 85 | -2.10 | -1.63 |
+| 50 | 31 | 85 | -1.54 | -1.11 |
+| 85 | 33 | -20 | +2.75 | +3.18 |
+| 85 | 33 | 27 | +1.34 | +1.76 |
+| 85 | 33 | 85 | -0.41 | 0.00 |
 
-(The run prints all 25 pairs; the plot `doc/plots/lock_drift.png` shows
-them.) Each calibration locks within 0.7%, but with the code held f0 moves
-by about -0.11% a kelvin over the whole range. From the 27 C calibration it
-reads +4.65% at -20 C (47 K colder) and -7.04% at 85 C (58 K hotter, about
--0.12% a kelvin), and it crosses the 2% lock limit near 6 C and 48 C, about
-21 K either side of the calibration's temperature (linear between the
-table's points). The detuning costs chopped gain twice, in the
-resonator's magnitude and in the demodulator's phase, about 1/(1 + (2Q·ε)^2):
-with the code of the 27 C calibration held at 85 C (f0 7.3% low) the model's
-chopped gain is 28.29 dB against 38.17 dB at that temperature's own code
-(`cf_system +code=32` and `+code=42` on the 85 C parameters). The model's f0 comes from the transistors' AC
-runs at each temperature; its tuning law is fitted to codes 0, 32 and 63.
+(The run prints all 25 pairs.) Each calibration locks within 0.5%, and
+with the code held f0 moves by about -0.03% a kelvin: from the 27 C
+calibration it reads +0.86% at -20 C and -2.10% at 85 C, so that code
+keeps the lock within 2% from -20 C to about 80 C (linear between the
+table's points). The largest moves are between the ends of the range:
+-2.85% from a calibration at -20 C held at 85 C, +3.18% the other way.
+The converters' g follows ITUNE/UT (doc/failures.md 49); the drift
+that remains was not broken down. The model's f0 comes from the
+transistors' AC runs at each temperature; its tuning law is fitted to
+codes 0, 32 and 63. The plot `doc/plots/lock_drift.png` was made on the
+earlier cells (f0 falling about 0.12% a kelvin) and was not renewed.
 
 ## Calibration and its code over the mismatch samples
 
@@ -51,32 +50,37 @@ runs below are `signoff sim signoff/chopfront.toml cal --corner C
 
 | corner | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | calibrated code | 24 | 25 | 29 | 23 | 26 | 20 | 21 | 29 |
-| tt | search's code | 23 | 24 | 28 | 22 | 26 | 20 | 21 | 29 |
-| tt | f0 error after calibration (%) | +0.10 | +0.03 | +0.14 | -0.05 | -0.42 | -0.10 | -0.32 | -0.15 |
-| tt | LSB at the search's code (%) | 0.69 | 0.65 | 0.64 | 0.66 | 0.64 | 0.68 | 0.65 | 0.63 |
-| ss_cold | calibrated code | 41 | 43 | 48 | 39 | 46 | 36 | 38 | 48 |
-| ss_cold | search's code | 41 | 42 | 47 | 39 | 45 | 36 | 37 | 48 |
-| ss_cold | f0 error after calibration (%) | -0.26 | +0.05 | +0.04 | -0.31 | +0.44 | +0.07 | +0.20 | -0.09 |
-| ss_cold | LSB at the search's code (%) | 0.59 | 0.57 | 0.54 | 0.65 | 0.55 | 0.60 | 0.57 | 0.54 |
-| ff_hot | calibrated code | 10 | 11 | 14 | 11 | 11 | 7 | 9 | 14 |
-| ff_hot | search's code | 9 | 10 | 13 | 10 | 10 | 7 | 8 | 13 |
-| ff_hot | f0 error after calibration (%) | +0.16 | +0.30 | +0.19 | +0.18 | +0.09 | -0.25 | -0.03 | +0.08 |
-| ff_hot | LSB at the search's code (%) | 0.67 | 0.64 | 0.63 | 0.63 | 0.65 | 0.73 | 0.66 | 0.65 |
+| tt | calibrated code | 32 | 31 | 31 | 30 | 30 | 32 | 29 | 31 |
+| tt | search's code | 31 | 30 | 29 | 29 | 29 | 30 | 28 | 30 |
+| tt | f0 error after calibration (%) | -0.43 | -0.14 | +0.07 | -0.42 | -0.21 | +0.17 | -0.16 | -0.21 |
+| tt | LSB at the search's code (%) | 0.44 | 0.61 | 0.64 | 0.65 | 0.64 | 0.63 | 0.63 | 0.63 |
+| ss_cold | calibrated code | 47 | 45 | 45 | 45 | 44 | 46 | 42 | 46 |
+| ss_cold | search's code | 46 | 44 | 43 | 43 | 42 | 44 | 41 | 44 |
+| ss_cold | f0 error after calibration (%) | -0.16 | -0.24 | -0.00 | +0.06 | +0.10 | +0.13 | -0.33 | +0.16 |
+| ss_cold | LSB at the search's code (%) | 0.55 | 0.54 | 0.53 | 0.54 | 0.54 | 0.57 | 0.55 | 0.57 |
+| ff_hot | calibrated code | 20 | 18 | 19 | 19 | 19 | 20 | 19 | 19 |
+| ff_hot | search's code | 18 | 17 | 17 | 17 | 17 | 18 | 17 | 17 |
+| ff_hot | f0 error after calibration (%) | +0.09 | -0.06 | +0.11 | +0.27 | +0.45 | +0.14 | +0.26 | -0.03 |
+| ff_hot | LSB at the search's code (%) | 0.59 | 0.61 | 0.62 | 0.63 | 0.64 | 0.61 | 0.60 | 0.61 |
 
-No sample ends in cal_fail, and the worst lock is 0.42% at tt (sample 5),
-0.44% at ss_cold (sample 5) and 0.30% at ff_hot (sample 2); the rings
-were read at 6.4 to 9.0 mV peak to peak, Q 9.5 to 10.0. Every sample keeps
-at least 7 codes from either end (ff_hot sample 6 at code 7). Where the two
-codes differ, the calibration sits one code above the search, on 4 of 8
-samples at tt, 4 at ss_cold and 7 at ff_hot: it decides at the test swing,
-where g2 and g3 are slightly compressed (f0 a little low), and with its
-comparator's residue, which the small-signal search leaves out. The
-search's mean code and spread (sigma 3.27, 4.49 and 2.14 codes, or 2.2%,
-2.6% and 1.4% of f0, tt / ss_cold / ff_hot) put 3 sigma of each corner at
-codes 3.6 (ff_hot) to 55.3 (ss_cold). These runs: ss_cold from the CI run
-of this design, tt and ff_hot from `make cal_records`; the search from the
-CI run.
+No sample ends in cal_fail, and the worst lock is 0.43% at tt (sample 1),
+0.33% at ss_cold (sample 7) and 0.45% at ff_hot (sample 5); the rings
+were read at 6.4 to 9.9 mV peak to peak, Q 9.5 to 10.1. Every sample keeps
+at least 16 codes from either end (ss_cold sample 1 at code 47). The
+calibration sits one or two codes above the search on every sample: it
+decides at the test swing, where g2 and g3 are slightly compressed (f0 a
+little low), and with its comparator's residue, which the small-signal
+search leaves out. The search's code spreads 28 to 31, 41 to 46 and 17 to
+18 (sigma 0.93, 1.51 and 0.46 codes, or 0.6%, 0.8% and 0.3% of f0, tt /
+ss_cold / ff_hot). The step of 0.44% on tt sample 1 is the major carry
+(31 to 32), which this sample's search reads at its own code (review V2).
+These runs: ss_cold from `signoff sim signoff/chopfront.toml cal --corner
+ss_cold --samples 8`, tt and ff_hot from `make cal_records`, the search
+from `signoff sim signoff/chopfront.toml search --corner C --samples 8`,
+all on this design.
+
+The same search over the 8 samples at every crossing of supply,
+temperature and process is `make tuning_records` (`doc/crossings.md`).
 
 ## Offset over the mismatch samples
 
@@ -103,17 +107,19 @@ with its comparator's residue). One code moves the offset by 0.18 uV at
 most (sample 8), so the offset at the calibration's code is 20.78 uV at
 worst (sample 7), the same as the row reads.
 
-Block figures from `make blocks` on the cells before the tuning path and
-the DAC were grown (schematic; `--schematic`, as these benches probe
-devices by name). They were not repeated on the present cells; the search
-at the corners and the crossings has the present tuning (above and
-`doc/crossings.md`).
+Block figures on the schematic (`--schematic`, as these benches probe
+devices by name). selamp_ac and gm_dc are `signoff sim
+signoff/chopfront.toml selamp_ac gm_dc --corner C --schematic` on the
+present cells, and selamp_op is as its row says; lpf_ac is from `make
+blocks` on the cells before the tuning path and the DAC were grown and
+was not repeated. The search at the corners and the crossings has the
+present tuning (above and `doc/crossings.md`).
 
 | block bench | figures |
 |---|---|
-| selamp_ac (R1, R3, R5) | tt: f0 14.87 / 20.18 / 24.96 kHz at codes 0 / 32 / 63, Q 9.73 / 9.77 / 9.81, peak gain n2/in 47.19 at code 32 against (g_in/2)Q/(2 pi f C) = 47.15, g/(4 pi C) = 20.96 kHz against 20.18 (parasitic C); ff_hot: f0 16.38 / 21.71 / 26.27 kHz, Q 9.44 / 9.57 / 9.65; ss_cold (operating point from a 1 ms transient): f0 13.07 / 17.75 / 21.99 kHz, Q 9.71 / 9.71 / 9.72; LSB at 20 kHz 0.80% (tt), 0.82% (ff_hot), 0.68% (ss_cold) |
-| gm_dc (R2) | g = 6.24 uS a device at tt; over +-0.35 V g2 within 4.1% and g3 6.3% (tt), 2.5% and 2.6% (ff_hot), 86% and 89% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.26% / 0.39% (tt), 1.43% / 1.35% (ss_cold), 0.49% / 0.50% (ff_hot) |
-| selamp_op (R4) | smallest VDS - VDSsat at full scale: -55.5 mV at ff_hot (code 21); the .op does not converge at tt and ss_cold with the configuration's trap at reltol 1e-3; with gear at 1e-4 (doc/crossings.md: ss_cold from `make crossings`, tt from a scratch copy of its configuration with a tt corner) 16.9 mV at tt (code 31) and -90.8 mV at ss_cold (code 48) |
+| selamp_ac (R1, R3, R5) | tt: f0 16.32 / 20.38 / 24.09 kHz at codes 0 / 32 / 63, Q 9.77 / 9.81 / 9.85, peak gain n2/in 46.97 at code 32 against (g_in/2)Q/(2 pi f C) = 46.94, g/(4 pi C) = 21.16 kHz against 20.38 (parasitic C); ss_cold: f0 15.05 / 18.77 / 22.18 kHz, Q 9.73 / 9.77 / 9.80; ff_hot: f0 17.98 / 21.90 / 25.29 kHz, Q 9.47 / 9.57 / 9.65 (operating points from a 1 ms transient) |
+| gm_dc (R2) | at code 32, g = 6.30 uS a device at tt; over +-0.35 V g2 within 6.0% and g3 8.8% (tt), 2.7% and 2.7% (ff_hot), 89% and 91% (ss_cold: the V-to-I tails cut off); over +-0.175 V 0.34% / 0.46% (tt), 2.07% / 4.12% (ss_cold), 0.51% / 0.52% (ff_hot) |
+| selamp_op (R4) | smallest VDS - VDSsat at full scale, a stack judged as one device: -55.6 mV at ff_hot (code 16, xnc2p; the diode xd2b -74.4 mV) and -98.6 mV at ss_cold (code 43, xnb1n), n2's common mode 0.383 V at ss_cold, from a scratch copy of the configuration with gear on the present cells; at tt the operating point's transient stops ("timestep too small") |
 | lpf_ac | DC gain 2.303, corner 199.8 Hz; output offset -0.27 mV at input CM 0.70 V (op-amp CMRR); output noise 2666 nV/rtHz at 10 Hz (31.7 referred to the input) |
 
 

@@ -65,6 +65,14 @@ is a tuning reference that follows the capacitor, such as an ITUNE set by
 a switched capacitor at the 80 kHz clock, so that g/C no longer carries the
 passives' spread.
 
+The present cells take that course in part: the converter tails' current
+comes from a reference with I0 R = UT ln 8 over an rppd matched to the
+converters' (doc/failures.md 49), so g follows ITUNE/UT and the passives
+reach f0 through cap_cmim alone. Over the 8 samples the search then holds
+every crossing with passives following the process and ss_fastpass
+(codes 8 to 12), and ff_slowpass still ends at code 63 with f0 3.0 to
+4.2% low (doc/crossings.md).
+
 ## V-to-I tails at ss (crossings item 4)
 
 The figure is gm_dc's error of g2 and g3 over +-0.35 V (target 5%) at
