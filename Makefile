@@ -11,7 +11,7 @@ BLOCK_BENCHES := selamp_ac selamp_noise gm_dc selamp_op opamp_dc lpf_ac chop_sw 
 CROSSINGS := ss_cold ff_hot_lowv ss_fastpass ff_slowpass
 CROSSING_BENCHES := search selamp_ac gm_dc selamp_op opamp_dc lpf_ac chop_sw chopout_sw sacomp_tr clkdrv_tr stab noise
 
-.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings tuning_records tuning_chains cal_records offset_next drift noise_records transfer board plots clean
+.PHONY: all rtl layout pex sim test unit kitrules signoff pending results blocks crossings tuning_records tuning_chains cal_records offset_next settle_records drift noise_records transfer board plots clean
 
 all: rtl layout pex model
 
@@ -50,6 +50,7 @@ unit:
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/transfer_test.tcl
 	tclsh tests/search_test.tcl
+	tclsh tests/settle_test.tcl
 	tclsh tests/cal_test.tcl
 	tclsh tests/cal_table_test.tcl
 	PYTHON_EXE=$(PYTHON_EXE) tclsh tests/results_test.tcl
@@ -123,6 +124,14 @@ cal_records: rtl layout pex
 offset_next: rtl layout pex
 	$(SIGNOFF) sim signoff/chopfront.toml offset_next --corner tt --samples 8 --out build/offset_next
 
+# OUT after cal_done with zero input at the locked corners, outside CI
+# (doc/benches.md); gain_db refers OUT to the input: the chain's gain at
+# each corner (signoff run signoff/chopfront.toml, chain)
+SETTLE_AT = tt:38.545 ss_cold:37.55 ff_hot:39.359
+settle_records: rtl layout pex
+	@for a in $(SETTLE_AT); do c=$${a%%:*}; g=$${a##*:}; \
+	  $(SIGNOFF) sim signoff/chopfront.toml settle --corner $$c --samples 0 --at gain_db=$$g --out build/settle_records/$$c || exit 1; \
+	done
 
 # the model's lock drift over temperature with the code held, outside CI
 # (parameters from the model bench at tt and five temperatures; doc/records.md)

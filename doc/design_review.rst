@@ -7,7 +7,7 @@ budget, F1 to F3 and G1 to G5 from the reading of the drawn core's netlists
 and the plan's second generation of cf_selamp, V1 to V4 from the review of
 the AC-coupled comparator and the grown tuning path, S1 to S11 on the
 budgets for cf_selamp's second generation, W1 to W12 on their revision, and
-E1 to E5 found in the runs): the failing case in short, its severity, the fix or the reason for
+E1 to E6 found in the runs): the failing case in short, its severity, the fix or the reason for
 none, the test or run that covers it, and its status now. Severity: *high*
 (a locked row fails), *medium* (a budget or design target fails, or a row
 passes for the wrong reason), *low* (a method or bookkeeping fault).
@@ -263,7 +263,7 @@ Worked noise budget, D1 to D5
      - search bench over the samples at the three corners; search at the crossings
      - closed for the locked corners (F1); the crossings stay listed (signoff/pending: crossings)
 
-Own findings from the runs, E1 to E5
+Own findings from the runs, E1 to E6
 ------------------------------------
 
 .. list-table::
@@ -305,6 +305,12 @@ Own findings from the runs, E1 to E5
      - high
      - tails' I0 from a UT-over-rppd reference; DAC IREF/16 (108 + code)
      - signoff/tuning.toml, make tuning_records
+     - closed
+   * - E6
+     - OUT read at cal_done sits up to 579 uV (input-referred) off: the demodulator starts there
+     - medium
+     - the datasheet gives the wait to 25 uV: 3.2, 4.5, 2.1 ms
+     - make settle_records
      - closed
 
 Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5

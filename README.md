@@ -127,7 +127,7 @@ CI (`.ci/run`) installs what is missing, calls `make test` and prints its
 CPU time (`doc/ci.md`). Records outside CI (`doc/records.md`,
 `doc/crossings.md`): `make blocks`, `make crossings`, `make
 tuning_records`, `make cal_records`, `make offset_next`, `make
-board`, `make drift`, `make noise_records`, `make
+settle_records`, `make board`, `make drift`, `make noise_records`, `make
 transfer`, and `make plots` for the datasheet's curves (needs gnuplot).
 After a whole `signoff run`, `make results` renews the tables above and
 the datasheet's.

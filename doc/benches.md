@@ -302,6 +302,23 @@ selamp_op: cf_selamp's smallest vds - vdsat at full scale, at the code where f0 
 
 Typed out by tools/gen_selamp_op.tcl from the cell's device list.
 
+## `benches/settle.sp`
+
+settle: OUT after cal_done, zero input
+
+The chain's harness with the logic in d_cosim and the input held at zero:
+power-up, the calibration, then the clock runs on to 16 ms. The
+demodulator starts at cal_done, so OUT steps there and settles through the
+LPF. The final value is the mean of OUT - VOREF over the last millisecond
+(20 chopping periods). The band is 25 uV times the gain gain_db (the
+chain's gain at the corner, given with --at). Prints t_done_ms (cal_done's
+rise), settle_ms (from cal_done to the last time OUT is outside the band),
+step_uv (the largest distance from the final value after cal_done),
+final_uv (the final value) and drift_uv (how far the millisecond before
+the last one sits from it), all referred to the input. `make
+settle_records` runs the three locked corners, outside CI. Its short test
+(tests/settle_test.tcl) puts known decays in place of the harness.
+
 ## `benches/stab.sp`
 
 stab: phase margin of the LPF loop and of the selective amplifier's two CMFB loops

@@ -30,7 +30,9 @@ The logic `cf_cal` has clk (80 kHz), rst_n (asynchronous, active low), cmp,
 code_load and code_in[5:0] as inputs, and chop_i, chop_q, cal_en, cmp_clk,
 code[5:0], cal_done and cal_fail as outputs. code_load = 1 forces code_in
 and ends or skips the calibration; the load is stored on a clk edge, so hold
-it for one clock period at least. rst_n is not synchronised inside the
+it for one clock period at least. cal_done rises with the code set, and the
+demodulator starts then, so OUT steps: read OUT from 4.5 ms after cal_done
+(the slowest locked corner, see Calibration). rst_n is not synchronised inside the
 block: release it away from clk's rising edge, or put a synchroniser in the
 digital core.
 
@@ -145,6 +147,12 @@ temperature or the resistors' spread.
 No sample ends at code 0 or 63 (cal_fail), and every one keeps 16 codes
 or more from either end. Against the comparator's residue, a 1% error of
 f0 moves the doubled sample by about 74 mV at the test swing.
+
+OUT steps when the demodulator starts at cal_done, by up to 368 uV
+referred to the input at tt (236 at ss_cold, 579 at ff_hot), and stays
+within 25 uV of its final value, referred to the input, from 3.2 ms after
+cal_done at tt, 4.5 ms at ss_cold and 2.1 ms at ff_hot (settle, extracted
+core, zero input, no mismatch, `make settle_records`).
 
 The calibration's criterion (search bench, extracted core) holds over the
 whole supply and temperature range with tt, ss and ff devices and
