@@ -57,19 +57,19 @@ Findings R1 to R15
      - high
      - folded cascode, separate VCM1 and VCM2
      - selamp_op: smallest VDS - VDSsat at full scale
-     - open: 16.9 mV at tt, -55.5 mV at ff_hot, -90.8 mV at ss_cold, -47 to -91 mV at the crossings (schematic; tt and ss_cold with gear at 1e-4, doc/crossings.md) (signoff/pending: crossings)
+     - open: -55.6 mV at ff_hot, -98.6 mV at ss_cold (schematic, gear, a stack judged as one device; tt does not converge), -47 to -91 mV at the crossings on earlier cells (doc/records.md, doc/crossings.md) (signoff/pending: crossings)
    * - R5
      - tuning range: ss_cold needs x1.3, the code pins at 63 with cal_done high
      - high
      - K0, Iu from the measured f0 spread; cal_fail on 0 and 63; later sized for corners and 3 sigma of mismatch (F1)
      - search bench over the 8 samples at the three corners (rows search_margin, search_lsb); calibration bench over the samples (rows cal_lock, cal_fail); chain prints code and cal_fail
-     - closed at the three corners with mismatch (F1): calibrated codes 20 to 29, 36 to 48 and 7 to 14 over the samples, no cal_fail; the passive crossings fall outside (signoff/pending: crossings)
+     - closed at the three corners with mismatch (F1): calibrated codes 29 to 32, 42 to 47 and 18 to 20 over the samples, no cal_fail; the twelve crossings of supply and temperature lock within 0.79% (make tuning_records); ff_slowpass falls outside (signoff/pending: crossings)
    * - R6
      - only a weak-inversion g keeps f0 still over temperature
      - medium
      - drift after calibration is the model's figure
      - the model's lock-drift curve (make drift, doc/records.md)
-     - measured, open: with the code held after a calibration at 27 C the model puts f0 +4.4% off at -20 C and -7.3% at 85 C (parameters from transistor AC runs at tt, extracted core), so the lock row holds only near the calibration's temperature; f0 at code 32 falls from 20.88 to 18.55 kHz over the range although ITUNE is PTAT, so g2 and g3 are not weak-inversion devices. The cure (a constant-gm ITUNE reference, or a recalibration when the temperature moves) is not built
+     - measured, open: with the code held after a calibration at 27 C the model puts f0 +0.86% off at -20 C and -2.10% at 85 C (make drift, parameters from transistor AC runs at tt, extracted core), since the converters' tails follow ITUNE/UT (doc/failures.md 49); a calibration at one end of the range read at the other misses by up to 3.24%, so the datasheet asks for a new calibration or a loaded code there
    * - R7
      - fs_gain_db read from a bench that did not print it
      - high
@@ -329,9 +329,9 @@ Drawn core's netlists and the second generation's plan, F1 to F3 and G1 to G5
    * - F1
      - the 8 samples at tt spread the code over 20 to 41 (sigma about 6 codes, 5% of f0) and ss_cold locked at code 50: a 2-sigma die pins at 63 there (the chain over the samples at ss_cold ended sample 2 at 63 with cal_fail and 30.64 dB)
      - high
-     - the ITUNE path's mirrors grown as stacked groups of equal units; DAC unit 40 um2, K0 105, a 15-unit diode (doc/failures.md 43)
+     - the ITUNE path's mirrors grown as stacked groups of equal units; DAC unit 40 um2 (doc/failures.md 43); now K0 108 and a 16-unit diode, with the converters' tails on a UT reference (doc/failures.md 49)
      - search bench over the 8 samples at the three corners (row search_margin, at least 3 LSB from both ends; row search_lsb, at most 0.8%); calibration bench over the 8 samples at ss_cold (rows cal_lock, cal_fail)
-     - closed: codes 20 to 29 (tt), 36 to 48 (ss_cold), 7 to 13 (ff_hot), sigma 2.2%, 2.6% and 1.4% of f0, LSB 0.54 to 0.73% (search, extracted core, CI run); 3 sigma about each corner's mean reaches codes 3.6 to 55.3; the calibration over the samples locks within 0.44% with no cal_fail at the three corners (doc/records.md)
+     - closed: codes 28 to 31 (tt), 41 to 46 (ss_cold), 17 to 18 (ff_hot), sigma 0.6%, 0.8% and 0.3% of f0, LSB 0.44 to 0.65% (search, extracted core, 8 samples); the calibration over the samples locks within 0.45% with no cal_fail at the three corners (doc/records.md)
    * - F2
      - the comparator saw the followers' DC: -17.8 to 22.1 mV over the 8 samples, about 1% of lock at 3 sigma, 2.0 to 2.3% with one LSB
      - high

@@ -31,7 +31,7 @@ Each planted fault is a patch that `signoff run` applies to a copy:
 | patch | slip | caught by |
 |---|---|---|
 | tests/faults/opamp_miller_half.patch | half of the op-amp's Miller capacitor deleted | stab_lpf (36.2 deg at ff_hot; two of the three corners under 45) |
-| tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (15.9 / 4.1 / 13.2 dB at tt / ss_cold / ff_hot) |
+| tests/faults/idac_bit5_on_d4.patch | the DAC's bit-5 switch on the D4 line | model (14.6 / 5.5 / 7.4 dB at tt / ss_cold / ff_hot) |
 | tests/faults/cal_tie_keeps.patch | a 2-2 vote tie keeps the bit | logic (errors = 1) |
 | tests/faults/chopin_gate_phase.patch | a switch gate drawn on the wrong phase bus | LVS of cf_chopin |
 
@@ -59,6 +59,16 @@ ripple bench's 16.3 CPU-minutes come to about 47 minutes, over its
 Time-outs are wall-clock, so the configuration sets `patience = 3`,
 which multiplies every bench's minutes; the budget stays 200 CPU-minutes
 on the host of the figures above, and a slower host reads over it.
+
+The run on the present cells (fresh clone, empty HOME, 8 cores, exit 0)
+took 43321 s of CPU (722 CPU-minutes) and 8839 s of wall time on a host
+where a calibration run takes 9.1 CPU-minutes against 3.8 to 4.0 above,
+loaded by scratch runs beside it for most of it (four chain runs and a
+settle run for about 90 minutes, then the nine runs of `make
+offset_next`); the
+chain's three runs at gear 5e-4 took 5701 to 6050 s of analysis time
+each. That host reads far over the budget; the figures above are the
+budget's reference.
 
 ngspice's analysis time of each run in the run before (185 CPU-minutes,
 without the gear repeat), in CPU-minutes (the benches without a figure

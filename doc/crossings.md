@@ -59,8 +59,10 @@ sample at ff, -20 C, 1.32 V, over the 0.8% line of the lock budget. With
 the code held, f0 now follows cap_cmim and the gain cells rather than
 rppd, so slow passives with fast transistors at 85 C remain below the
 range: at ff_slowpass the search still ends at code 63 with f0 3.0 to
-4.2% low (before: 17.97 kHz at code 63). The tables below are from the
-earlier cells.
+4.2% low (before: 17.97 kHz at code 63). The whole chain at the four
+slow-hot and fast-cold crossings (`make tuning_chains`, no mismatch) has
+no record yet: its one run on the present cells reached its time-out on
+a loaded host. The tables below are from the earlier cells.
 
 **cf_selamp, bench selamp_ac.** Target: 20 kHz between f0 at code 0 and at
 code 63 with 3 LSB to spare at each end, an LSB of at most 0.8% of f0 near

@@ -58,8 +58,9 @@ code 27 with and without the filter, and the gain estimate that refers the
 offset to the input reads 38.462 and 38.459 dB, as both come from the
 front end's own nodes. Run: `make board` (`signoff sim
 signoff/chopfront.toml board --corner tt --samples 0`, the offset bench's
-mode board), extracted core. Mismatch samples were not run with the
-filter.
+mode board), extracted core, on the cells before the converters' UT
+reference; it was not repeated on the present cells. Mismatch samples
+were not run with the filter.
 
 ## Results
 
@@ -75,36 +76,41 @@ Written by `make results` from the reports of these runs (signoff 1.6c):
 - `signoff run signoff/cf_chopin.toml`, PASS
 - `signoff run signoff/cf_chopout.toml`, PASS
 - `signoff run signoff/cf_selamp.toml`, PASS
+- `signoff run signoff/tuning.toml`, PASS
 
-| row | about | limit | unit | tt | ss_cold | ff_hot | status | netlist |
-|---|---|---|---|---|---|---|---|---|
-| gain | Chopped gain after calibration, transistors | at least 35.5, at most 40.5 | dB | 38.52 | 37.505 | 39.352 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| cal_time | Calibration time from reset, transistors | at most 8 | ms | 5.5925 | 5.5925 | 5.5925 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| lock | Resonance error from 20 kHz after calibration, transistors | at most 2 | % | 0.0078608 | 0.15619 | 0.14724 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| offset | Input offset, calibrated code loaded, extracted core, fixed-seed mismatch | at most 25 | uV | 20.782 (worst of 8, sample 7) | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| supply_shift | Offset shift from 1.14 V to 1.32 V with the code held, transistors, fixed-seed mismatch | at most 30 | uV | 0.6771 (worst of 8, sample 6) | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| noise | Input noise at 10 Hz, estimate from .noise of the unchopped amplifier at 20 kHz times pi/(2 sqrt 2) | at most 60 | nV/rtHz | 231.15 | 248.78 | 236.69 | missed | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| power | Supply power after calibration | at most 40 | uW | 36.42 | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| function_tt | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, typical | at least 35.5, at most 40.5 | dB | 38.819 | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| function | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, every corner | at least 35.5, at most 40.5 | dB | 38.819 | 35.602 | 39.297 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| stab_lpf | Phase margin of the low-pass filter's op-amp loop | at least 45 | deg | 74.097 | 79.017 | 69.222 | met | extracted cf_selamp, rest schematic |
-| stab_cmfb | Phase margin of the worst common-mode feedback loop of the selective amplifier | at least 45 | deg | 47.383 | 62.026 | 31.801 | missed | extracted cf_selamp, rest schematic |
-| model | Model against transistors, chopped gain, same corner | at most 0.5 | dB | 0.094274 | 0.079895 | 0.15668 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| logic | Self-checking calibration-logic bench, errors | at most 0 | - | 0 | - | - | met | command, no corner |
-| logic_reset | Unknown outputs after reset | at most 0 | - | 0 | - | - | met | command, no corner |
-| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 7498.8 | - | - | met | command, no corner |
-| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.1499 | - | - | met | command, no corner |
-| route | Routing violations after detailed routing | at most 0 | - | 0 | - | - | met | command, no corner |
-| offset_typ | Input offset at typical, no mismatch (stretch) | at most 5 | uV | 3.2372 | - | - | stretch met on the schematic | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| ripple | Input-referred shift with 20 mV of 1 MHz ripple on VDD (stretch) | at most 5 | uV | 0.33313 | - | - | stretch met on the schematic | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| cmp_residue (own) | Comparator's residue at the decision (latch offset, charge injection) at +-40 mV of DC on its inputs, referred to its pins, fixed-seed mismatch; 3 sigma within 15 mV holds the lock within 0.4% | at least -15, at most 15 | mV | -5.999 to 6.2066 (3sigma of 8 samples) | -5.6499 to 5.2226 (3sigma of 8 samples) | -6.3019 to 7.7545 (3sigma of 8 samples) | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| search_margin (own) | Distance of the code that the calibration's criterion picks from codes 0 and 63, every sample at every corner | at least 3 | LSB | 20 to 29 (8 values) | 15 to 27 (8 values) | 7 (worst of 8, sample 6) | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| search_lsb (own) | Step of f0 from the calibration's code to the next, as a share of f0, every sample at every corner | at most 0.8 | % | 0.63163 to 0.68815 (8 values) | 0.53903 to 0.64495 (8 values) | 0.7305 (worst of 8, sample 6) | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| cal_lock (own) | Resonance error of the ring-down after a calibration from reset, transistors, fixed-seed mismatch | at most 2 | % | - | 0.43787 (worst of 8, sample 5) | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| cal_fail (own) | Calibrations that end at code 0 or 63, fixed-seed mismatch | at most 0 | - | - | 0 (worst of 8, sample 1) | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
-| ron (cf_chopin, own) | On-resistance of one path (selector and chopper gate) at 0.30 V, extracted layout | at most 2 | kOhm | 1.2933 | 1.9582 | 0.96356 | met | extracted |
-| ron (cf_chopout, own) | Largest on-resistance of one path over its input range 0.43 V to 0.88 V, extracted layout | at most 20 | kOhm | 2.3825 | 13.467 | 0.95191 | met | extracted |
-| q (cf_selamp, own) | Q of the resonator from n2, the cell alone at mid code, extracted layout | at least 8.5, at most 11.5 | - | 9.8006 | 9.7092 | 9.5963 | met | extracted |
+| row | about | limit | unit | tt | ss_cold | ff_hot | ss_hot_lowv | ss_hot | ff_cold_lowv | ff_cold | status | netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain | Chopped gain after calibration, transistors | at least 35.5, at most 40.5 | dB | 38.545 | 37.55 | 39.357 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cal_time | Calibration time from reset, transistors | at most 8 | ms | 5.5925 | 5.5925 | 5.5925 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| lock | Resonance error from 20 kHz after calibration, transistors | at most 2 | % | 0.0058616 | 0.04474 | 0.20788 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| offset | Input offset, calibrated code loaded, extracted core, fixed-seed mismatch | at most 25 | uV | 6.3689 (worst of 8, sample 8) | - | - | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| supply_shift | Offset shift from 1.14 V to 1.32 V with the code held, transistors, fixed-seed mismatch | at most 30 | uV | 0.87457 (worst of 8, sample 2) | - | - | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| noise | Input noise at 10 Hz, estimate from .noise of the unchopped amplifier at 20 kHz times pi/(2 sqrt 2) | at most 60 | nV/rtHz | 228.6 | 243.8 | 235.91 | - | - | - | - | missed | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| power | Supply power after calibration | at most 40 | uW | 37.046 | - | - | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| function_tt | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, typical | at least 35.5, at most 40.5 | dB | 38.856 | - | - | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| function | Gain over -5..+5 mV and its end segments, the worst, after calibration from power-up, every corner | at least 35.5, at most 40.5 | dB | 38.856 | 35.633 | 39.33 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| stab_lpf | Phase margin of the low-pass filter's op-amp loop | at least 45 | deg | 74.097 | 79.018 | 69.222 | - | - | - | - | met | extracted cf_selamp, rest schematic |
+| stab_cmfb | Phase margin of the worst common-mode feedback loop of the selective amplifier | at least 45 | deg | 46.572 | 61.323 | 30.906 | - | - | - | - | missed | extracted cf_selamp, rest schematic |
+| model | Model against transistors, chopped gain, same corner | at most 0.5 | dB | 0.049127 | 0.08265 | 0.12474 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| logic | Self-checking calibration-logic bench, errors | at most 0 | - | 0 | - | - | - | - | - | - | met | command, no corner |
+| logic_reset | Unknown outputs after reset | at most 0 | - | 0 | - | - | - | - | - | - | met | command, no corner |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 7498.8 | - | - | - | - | - | - | met | command, no corner |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.1499 | - | - | - | - | - | - | met | command, no corner |
+| route | Routing violations after detailed routing | at most 0 | - | 0 | - | - | - | - | - | - | met | command, no corner |
+| offset_typ | Input offset at typical, no mismatch (stretch) | at most 5 | uV | 3.2724 | - | - | - | - | - | - | stretch met on the schematic | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| ripple | Input-referred shift with 20 mV of 1 MHz ripple on VDD (stretch) | at most 5 | uV | 0.34752 | - | - | - | - | - | - | stretch met on the schematic | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cmp_residue (own) | Comparator's residue at the decision (latch offset, charge injection) at +-40 mV of DC on its inputs, referred to its pins, fixed-seed mismatch; 3 sigma within 15 mV holds the lock within 0.4% | at least -15, at most 15 | mV | -5.999 to 6.2066 (3sigma of 8 samples) | -5.6499 to 5.2226 (3sigma of 8 samples) | -6.3019 to 7.7545 (3sigma of 8 samples) | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| search_margin (own) | Distance of the code that the calibration's criterion picks from codes 0 and 63, every sample at every corner | at least 3 | LSB | 28 to 31 (8 values) | 17 (worst of 8, sample 1) | 17 (worst of 8, sample 2) | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| search_lsb (own) | Step of f0 from the calibration's code to the next, as a share of f0, every sample at every corner | at most 0.8 | % | 0.64904 (worst of 8, sample 4) | 0.52599 to 0.57317 (8 values) | 0.5917 to 0.64232 (8 values) | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cal_lock (own) | Resonance error of the ring-down after a calibration from reset, transistors, fixed-seed mismatch | at most 2 | % | - | 0.33042 (worst of 8, sample 7) | - | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| cal_fail (own) | Calibrations that end at code 0 or 63, fixed-seed mismatch | at most 0 | - | - | 0 (worst of 8, sample 1) | - | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| ref_on (own) | Drop across the converter tails' diode after power-up, 20 us and 1 ms supply ramps, the smaller (about 0.5 V running, near zero with the reference off) | at least 300 | mV | 546.03 | 576.73 | 510.92 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| ref_settle (own) | Settling of the converter tails' reference to 1% after a 20 us supply ramp, before rst_n rises 50 us later | at most 50 | us | 9.2005 | 8.5874 | 25.573 | - | - | - | - | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| ron (cf_chopin, own) | On-resistance of one path (selector and chopper gate) at 0.30 V, extracted layout | at most 2 | kOhm | 1.2933 | 1.9582 | 0.96356 | - | - | - | - | met | extracted |
+| ron (cf_chopout, own) | Largest on-resistance of one path over its input range 0.43 V to 0.88 V, extracted layout | at most 20 | kOhm | 2.3825 | 13.467 | 0.95191 | - | - | - | - | met | extracted |
+| q (cf_selamp, own) | Q of the resonator from n2, the cell alone at mid code, extracted layout | at least 8.5, at most 11.5 | - | 9.8048 | 9.7565 | 9.5553 | - | - | - | - | met | extracted |
+| search_lock (tuning, own) | Resonance error from 20 kHz at the code that the calibration's criterion picks | at most 2 | % | - | - | - | 0.43975 | 0.28175 | 0.5789 | 0.6015 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
+| search_end (tuning, own) | The calibration's criterion ends at code 0 or 63 (a failed calibration) | at most 0 | - | - | - | - | 0 | 0 | 0 | 0 | met | extracted cf_chopin, cf_selamp, cf_chopout, rest schematic |
 
 Rows marked own are the project's own, and the others are the locked
 specification's. A dash marks a corner at which the row does not run, and
@@ -176,8 +182,8 @@ noise_records RECORD_S=10` and `make transfer`.
 f0 against the tuning code at each corner: the points are the transistors'
 AC runs at codes 0, 32 and 63 (model bench, extracted core), the lines the
 model's law through them. This plot was made on the cells before the
-tuning path and the DAC changed (then 74 + code units, now 105 + code of a
-smaller unit) and was not renewed; the present codes are in the
+tuning path and the DAC changed (then 74 + code units, now 108 + code of a
+smaller unit over a 16-unit diode) and was not renewed; the present codes are in the
 calibration table above.
 
 ![gain against input](plots/gain_input.png)
@@ -238,9 +244,9 @@ Written by `make results` from the same reports as the results table.
 | cf_refdiv | yes | no | - | - | - | - | - |
 | cf_idac | yes | no | - | - | - | - | - |
 | cf_clkdrv | yes | no | - | - | - | - | - |
-| cf_chopin | yes | yes | pass | pass | pass | chopfront, cf_chopin | 165.2 |
-| cf_selamp | yes | yes | pass | pass | pass | chopfront, cf_selamp | 168689.8 |
-| cf_chopout | yes | yes | pass | pass | pass | chopfront, cf_chopout | 93.2 |
+| cf_chopin | yes | yes | pass | pass | pass | chopfront, cf_chopin, tuning | 165.2 |
+| cf_selamp | yes | yes | pass | pass | pass | chopfront, cf_selamp, tuning | 194801.0 |
+| cf_chopout | yes | yes | pass | pass | pass | chopfront, cf_chopout, tuning | 93.2 |
 | cf_sacomp | yes | no | - | - | - | - | - |
 | cf_opamp | yes | no | - | - | - | - | - |
 <!-- views: end -->
@@ -283,12 +289,12 @@ transfer bench, `doc/records.md`); this was not measured further.
 
 | item | best figure | note |
 |---|---|---|
-| input noise, 60 nV/√Hz | 231.2 nV/√Hz at tt, 248.8 at ss_cold (noise, CI run) | the second generation's hand budget (`doc/noise.md`) is not built; its review found the stack's window closed at 85 C (`doc/design_review.rst` S1 to S11); `doc/attempts/noise.md` |
-| CMFB phase margin, 45 deg | 31.8 deg at ff_hot (stab, CI run) | `doc/attempts/stab_cmfb.md` |
+| input noise, 60 nV/√Hz | 228.6 nV/√Hz at tt, 243.8 at ss_cold (noise, CI run) | the second generation's hand budget (`doc/noise.md`) is not built; its review found the stack's window closed at 85 C (`doc/design_review.rst` S1 to S11); `doc/attempts/noise.md` |
+| CMFB phase margin, 45 deg | 30.9 deg at ff_hot (stab, CI run) | `doc/attempts/stab_cmfb.md` |
 | tuning range at the crossings: 20 kHz inside codes 0 to 63 with 3 LSB spare, LSB at most 0.8% of f0 | the search ends at code 63 at ff_slowpass (f0 3.0 to 4.2% low over 8 samples); the step at the code reaches 0.83% on one sample at ff, -20 C, 1.32 V (search, `make tuning_records`) | slow passives with fast transistors at 85 C; `doc/crossings.md`, `doc/attempts/crossings.md` |
-| headroom of cf_selamp at full scale, 50 mV | 16.9 mV at tt, -90.8 mV at ss_cold (selamp_op, schematic, earlier cells) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
-| g2 and g3 within 0.5% between small signal and the test swing (lock budget) | 0.26 / 0.39% at tt, 1.43 / 1.35% at ss_cold, 0.49 / 0.50% at ff_hot (gm_dc, schematic) | the lock rows are met; four attempts in `doc/attempts/review_B5.md` |
+| headroom of cf_selamp at full scale, 50 mV | -55.6 mV at ff_hot, -98.6 mV at ss_cold, a stack judged as one device (selamp_op, schematic, gear; tt does not converge) | `doc/crossings.md` 5, `doc/attempts/crossings.md` |
+| g2 and g3 within 0.5% between small signal and the test swing (lock budget) | 0.34 / 0.46% at tt, 2.07 / 4.12% at ss_cold, 0.51 / 0.52% at ff_hot (gm_dc, schematic) | the lock rows are met; four attempts in `doc/attempts/review_B5.md` |
 | lock over temperature with the code held | within 2% from -20 to about 80 C for a calibration at 27 C; f0 3.24% low at 85 C for one at -20 C | not a locked row; f0 falls about 0.03% a kelvin (model, `doc/records.md`) |
-| DAC at ff_hot and its major carry | units under VDSsat at ff_hot; carry step about 0.86 to 0.90% of f0 at 3 sigma against 0.8% | review V1, V2 (`doc/design_review.rst`) |
+| DAC at ff_hot and its major carry | units under VDSsat at ff_hot; carry step about 0.88 to 0.89% of f0 at 3 sigma against 0.8% | review V1, V2 (`doc/design_review.rst`) |
 
 Every open item is also listed in `signoff/pending`.

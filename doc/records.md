@@ -86,26 +86,24 @@ temperature and process is `make tuning_records` (`doc/crossings.md`).
 
 The offset bench (`offset --samples 8`, tt, extracted core) loads the code
 of its own trim search; `make offset_next` loads the code one above, where
-the calibration lands on some samples (above). Offsets in uV, signed; the
-calibration's code from `make cal_records`. The offset runs are those of
-`signoff sim signoff/chopfront.toml offset --corner tt --samples 8` and
-`... offset_next ...` on this design (sample 5 of the first with trap, then
-gear, doc/failures.md 47).
+the calibration lands on some samples. Offsets in uV, signed; the
+calibration's code from `make cal_records` (above). The runs are the CI
+run's `signoff run signoff/chopfront.toml` (offset at tt and its 8
+samples) and `make offset_next`, both on this design.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| offset bench's code | 23 | 24 | 28 | 22 | 26 | 20 | 21 | 28 |
-| calibration's code | 24 | 25 | 29 | 23 | 26 | 20 | 21 | 29 |
-| vos at the offset bench's code | 6.93 | -1.61 | 0.06 | 2.83 | 6.31 | 15.48 | -20.78 | -15.53 |
-| vos one code above | 6.88 | -1.58 | 0.12 | 2.92 | 6.41 | 15.54 | -20.84 | -15.35 |
-| vos at the calibration's code | 6.88 | -1.58 | 0.12 | 2.92 | 6.31 | 15.48 | -20.78 | -15.35 |
-| dvos at the offset bench's code | 0.58 | 0.56 | 0.61 | 0.58 | 0.58 | 0.68 | 0.65 | 0.61 |
+| offset bench's code | 32 | 30 | 30 | 30 | 30 | 31 | 29 | 31 |
+| calibration's code | 32 | 31 | 31 | 30 | 30 | 32 | 29 | 31 |
+| vos at the offset bench's code | 2.65 | -4.44 | 3.93 | -5.18 | 0.66 | -4.85 | -3.42 | 6.37 |
+| vos one code above | 2.65 | -4.37 | 3.94 | -5.06 | 0.62 | -4.71 | -3.44 | 6.42 |
+| vos at the calibration's code | 2.65 | -4.37 | 3.94 | -5.18 | 0.66 | -4.71 | -3.42 | 6.37 |
+| dvos at the offset bench's code | 0.70 | 0.87 | 0.53 | 0.48 | 0.54 | 0.72 | 0.73 | 0.49 |
 
-The offset bench's search differs from the calibration on 5 of the 8
-samples, always by one code (the calibration decides at the test swing and
-with its comparator's residue). One code moves the offset by 0.18 uV at
-most (sample 8), so the offset at the calibration's code is 20.78 uV at
-worst (sample 7), the same as the row reads.
+The calibration lands one code above the offset bench's search on samples
+2, 3 and 6 and on the same code on the rest. One code moves the offset by
+0.13 uV at most (sample 6), so the offset at the calibration's code is
+6.37 uV at worst (sample 8), the same as the row reads.
 
 Block figures on the schematic (`--schematic`, as these benches probe
 devices by name). selamp_ac and gm_dc are `signoff sim
