@@ -15,20 +15,10 @@ set names {t_cal_ms code cal_fail f0_err_pct f0_signed_pct f0_khz q_ring ring_pp
 # Returns the figures, or an error from read_figures.
 proc run {name f0 q amplitude code fail done_at {rename {}}} {
     global root tmp names
-    set f [open [file join $root benches cal.sp]]
-    set deck [read $f]
-    close $f
-    set f [open [file join $root tests cases cal ideal.inc]]
-    set ideal [string map $rename [read $f]]
-    close $f
-    set harness ".include benches/cf_harness.inc\n.include benches/cf_logic.inc\n"
-    if {[string first $harness $deck] < 0} { error "cal.sp: harness includes not found" }
-    set params ".param f0=$f0 q=$q amplitude=$amplitude code=$code fail=$fail done_at=$done_at\n"
-    set deck [string map [list $harness $params$ideal] $deck]
-    set sp [file join $tmp $name.sp]
-    set f [open $sp w]
-    puts -nonewline $f $deck
-    close $f
+    set sp [ideal_deck [file join $root benches cal.sp] [file join $root tests cases cal ideal.inc] \
+        ".include benches/cf_harness.inc\n.include benches/cf_logic.inc\n" \
+        ".param f0=$f0 q=$q amplitude=$amplitude code=$code fail=$fail done_at=$done_at\n" \
+        $rename [file join $tmp $name.sp]]
     return [read_figures [exec ngspice -b $sp 2>@1] $names]
 }
 

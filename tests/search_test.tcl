@@ -14,20 +14,9 @@ file mkdir $tmp
 # read_figures.
 proc run {name k0 crossing {rename {}}} {
     global root tmp
-    set f [open [file join $root benches search.sp]]
-    set deck [read $f]
-    close $f
-    set f [open [file join $root tests cases search ideal.inc]]
-    set ideal [string map $rename [read $f]]
-    close $f
-    set harness ".include benches/cf_harness.inc\n"
-    if {[string first $harness $deck] < 0} { error "search.sp: harness include not found" }
-    set deck [string map [list $harness ".param k0=$k0 crossing=$crossing q=5\n$ideal" \
-        ".include benches/" ".include $root/benches/"] $deck]
-    set sp [file join $tmp $name.sp]
-    set f [open $sp w]
-    puts -nonewline $f $deck
-    close $f
+    set sp [ideal_deck [file join $root benches search.sp] [file join $root tests cases search ideal.inc] \
+        ".include benches/cf_harness.inc\n" ".param k0=$k0 crossing=$crossing q=5\n" \
+        $rename [file join $tmp $name.sp] [list ".include benches/" ".include $root/benches/"]]
     return [read_figures [exec ngspice -b $sp 2>@1] {code margin_lsb lsb_pct f0_khz f0_err_pct end_code}]
 }
 # lsb_pct against 100/(k0 + code), relative

@@ -14,20 +14,10 @@ set names {t_done_ms settle_ms step_uv final_uv drift_uv}
 # waveforms' text. Returns the figures, or an error from read_figures.
 proc run {name done_at final amplitude tau {rename {}}} {
     global root tmp names
-    set f [open [file join $root benches settle.sp]]
-    set deck [read $f]
-    close $f
-    set f [open [file join $root tests cases settle ideal.inc]]
-    set ideal [string map $rename [read $f]]
-    close $f
-    set harness ".include benches/cf_harness.inc\n.include benches/cf_logic.inc\n"
-    if {[string first $harness $deck] < 0} { error "settle.sp: harness includes not found" }
-    set params ".param done_at=$done_at final=$final amplitude=$amplitude tau=$tau\n"
-    set deck [string map [list $harness $params$ideal] $deck]
-    set sp [file join $tmp $name.sp]
-    set f [open $sp w]
-    puts -nonewline $f $deck
-    close $f
+    set sp [ideal_deck [file join $root benches settle.sp] [file join $root tests cases settle ideal.inc] \
+        ".include benches/cf_harness.inc\n.include benches/cf_logic.inc\n" \
+        ".param done_at=$done_at final=$final amplitude=$amplitude tau=$tau\n" \
+        $rename [file join $tmp $name.sp]]
     return [read_figures [exec ngspice -b $sp 2>@1] $names]
 }
 
